@@ -1,0 +1,48 @@
+* bench harness around cgm_bias
+
+* Each deck sets vid (the replica input is +vid, then -vid) and half_period
+* (of that square wave), and drives supply and range_drive.
+.param vcm=1.3
+
+* top level under test
+.include $ROOT/build/xschem/cgm_corepair.spice
+.include $ROOT/spice/cgm_bias.spice
+xdut vdd 0 clk range_pin iout1 iout2 iout3 iout4 cgm_bias
+
+* supply source impedance
+rsupply supply vdd 0.5
+
+* system clock through a kit buffer with its own supply
+vclock_supply clock_vdd 0 {vdd}
+vclock_in clock_in 0 pulse(0 {vdd} 0.2n 0.5n 0.5n 24.5n 50n)
+xclock_buffer clock_in 0 0 clock_vdd clock_vdd clk sky130_fd_sc_hd__buf_2
+
+* static range pin through a pad resistance
+rrange range_drive range_pin 1k
+
+* replica differential drive, a square wave of +-vid/2 about vcm
+vgate_p gate_p_drive 0 pulse({vcm-vid/2} {vcm+vid/2} 0 1n 1n {half_period-1n} {2*half_period})
+vgate_n gate_n_drive 0 pulse({vcm+vid/2} {vcm-vid/2} 0 1n 1n {half_period-1n} {2*half_period})
+vreplica_drain replica_drain 0 1.2
+
+* replicas of the client pairs, drains held by their own ammeters
+.subckt replica tail gate_p gate_n drain
+rgate_p gate_p gp 1k
+rgate_n gate_n gn 1k
+vdrain_p drain dp 0
+vdrain_n drain dn 0
+xmp dp gp tail 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+xmn dn gn tail 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+.ends replica
+xreplica1 iout1 gate_p_drive gate_n_drive replica_drain replica
+xreplica2 iout2 gate_p_drive gate_n_drive replica_drain replica
+xreplica3 iout3 gate_p_drive gate_n_drive replica_drain replica
+xreplica4 iout4 gate_p_drive gate_n_drive replica_drain replica
+
+* bench copies of M1 read each core's current from its gate_n (same W and L, Vds = Vgs)
+ecopy_a copy_a 0 xdut.xpair.gate_n_a 0 1
+ecopy_b copy_b 0 xdut.xpair.gate_n_b 0 1
+vsense_a copy_a sense_a 0
+vsense_b copy_b sense_b 0
+xsense_a sense_a sense_a 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+xsense_b sense_b sense_b 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207

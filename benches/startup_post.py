@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Settling of the output currents after the supply ramp"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cgmbias import measure                      # noqa: E402
+from cgmbias.bench import FCK, emit              # noqa: E402
+from cgmbias.waveform import read_wrdata         # noqa: E402
+
+PERIOD = 1 / FCK
+RAMP_END = 5e-6
+FINAL = (23e-6, 25e-6)
+VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
+VECTORS += ["v(xdut.xpair.gate_n_a)", "v(xdut.xpair.xstart_a.detect)", "v(vdd)"]
+
+
+def main():
+    waves = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt", VECTORS)
+    time = waves["time"]
+
+    # every output within 1% of its final value
+    settles = []
+    for k in range(1, 5):
+        tail = waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
+        final = measure.window_mean(time, tail, PERIOD, *FINAL)
+        centres, averaged = measure.moving_period_mean(time, tail, PERIOD, PERIOD / 4)
+        settles.append(measure.settle_time(centres, averaged, final, 0.01, RAMP_END))
+        if k == 1:
+            emit("iout1_final_ua", final * 1e6)
+    emit("settle_us", max(settles) * 1e6)
+
+    # detector release against the core's own gate_n
+    detect = waves["v(xdut.xpair.xstart_a.detect)"]
+    high = np.nonzero(detect > 0.5 * waves["v(vdd)"])[0]
+    if len(high) == 0:
+        raise measure.MeasureError("the start-up detector never asserted")
+    release = high[-1]
+    if release == len(time) - 1:
+        raise measure.MeasureError("the start-up detector never released")
+    gate_n = waves["v(xdut.xpair.gate_n_a)"]
+    emit("release_us", time[release] * 1e6)
+    emit("gate_n_at_release_v", gate_n[release])
+    emit("gate_n_final_v", measure.window_mean(time, gate_n, PERIOD, *FINAL))
+    emit("detect_final_v", measure.window_mean(time, detect, PERIOD, *FINAL))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RuntimeError as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+"""Steady-state gm, ripple and power of the whole generator"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cgmbias import bench, measure                      # noqa: E402
+from cgmbias.waveform import read_wrdata                # noqa: E402
+
+PERIOD = 1 / bench.FCK
+HALF = 1e-6
+FIRST_HALF = 14
+HALVES = [14, 15, 16, 17]
+GUARD = 4 * PERIOD
+VID = 0.01
+
+REPLICA_VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
+NODE_VECTORS = ["v(vdd)", "i(vsupply)", "v(iout1)", "v(xdut.xpair.src_a)",
+                "v(xdut.xpair.gate_n_a)", "v(xdut.xpair.gate_p_a)"]
+
+
+def transient_deck(setup):
+    vdd = setup["vdd"]
+    high = setup["range_high"]
+    stop = (HALVES[-1] + 1) * HALF
+    saved = " ".join(REPLICA_VECTORS + NODE_VECTORS)
+    return f"""* steady state of cgm_bias
+.include {setup['header']}
+.include {setup['netlist']}
+{bench.harness()}
+.param vid={VID} half_period={HALF}
+vsupply supply 0 pwl(0 0 1u {vdd})
+vrange range_drive 0 pwl(0 0 1u {high * vdd})
+.control
+set num_threads=1
+save {saved}
+tran 2n {stop} {FIRST_HALF * HALF - 0.1e-6} uic
+wrdata steady.txt {saved}
+.endc
+.end
+"""
+
+
+def main():
+    setup = bench.corner()
+    folder = setup["folder"]
+
+    # switched capacitance at this corner
+    cs = bench.array_capacitance(setup, setup["range_high"], folder)
+    target = bench.FCK * cs
+
+    # whole circuit to steady state
+    bench.run(transient_deck(setup), folder, "steady")
+    waves = read_wrdata(folder / "steady.txt", REPLICA_VECTORS + NODE_VECTORS)
+    time = waves["time"]
+
+    # replica gm against fck*Cs
+    errors = []
+    for k in range(1, 5):
+        current_p = waves[f"i(v.xreplica{k}.vdrain_p)"]
+        current_n = waves[f"i(v.xreplica{k}.vdrain_n)"]
+        gm = measure.square_gm(time, current_p, current_n, VID, HALF, HALVES, PERIOD, GUARD)
+        bench.emit(f"gm{k}_us", gm * 1e6)
+        errors.append(measure.error_pct(gm, target))
+
+    # output ripple inside each half, away from the square-wave edges
+    ripples = []
+    for k in range(1, 5):
+        tail = waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
+        for half in HALVES:
+            start = half * HALF + GUARD
+            ripples.append(measure.peak_to_peak_pct(time, tail, PERIOD, start, (half + 1) * HALF))
+    tail1 = waves["i(v.xreplica1.vdrain_p)"] + waves["i(v.xreplica1.vdrain_n)"]
+    start, stop = HALVES[0] * HALF, (HALVES[-1] + 1) * HALF
+
+    # supply power at the pin
+    power = waves["v(vdd)"] * -waves["i(vsupply)"]
+
+    bench.emit("cs_pf", cs * 1e12)
+    bench.emit("target_us", target * 1e6)
+    bench.emit("iout1_ua", measure.window_mean(time, tail1, PERIOD, start, stop) * 1e6)
+    bench.emit("gm_error_pct", measure.worst(errors))
+    bench.emit("ripple_pct", max(ripples))
+    bench.emit("power_mw", measure.window_mean(time, power, PERIOD, start, stop) * 1e3)
+
+    # design-review figures: replica tail, M2 drain-source voltage
+    bench.emit("replica_tail_v", measure.window_mean(time, waves["v(iout1)"], PERIOD, start, stop))
+    src = measure.window_mean(time, waves["v(xdut.xpair.src_a)"], PERIOD, start, stop)
+    gate_n = measure.window_mean(time, waves["v(xdut.xpair.gate_n_a)"], PERIOD, start, stop)
+    gate_p = measure.window_mean(time, waves["v(xdut.xpair.gate_p_a)"], PERIOD, start, stop)
+    bench.emit("src_v", src)
+    bench.emit("m2_vgs_v", gate_n - src)
+    bench.emit("m2_vds_v", gate_p - src)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, measure.MeasureError, RuntimeError) as error:
+        print(f"steady: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,1 @@
+"""Measurement code for the constant-gm bias generator benches."""

@@ -1,0 +1,133 @@
+"""Figures of the bias generator from simulated waveforms"""
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def _window(time, start, stop):
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g} s")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the record "
+                           f"{time[0]:g} to {time[-1]:g} s")
+
+
+def period_means(time, value, period, start, stop):
+    """Mean of value over each whole period from start, up to stop."""
+    _window(time, start, stop)
+    count = int(np.floor((stop - start) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds no whole period")
+    means = np.empty(count)
+    for index in range(count):
+        edge = start + index * period
+        grid = np.linspace(edge, edge + period, 201)
+        means[index] = np.trapezoid(np.interp(grid, time, value), grid) / period
+    return means
+
+
+def window_mean(time, value, period, start, stop):
+    """Mean over the whole periods of a window."""
+    return float(np.mean(period_means(time, value, period, start, stop)))
+
+
+def peak_to_peak_pct(time, value, period, start, stop):
+    """Largest peak-to-peak of any whole period, in percent of the window's mean."""
+    _window(time, start, stop)
+    count = int(np.floor((stop - start) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds no whole period")
+    worst = 0.0
+    for index in range(count):
+        edge = start + index * period
+        grid = np.linspace(edge, edge + period, 401)
+        inside = (time > edge) & (time < edge + period)
+        samples = np.concatenate([np.interp(grid, time, value), value[inside]])
+        worst = max(worst, float(np.ptp(samples)))
+    mean = window_mean(time, value, period, start, stop)
+    if mean == 0:
+        raise MeasureError("the mean of the window is zero")
+    return 100.0 * worst / abs(mean)
+
+
+def square_gm(time, current_p, current_n, vid, half_period, halves, period, guard):
+    """Transconductance of one device of a pair under a differential square wave.
+
+    The differential input is +vid in even halves and -vid in odd ones, so
+    current_p - current_n (gm times the input) steps by 2 gm vid. Each half
+    contributes its mean over whole clock periods after a guard time.
+    """
+    if vid == 0:
+        raise MeasureError("the differential amplitude is zero")
+    if len(halves) < 2:
+        raise MeasureError("gm needs at least two halves of the square wave")
+    difference = current_p - current_n
+    means = {}
+    for half in halves:
+        start = half * half_period + guard
+        stop = (half + 1) * half_period
+        means[half] = window_mean(time, difference, period, start, stop)
+    values = []
+    for first, second in zip(halves, halves[1:]):
+        if second != first + 1:
+            raise MeasureError("halves must follow each other")
+        high, low = (first, second) if first % 2 == 0 else (second, first)
+        values.append((means[high] - means[low]) / (2 * vid))
+    return float(np.mean(values))
+
+
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to choose from")
+    return max(values, key=abs)
+
+
+def error_pct(value, target):
+    if target == 0:
+        raise MeasureError("the target is zero")
+    return 100.0 * (value - target) / target
+
+
+def settle_time(time, value, final, tolerance, start):
+    """Time after start from which value stays within tolerance of final."""
+    if final == 0:
+        raise MeasureError("the final value is zero")
+    if start >= time[-1]:
+        raise MeasureError(f"the record ends before {start:g} s")
+    band = abs(final) * tolerance
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > band))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError("the value has not settled by the end of the record")
+    return float(time[last + 1] - start)
+
+
+def moving_period_mean(time, value, period, step):
+    """Mean over one period, centred on a grid of the given step."""
+    centres = np.arange(time[0] + period / 2, time[-1] - period / 2, step)
+    if len(centres) == 0:
+        raise MeasureError("the record is shorter than one period")
+    fine = np.linspace(time[0], time[-1], int((time[-1] - time[0]) / (period / 100)) + 1)
+    cumulative = np.concatenate([[0.0], np.cumsum(np.diff(fine) * 0.5 *
+                                 (np.interp(fine[1:], time, value) + np.interp(fine[:-1], time, value)))])
+    upper = np.interp(centres + period / 2, fine, cumulative)
+    lower = np.interp(centres - period / 2, fine, cumulative)
+    return centres, (upper - lower) / period
+
+
+def overshoot_pct(time, value, step_time, before, after):
+    """Overshoot beyond the final value after a step, in percent of the step."""
+    change = after - before
+    if change == 0:
+        raise MeasureError("the step has no size")
+    _window(time, step_time, time[-1])
+    following = value[time >= step_time]
+    beyond = (following - after) / change
+    return max(0.0, 100.0 * float(np.max(beyond)))

@@ -1,0 +1,94 @@
+"""Write the clock generator schematic from its device list"""
+import sys
+
+FET_TEMPLATE = """{{name={name}
+W={w}
+L={l}
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model={model}
+spiceprefix=X
+}}"""
+
+out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+labels = [0]
+
+
+def label(x, y, net, right):
+    labels[0] += 1
+    flip = 1 if right else 0
+    out.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{labels[0]} lab={net}}}")
+
+
+def fet(kind, name, x, y, d, g, s, w, l):
+    if kind == "n":
+        sym, model, body = "nfet_01v8", "nfet_01v8", "vss"
+        top, bottom = d, s
+    else:
+        sym, model, body = "pfet_01v8", "pfet_01v8", "vdd"
+        top, bottom = s, d
+    out.append(f"C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 "
+               + FET_TEMPLATE.format(name=name, w=w, l=l, model=model))
+    label(x + 20, y - 30, top, True)
+    label(x - 20, y, g, False)
+    label(x + 20, y + 30, bottom, True)
+    label(x + 20, y, body, True)
+
+
+def text(x, y, words):
+    out.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
+
+
+def inverter(prefix, x, y, a, z, wn=0.65, wp=1.0, l=0.15):
+    fet("p", "MP" + prefix, x, y, z, a, "vdd", wp, l)
+    fet("n", "MN" + prefix, x, y + 120, z, a, "vss", wn, l)
+
+
+def nand(prefix, x, y, early, late, z, stack):
+    # late input on the device next to the output
+    fet("p", "MP" + prefix + "_late", x, y, z, late, "vdd", 1.0, 0.15)
+    fet("p", "MP" + prefix + "_early", x + 140, y, z, early, "vdd", 1.0, 0.15)
+    fet("n", "MN" + prefix + "_late", x, y + 120, z, late, stack, 0.65, 0.15)
+    fet("n", "MN" + prefix + "_early", x, y + 220, stack, early, "vss", 0.65, 0.15)
+
+
+DELAY_L = 0.7
+DRIVER_UNITS = 4
+
+# ports, in the symbol's order
+out.append("C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}")
+out.append("C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}")
+out.append("C {iopin.sym} -400 -340 0 0 {name=p3 lab=clk}")
+out.append("C {iopin.sym} -340 -310 0 0 {name=p4 lab=ph1}")
+out.append("C {iopin.sym} -340 -280 0 0 {name=p5 lab=ph2}")
+text(-420, -480, "Non-overlapping two-phase clock")
+text(-420, -450, "Written by scripts/clk_nov_schematic.py, edit that script and run it again")
+text(-420, -220, "Wide devices are repeated nf=1 units. Without ngbehavior=hsa, nf>1 bins by total W")
+text(-420, -195, "and pfet_01v8 at W=4, nf=4 gets a negative Vsat at ff_cold.")
+
+inverter("_clk", -200, 0, "clk", "clk_n")
+text(-240, -80, "clock inverter, x1")
+
+for row, (phase, other, clock) in enumerate((("ph1", "ph2", "clk"), ("ph2", "ph1", "clk_n"))):
+    y = row * 500
+    nand(f"_{phase}_set", 0, y, clock, f"{other}_off", f"{phase}_n", f"{phase}_stack")
+    text(-40, y - 80, f"{phase} gate: NAND2 x1, enabled once {other} is off")
+
+    for unit in range(DRIVER_UNITS):
+        inverter(f"_{phase}_drv{unit}", 340 + 140 * unit, y, f"{phase}_n", phase)
+    text(300, y - 80, f"{phase} driver: four x1 units, edges under 0.45 ns into 80 fF")
+
+    nets = [phase, f"{phase}_dly1", f"{phase}_dly2", f"{phase}_off"]
+    for stage in range(3):
+        inverter(f"_{phase}_dly{stage + 1}", 980 + 140 * stage, y, nets[stage], nets[stage + 1],
+                 wn=0.42, wp=0.42, l=DELAY_L)
+    text(940, y - 80, f"feedback from the {phase} pin, L = {DELAY_L} sets the gap")
+    text(940, y - 55, "gap 0.85 ns at ff_cold, 1.85 ns at ss_cold")
+
+open(sys.argv[1], "w").write("\n".join(out) + "\n")

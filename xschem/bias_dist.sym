@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 -80 80 80 80 {}
+L 4 -80 -80 -80 80 {}
+L 4 80 -80 80 80 {}
+L 7 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=vdd dir=inout}
+T {vdd} -75 -66 0 0 0.2 0.2 {}
+L 7 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=vss dir=inout}
+T {vss} -75 -46 0 0 0.2 0.2 {}
+L 7 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=in dir=inout}
+T {in} -75 -26 0 0 0.2 0.2 {}
+L 7 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=iout1 dir=inout}
+T {iout1} -75 -6 0 0 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=iout2 dir=inout}
+T {iout2} -75 14 0 0 0.2 0.2 {}
+L 7 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=iout3 dir=inout}
+T {iout3} -75 34 0 0 0.2 0.2 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=iout4 dir=inout}
+T {iout4} -75 54 0 0 0.2 0.2 {}
+T {@symname} -60 -100 0 0 0.25 0.25 {}
+T {@name} -60 85 0 0 0.2 0.2 {}

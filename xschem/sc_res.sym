@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -70 80 -70 {}
+L 4 -80 70 80 70 {}
+L 4 -80 -70 -80 70 {}
+L 4 80 -70 80 70 {}
+L 7 -100 -50 -80 -50 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=vdd dir=inout}
+T {vdd} -75 -56 0 0 0.2 0.2 {}
+L 7 -100 -30 -80 -30 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=vss dir=inout}
+T {vss} -75 -36 0 0 0.2 0.2 {}
+L 7 -100 -10 -80 -10 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=node dir=inout}
+T {node} -75 -16 0 0 0.2 0.2 {}
+L 7 -100 10 -80 10 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=con dir=inout}
+T {con} -75 4 0 0 0.2 0.2 {}
+L 7 -100 30 -80 30 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=dis dir=inout}
+T {dis} -75 24 0 0 0.2 0.2 {}
+L 7 -100 50 -80 50 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=range_high dir=inout}
+T {range_high} -75 44 0 0 0.2 0.2 {}
+T {@symname} -60 -90 0 0 0.25 0.25 {}
+T {@name} -60 75 0 0 0.2 0.2 {}
