@@ -46,3 +46,12 @@ vsense_a copy_a sense_a 0
 vsense_b copy_b sense_b 0
 xsense_a sense_a sense_a 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
 xsense_b sense_b sense_b 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+
+* The switched-capacitor nets float in the operating point at zero supply.
+* Start them and the other varactor nets at zero, to keep Newton away from
+* the varactor model's cosh limit.
+.nodeset v(xdut.xpair.src_a)=0 v(xdut.xpair.src_b)=0
+.nodeset v(xdut.xpair.xres_a.top1)=0 v(xdut.xpair.xres_a.top2)=0
+.nodeset v(xdut.xpair.xres_b.top1)=0 v(xdut.xpair.xres_b.top2)=0
+.nodeset v(xdut.xpair.gate_n_a)=0 v(xdut.xpair.gate_n_b)=0
+.nodeset v(xdut.xdist.gate)=0 v(xdut.xdist.cascode_bias)=0

@@ -33,7 +33,7 @@ vrange range_drive 0 pwl(0 0 {RAMP} {high * vdd})
 .control
 set num_threads=1
 save {saved}
-tran 2n {stop} {HALVES[0] * HALF - 0.1e-6} uic
+tran 2n {stop} {HALVES[0] * HALF - 0.1e-6}
 wrdata startup_mc.txt {saved}
 .endc
 .end

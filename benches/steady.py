@@ -36,7 +36,7 @@ vrange range_drive 0 pwl(0 0 1u {high * vdd})
 .control
 set num_threads=1
 save {saved}
-tran 2n {stop} {FIRST_HALF * HALF - 0.1e-6} uic
+tran 2n {stop} {FIRST_HALF * HALF - 0.1e-6}
 wrdata steady.txt {saved}
 .endc
 .end

@@ -33,9 +33,10 @@ the varactor model. No bench reuses the result of another.
        current, in percent of its mean), ``power_mw`` (from the vdd pin),
        ``replica_tail_v``, ``src_v``, ``m2_vgs_v`` and ``m2_vds_v``
    * - ``supply``
-     - 1.62 V until 16 us, then a 1 us step to 1.98 V, at the corner's process
-       and temperature
-     - ``change_pct`` (worst output, mean of 14 to 16 us against 24 to 26 us),
+     - 1.62 V until 24 us, then a 1 us step to 1.98 V, at the corner's process
+       and temperature. The start-up from 1.62 V is still moving at 16 us, so
+       the first window waits until 22 us.
+     - ``change_pct`` (worst output, mean of 22 to 24 us against 28 to 30 us),
        ``m2_vds_low_supply_v``
    * - ``startup``
      - 5 us supply ramp, then 20 us

@@ -119,9 +119,9 @@ C {capa.sym} 2100 0 0 0 {name=cw_vcp m=1 value=40f}
 C {lab_pin.sym} 2100 -30 0 0 {name=l71 lab=vcp}
 C {lab_pin.sym} 2100 30 0 0 {name=l72 lab=vss}
 T {estimated wire loads} 1800 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -200 0 0 {name=MVK W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MVK W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {lab_pin.sym} 1020 -230 0 1 {name=l73 lab=vcp}
 C {lab_pin.sym} 980 -200 0 0 {name=l74 lab=gate_p}
 C {lab_pin.sym} 1020 -170 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 1020 -200 0 1 {name=l76 lab=vdd}
-T {pulls vcp down while the start-up kick holds gate_p low, because the cascodes stay off with MBN idle; off in operation with vcp below gate_p} 980 -150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 -200 0 1 {name=l76 lab=vcp}
+T {pulls vcp down while the start-up kick holds gate_p low, because the cascodes stay off with MBN idle; lvt in its own n-well on vcp so that it still conducts at ss_cold; off in operation with vcp below gate_p} 980 -150 0 0 0.2 0.2 {}

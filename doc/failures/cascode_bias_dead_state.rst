@@ -19,3 +19,13 @@ added to ``cgm_core``. While the kick holds gate_p low it pulls vcp down, and
 the cascodes conduct. In operation vcp sits below gate_p (by 0.15 V at
 ff_cold and 0.4 V at ss_hot in the resistor-loaded prototype), so MVK is off.
 After the fix the pair started and settled at 44 uA of summed output at tt.
+
+Second case at ss_cold
+----------------------
+The first MVK was a pfet_01v8 with its body at vdd. At ss_cold (1.62 V,
+-40 C) its threshold, raised by the body effect, kept it off, and the core
+hung at 0.6 uA with gate_p held at src by the kick. MVK is now a
+pfet_01v8_lvt of 1/0.5 in its own n-well tied to vcp. After the change the
+steady bench at ss_cold in the low range read -1.9% of gm error and the
+start-up bench settled 8.9 us after the ramp (``signoff sim`` of each bench
+at ss_cold).

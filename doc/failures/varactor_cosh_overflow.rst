@@ -6,14 +6,22 @@ The first steady run stopped with ``Error: 3877.86 out of range for cosh`` in
 
 Cause
 -----
-The kit models cap_var_lvt with a behavioural charge that contains
-``log(cosh(v/0.125))``. While ngspice searched for the operating point at
-t = 0 (supply at zero, switched capacitor with no DC path), its Newton
-iterations tried node voltages of several hundred volts and the cosh
-overflowed. gmin stepping recovered, but the error line voids the run.
+The kit models the varactors with a behavioural charge that contains
+``log(cosh(v/0.125))``. Every bench starts with the supply at zero, and the
+switched-capacitor nets then have no DC path. While ngspice searched for the
+operating point, its Newton iterations tried several hundred volts on those
+nets and the cosh overflowed. gmin stepping recovered, but the error line
+voids the run.
+
+A first fix skipped the operating point with ``uic``. That made it worse: the
+charge source starts from zero charge, so in the first step every varactor
+node jumped to the voltage where the model's charge is zero (gate_n to
+-0.68 V). At ss_cold the core then took over 20 us to climb out, and the
+start-up detector never released.
 
 Fix
 ---
-Every bench starts from zero with the supply ramping and runs its transient
-with ``uic``, which is the real power-up and needs no operating point. The
-benches fail on any ngspice error line, so the case cannot pass unseen.
+The harness sets ``.nodeset`` to zero on the switched-capacitor nets and on
+every net that carries a varactor, and the benches take a normal operating
+point. The benches fail on any ngspice error line, so the case cannot pass
+unseen.
