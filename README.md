@@ -20,7 +20,24 @@ Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic netlists (no layout is drawn yet), in one `signoff run signoff/cgm_bias.toml` on 8 cores that took 19 minutes of wall time. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner. A figure marked as a miss stands in `signoff/pending` with its reason.
+
+| Row | Limit | Worst figure | Where | Source |
+| --- | --- | --- | --- | --- |
+| function_typical | ±10% | +0.92% (high range), -0.25% (low range) | tt | schematic |
+| gm_accuracy | ±10% | +8.93% (ff_cold, high), -7.94% (ss_hot, high) | every corner, both ranges | schematic |
+| ripple | 1% pk-pk | 0.014% | ss_cold, high range | schematic |
+| ripple_stretch | 0.3% pk-pk | 0.014% | ss_cold, high range | schematic |
+| power | 1.0 mW | 0.335 mW | tt, high range | schematic |
+| supply | 2% | 4.14%, a miss | ss_hot, high range | schematic |
+| startup | 15 us | 9.78 us | ff_hot, low range | schematic |
+| range_settle | 10 us | 3.6 us | ss_cold, ss_hot, ff_hot | schematic |
+| loop_stability | 10% | 0.39% | ff_hot | schematic |
+| startup_mismatch | ±15%, 20 seeds | -5.40% | ss_cold, low range, seed 4 | schematic |
+| mismatch_stretch | 1% sigma | 0.72% | ss_cold, low range | schematic |
+| model_agreement | 3% | not built | | |
+
+The same run printed the figures of the design review. At ss_hot in the high range the replica tail sits at 0.35 V and M2 keeps 0.43 V of drain-source voltage at 1.62 V (DR1, DR4). The start-up detector released 4.8 to 6.3 us after the start of the 5 us ramp with gate_n 0.41 to 0.57 V, below its final value of 0.61 to 0.70 V, and its output ends within 3.3 mV of vss at every corner (DR5).
 
 ## Pins
 
