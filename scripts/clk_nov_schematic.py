@@ -1,20 +1,8 @@
 """Write the clock generator schematic from its device list"""
 import sys
 
-FET_TEMPLATE = """{{name={name}
-W={w}
-L={l}
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model={model}
-spiceprefix=X
-}}"""
+from kit_symbols import fet_instance
+
 
 out = ["v {xschem version=3.4.5 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 labels = [0]
@@ -28,13 +16,12 @@ def label(x, y, net, right):
 
 def fet(kind, name, x, y, d, g, s, w, l):
     if kind == "n":
-        sym, model, body = "nfet_01v8", "nfet_01v8", "vss"
+        model, body = "nfet_01v8", "vss"
         top, bottom = d, s
     else:
-        sym, model, body = "pfet_01v8", "pfet_01v8", "vdd"
+        model, body = "pfet_01v8", "vdd"
         top, bottom = s, d
-    out.append(f"C {{sky130_fd_pr/{sym}.sym}} {x} {y} 0 0 "
-               + FET_TEMPLATE.format(name=name, w=w, l=l, model=model))
+    out.append(fet_instance(model, name, x, y, w, l))
     label(x + 20, y - 30, top, True)
     label(x - 20, y, g, False)
     label(x + 20, y + 30, bottom, True)

@@ -3,6 +3,8 @@
 
 import sys
 
+from kit_symbols import fet_instance
+
 W_UNIT = 2.5     # switch unit width, um (nf = 1 everywhere)
 N_SW = 3         # units per switch
 N_CS = 4         # MIM units per Cs half
@@ -24,20 +26,7 @@ def label(x, y, net, flip=0):
 
 def mos(kind, name, x, y, w, d, g, s, b):
     model = "nfet_01v8" if kind == "n" else "pfet_01v8"
-    out.append(f"""C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}
-W={w}
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model={model}
-spiceprefix=X
-}}""")
+    out.append(fet_instance(model, name, x, y, w, 0.15))
     if kind == "n":
         label(x + 20, y - 30, d, 1)
         label(x + 20, y + 30, s, 1)

@@ -53,7 +53,7 @@ The same run printed the figures of the design review. At ss_hot in the high ran
 | Cell | Source | Content |
 | --- | --- | --- |
 | cgm_core | `xschem/cgm_core.sch` | M1 and the four units of M2 (body on its source), wide-swing cascoded pfet_01v8_lvt mirror with the range-switched unit, cascode bias, CG |
-| sc_res | `xschem/sc_res.sch` | two 5 pF halves of Cs with equal connect and discharge switches, range gating, CB |
+| sc_res | `xschem/sc_res.sch` (written by `scripts/sc_res_schematic.py`) | two 5 pF halves of Cs with equal connect and discharge switches, range gating, CB |
 | clk_nov | `xschem/clk_nov.sch` (written by `scripts/clk_nov_schematic.py`) | non-overlapping two-phase clock |
 | cgm_startup | `xschem/cgm_startup.sch` | zero-current detector made of two copies of M1, kick on gate_p |
 | bias_dist | `xschem/bias_dist.sch` | cascoded input diode, res_high_po filter, four cascoded sinks |
