@@ -20,7 +20,7 @@ Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a
 
 ## Results
 
-The figures below come from the schematic netlists (no layout is drawn yet), in one `signoff run signoff/cgm_bias.toml` on 8 cores that took 19 minutes of wall time. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner. A figure marked as a miss stands in `signoff/pending` with its reason.
+The figures below come from the schematic netlists (no layout is drawn yet), in one `signoff run signoff/cgm_bias.toml` on 8 cores. In `.ci/run` on a clean clone the sign-off took 1134 s and the whole of CI about 23 minutes. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner. A figure marked as a miss stands in `signoff/pending` with its reason.
 
 | Row | Limit | Worst figure | Where | Source |
 | --- | --- | --- | --- | --- |
