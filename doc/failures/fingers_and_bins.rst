@@ -1,9 +1,9 @@
 Fingered devices pick the wrong model bin
 =========================================
 
-In the clock generator bench a pfet_01v8 of W = 4, nf = 4 aborted at ff_cold
-with a negative saturation velocity, and at tt the non-overlap gap came out
-1.18 ns instead of 0.88 ns.
+In the clock generator bench (``benches/blocks/clk_nov_tb.spice``) a pfet_01v8
+of W = 4, nf = 4 aborted at ff_cold with a negative saturation velocity, and
+at tt the non-overlap gap came out 1.18 ns instead of 0.88 ns.
 
 Cause
 -----

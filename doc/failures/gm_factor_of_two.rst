@@ -1,7 +1,8 @@
 Replica gm read twice too high
 ==============================
 
-The first steady run at tt printed a replica gm of 380 uS against a target of
+The first steady run at tt (``signoff sim signoff/cgm_bias.toml steady --corner
+tt`` in the high range) printed a replica gm of 380 uS against a target of
 201.6 uS.
 
 Cause

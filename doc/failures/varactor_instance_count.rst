@@ -2,7 +2,8 @@ Transients too slow with many varactor units
 ============================================
 
 With CG drawn as 16 cap_var_lvt units of 500 um2 per core, 20 us of the core
-pair took 50 s of CPU and the whole steady bench over 7 minutes.
+pair (both cores with their resistors and start-up, ideal clocks) took 50 s of
+CPU, and the steady bench at tt took over 7 minutes.
 
 Cause
 -----
