@@ -6,7 +6,7 @@ vrange range_drive 0 pwl(0 0 1u {vdd} 10u {vdd} 10.0005u 0 22u 0 22.0005u {vdd})
 .control
 set num_threads=1
 save i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n) i(vsense_a) i(vsense_b)
-tran 2n 34u 8u 
+tran 2n 34u 8u
 wrdata range_step.txt i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n) i(vsense_a) i(vsense_b)
 .endc
 .end

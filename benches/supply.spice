@@ -6,7 +6,7 @@ vrange range_drive 0 pwl(0 0 1u {range_high*1.62} 24u {range_high*1.62} 25u {ran
 .control
 set num_threads=1
 save i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n) v(xdut.xpair.gate_p_a) v(xdut.xpair.src_a)
-tran 2n 30u 21.9u 
+tran 2n 30u 21.9u
 wrdata supply.txt i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n) v(xdut.xpair.gate_p_a) v(xdut.xpair.src_a)
 .endc
 .end
