@@ -39,18 +39,18 @@ C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=gate_n}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=src}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=src}
 T {M2, four units of M1 (K = 4), in its own deep n-well p-well with body on src to remove the body effect} -20 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MPA W=48 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=MPA W=47.7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {lab_pin.sym} 20 -430 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} -20 -400 0 0 {name=l22 lab=gate_p}
 C {lab_pin.sym} 20 -370 0 1 {name=l23 lab=drain_a}
 C {lab_pin.sym} 20 -400 0 1 {name=l24 lab=vdd}
-T {M2 branch, equal to MPB; lvt, W/L 24 so that the mirror fits 0.65 V of source-gate voltage at ss_hot, 1.62 V} -20 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MPX W=3.5 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+T {M2 branch, 0.6% under MPB to centre the high range between ss_hot and ff_cold; lvt, W/L 24 so that the mirror fits 0.65 V of source-gate voltage at ss_hot, 1.62 V} -20 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -400 0 0 {name=MPX W=3.8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {lab_pin.sym} 420 -430 0 1 {name=l29 lab=source_x}
 C {lab_pin.sym} 380 -400 0 0 {name=l30 lab=gate_p}
 C {lab_pin.sym} 420 -370 0 1 {name=l31 lab=drain_a}
 C {lab_pin.sym} 420 -400 0 1 {name=l32 lab=vdd}
-T {range unit, m = 51.5/48 in the low range, which runs at a quarter of the inversion level; m = 1 in the high range; each range centred on the replica gm over the corners} 380 -460 0 0 0.2 0.2 {}
+T {range unit, m = 51.5/48 in the low range, which runs at a quarter of the inversion level, and 47.7/48 in the high range; each range centred on the replica gm over the corners} 380 -460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -600 0 0 {name=MSW W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {lab_pin.sym} 420 -630 0 1 {name=l33 lab=vdd}
 C {lab_pin.sym} 380 -600 0 0 {name=l34 lab=range_high}
