@@ -88,7 +88,7 @@ def main():
     text(-400, -430, "Written by scripts/sc_res_schematic.py, edit that script and run it again")
 
     # ports, in symbol order
-    for index, net in enumerate(["vdd", "vss", "node", "con", "dis", "range_high"]):
+    for index, net in enumerate(["vdd", "vss", "node", "con", "dis", "range_high", "top1", "top2"]):
         out.append(f"C {{iopin.sym}} -400 {-400 + 20 * index} 0 0 {{name=p{index + 1} lab={net}}}")
 
     # range inverter

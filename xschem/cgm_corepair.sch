@@ -26,12 +26,15 @@ C {lab_pin.sym} -100 290 0 0 {name=l_xres_a_2 lab=src_a}
 C {lab_pin.sym} -100 310 0 0 {name=l_xres_a_3 lab=ph1}
 C {lab_pin.sym} -100 330 0 0 {name=l_xres_a_4 lab=ph2}
 C {lab_pin.sym} -100 350 0 0 {name=l_xres_a_5 lab=range_high}
-T {core A resistor connects on ph1} -60 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} -100 370 0 0 {name=l_xres_a_6 lab=top1_a}
+C {lab_pin.sym} -100 390 0 0 {name=l_xres_a_7 lab=top2_a}
+T {core A resistor connects on ph1} -60 420 0 0 0.2 0.2 {}
 C {cgm_startup.sym} 0 550 0 0 {name=xstart_a}
 C {lab_pin.sym} -100 520 0 0 {name=l_xstart_a_0 lab=vdd}
 C {lab_pin.sym} -100 540 0 0 {name=l_xstart_a_1 lab=vss}
 C {lab_pin.sym} -100 560 0 0 {name=l_xstart_a_2 lab=gate_n_a}
 C {lab_pin.sym} -100 580 0 0 {name=l_xstart_a_3 lab=gate_p_a}
+C {lab_pin.sym} -100 600 0 0 {name=l_xstart_a_4 lab=detect_a}
 C {cgm_core.sym} 600 0 0 0 {name=xcore_b}
 C {lab_pin.sym} 500 -60 0 0 {name=l_xcore_b_0 lab=vdd}
 C {lab_pin.sym} 500 -40 0 0 {name=l_xcore_b_1 lab=vss}
@@ -47,9 +50,12 @@ C {lab_pin.sym} 500 290 0 0 {name=l_xres_b_2 lab=src_b}
 C {lab_pin.sym} 500 310 0 0 {name=l_xres_b_3 lab=ph2}
 C {lab_pin.sym} 500 330 0 0 {name=l_xres_b_4 lab=ph1}
 C {lab_pin.sym} 500 350 0 0 {name=l_xres_b_5 lab=range_high}
-T {core B resistor connects on ph2, so the two ripples cancel in out} 540 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 370 0 0 {name=l_xres_b_6 lab=top1_b}
+C {lab_pin.sym} 500 390 0 0 {name=l_xres_b_7 lab=top2_b}
+T {core B resistor connects on ph2, so the two ripples cancel in out} 540 420 0 0 0.2 0.2 {}
 C {cgm_startup.sym} 600 550 0 0 {name=xstart_b}
 C {lab_pin.sym} 500 520 0 0 {name=l_xstart_b_0 lab=vdd}
 C {lab_pin.sym} 500 540 0 0 {name=l_xstart_b_1 lab=vss}
 C {lab_pin.sym} 500 560 0 0 {name=l_xstart_b_2 lab=gate_n_b}
 C {lab_pin.sym} 500 580 0 0 {name=l_xstart_b_3 lab=gate_p_b}
+C {lab_pin.sym} 500 600 0 0 {name=l_xstart_b_4 lab=detect_b}

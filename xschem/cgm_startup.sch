@@ -8,6 +8,7 @@ C {iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
 C {iopin.sym} -300 -340 0 0 {name=p3 lab=sense}
 C {iopin.sym} -300 -310 0 0 {name=p4 lab=kick}
+C {opin.sym} -300 -280 0 0 {name=p5 lab=detect}
 T {Zero-current detector} -300 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MU1 W=0.6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 220 -330 0 1 {name=l1 lab=vdd}

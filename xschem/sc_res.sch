@@ -13,6 +13,8 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=node}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=con}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=dis}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=range_high}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=top1}
+C {iopin.sym} -400 -260 0 0 {name=p8 lab=top2}
 T {range inverter, inv_1 size} -400 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -340 -120 0 0 {name=MP_range
 W=1

@@ -39,22 +39,22 @@ rforce node nref {rforce}
 vref nref 0 {vref}
 
 * plate and node probes
-iprobe1 0 xdut.top1 dc 0 ac {actop}
-iprobe2 0 xdut.top2 dc 0 ac {actop}
+iprobe1 0 top1 dc 0 ac {actop}
+iprobe2 0 top2 dc 0 ac {actop}
 iprobenode 0 node dc 0 ac {acnode}
 
-xdut vdd vss node con dis range_high sc_res
+xdut vdd vss node con dis range_high top1 top2 sc_res
 
 .ic v(node)={vstart}
 
 * Both plates float while con and dis are low. Without a nodeset the first Newton
 * step can throw the varactor model out of range, and ngspice prints errors.
-.nodeset v(node)=0 v(xdut.top1)=0 v(xdut.top2)=0
+.nodeset v(node)=0 v(top1)=0 v(top2)=0
 
 .save @m.xdut.xmcon2a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmcon2b.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xmcon2c.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmdis2a.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xmdis2b.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmdis2c.msky130_fd_pr__nfet_01v8[id]
-.save v(vdd) v(node) v(xdut.top1) v(xdut.top2) v(xdut.con2) v(xdut.dis2) i(vvdd) i(vcon) i(vdis)
+.save v(vdd) v(node) v(top1) v(top2) v(xdut.con2) v(xdut.dis2) i(vvdd) i(vcon) i(vdis)
 
 .control
 set num_threads=1
@@ -75,8 +75,8 @@ alterparam range=1
 alterparam actop=1
 reset
 ac lin 1 1e6 1e6
-let cs1 = real(imag(1/v(xdut.top1))/$omega)
-let cs2 = real(imag(1/v(xdut.top2))/$omega)
+let cs1 = real(imag(1/v(top1))/$omega)
+let cs2 = real(imag(1/v(top2))/$omega)
 let cs_high_now = cs1 + cs2
 let cs1_pf = cs1*1e12
 let cs2_pf = cs2*1e12
@@ -113,8 +113,8 @@ alterparam rforce=1e-3
 alterparam actop=1
 reset
 ac lin 1 1e3 1e3
-let ron_con1 = 1/real(1/v(xdut.top1))
-let ron_con2 = 1/real(1/v(xdut.top2))
+let ron_con1 = 1/real(1/v(top1))
+let ron_con2 = 1/real(1/v(top2))
 let tau_con_ns = ron_con1*$cs_low*1e9
 echo ron_con1_ohm = $&ron_con1
 echo ron_con2_ohm = $&ron_con2
@@ -124,8 +124,8 @@ alterparam con_dc=0
 alterparam dis_dc=$vsup
 reset
 ac lin 1 1e3 1e3
-let ron_dis1 = 1/real(1/v(xdut.top1))
-let ron_dis2 = 1/real(1/v(xdut.top2))
+let ron_dis1 = 1/real(1/v(top1))
+let ron_dis2 = 1/real(1/v(top2))
 echo ron_dis1_ohm = $&ron_dis1
 echo ron_dis2_ohm = $&ron_dis2
 alterparam dis_dc=0
@@ -187,7 +187,7 @@ foreach case 1 2 3 4
   meas tran node_early avg v(node) from=3u to=4u
   meas tran node_max max v(node) from=3u to=5u
   meas tran node_min min v(node) from=3u to=5u
-  meas tran top2_max max v(xdut.top2) from=3u to=5u
+  meas tran top2_max max v(top2) from=3u to=5u
   meas tran vdd_current avg i(vvdd) from=3u to=5u
   meas tran con_charge integ i(vcon) from=3.9999u to=4.003u
   meas tran dis_charge integ i(vdis) from=4.0249u to=4.028u
