@@ -5,6 +5,8 @@
 .param vcm=1.3
 
 * top level under test
+* The pair's own include is dropped once the netlist under test holds cgm_corepair.
+* Inner nets of the pair are named only as in cgmbias/probes.py.
 .include $ROOT/build/xschem/cgm_corepair.spice
 .include $ROOT/spice/cgm_bias.spice
 xdut vdd 0 clk range_pin iout1 iout2 iout3 iout4 cgm_bias
@@ -51,7 +53,7 @@ xsense_b sense_b sense_b 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.
 * Start them and the other varactor nets at zero, to keep Newton away from
 * the varactor model's cosh limit.
 .nodeset v(xdut.xpair.src_a)=0 v(xdut.xpair.src_b)=0
-.nodeset v(xdut.xpair.xres_a.top1)=0 v(xdut.xpair.xres_a.top2)=0
-.nodeset v(xdut.xpair.xres_b.top1)=0 v(xdut.xpair.xres_b.top2)=0
+.nodeset v(xdut.xpair.top1_a)=0 v(xdut.xpair.top2_a)=0
+.nodeset v(xdut.xpair.top1_b)=0 v(xdut.xpair.top2_b)=0
 .nodeset v(xdut.xpair.gate_n_a)=0 v(xdut.xpair.gate_n_b)=0
 .nodeset v(xdut.xdist.gate)=0 v(xdut.xdist.cascode_bias)=0

@@ -26,7 +26,7 @@ def transient_deck(setup):
     return f"""* start-up of cgm_bias under mismatch
 .include {setup['header']}
 .include {setup['netlist']}
-{bench.harness()}
+{bench.harness(setup)}
 .param vid={VID} half_period={HALF}
 vsupply supply 0 pwl(0 0 {RAMP} {vdd})
 vrange range_drive 0 pwl(0 0 {RAMP} {high * vdd})

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cgmbias import measure                      # noqa: E402
+from cgmbias import measure, probes              # noqa: E402
 from cgmbias.bench import FCK, emit              # noqa: E402
 from cgmbias.waveform import read_wrdata         # noqa: E402
 
@@ -17,7 +17,9 @@ PERIOD = 1 / FCK
 RAMP_END = 5e-6
 FINAL = (23e-6, 25e-6)
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
-VECTORS += ["v(xdut.xpair.gate_n_a)", "v(xdut.xpair.xstart_a.detect)", "v(vdd)"]
+GATE_N = probes.voltage("gate_n_a")
+DETECT = probes.voltage("detect_a")
+VECTORS += [GATE_N, DETECT, "v(vdd)"]
 
 
 def main():
@@ -36,14 +38,14 @@ def main():
     emit("settle_us", max(settles) * 1e6)
 
     # detector release against the core's own gate_n
-    detect = waves["v(xdut.xpair.xstart_a.detect)"]
+    detect = waves[DETECT]
     high = np.nonzero(detect > 0.5 * waves["v(vdd)"])[0]
     if len(high) == 0:
         raise measure.MeasureError("the start-up detector never asserted")
     release = high[-1]
     if release == len(time) - 1:
         raise measure.MeasureError("the start-up detector never released")
-    gate_n = waves["v(xdut.xpair.gate_n_a)"]
+    gate_n = waves[GATE_N]
     emit("release_us", time[release] * 1e6)
     emit("gate_n_at_release_v", gate_n[release])
     emit("gate_n_final_v", measure.window_mean(time, gate_n, PERIOD, *FINAL))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cgmbias import bench, measure                      # noqa: E402
+from cgmbias import bench, measure, probes              # noqa: E402
 from cgmbias.waveform import read_wrdata                # noqa: E402
 
 PERIOD = 1 / bench.FCK
@@ -17,8 +17,8 @@ GUARD = 4 * PERIOD
 VID = 0.01
 
 REPLICA_VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
-NODE_VECTORS = ["v(vdd)", "i(vsupply)", "v(iout1)", "v(xdut.xpair.src_a)",
-                "v(xdut.xpair.gate_n_a)", "v(xdut.xpair.gate_p_a)"]
+SRC, GATE_N, GATE_P = (probes.voltage(net) for net in ("src_a", "gate_n_a", "gate_p_a"))
+NODE_VECTORS = ["v(vdd)", "i(vsupply)", "v(iout1)", SRC, GATE_N, GATE_P]
 
 
 def transient_deck(setup):
@@ -29,7 +29,7 @@ def transient_deck(setup):
     return f"""* steady state of cgm_bias
 .include {setup['header']}
 .include {setup['netlist']}
-{bench.harness()}
+{bench.harness(setup)}
 .param vid={VID} half_period={HALF}
 vsupply supply 0 pwl(0 0 1u {vdd})
 vrange range_drive 0 pwl(0 0 1u {high * vdd})
@@ -87,9 +87,9 @@ def main():
 
     # design-review figures: replica tail, M2 drain-source voltage
     bench.emit("replica_tail_v", measure.window_mean(time, waves["v(iout1)"], PERIOD, start, stop))
-    src = measure.window_mean(time, waves["v(xdut.xpair.src_a)"], PERIOD, start, stop)
-    gate_n = measure.window_mean(time, waves["v(xdut.xpair.gate_n_a)"], PERIOD, start, stop)
-    gate_p = measure.window_mean(time, waves["v(xdut.xpair.gate_p_a)"], PERIOD, start, stop)
+    src = measure.window_mean(time, waves[SRC], PERIOD, start, stop)
+    gate_n = measure.window_mean(time, waves[GATE_N], PERIOD, start, stop)
+    gate_p = measure.window_mean(time, waves[GATE_P], PERIOD, start, stop)
     bench.emit("src_v", src)
     bench.emit("m2_vgs_v", gate_n - src)
     bench.emit("m2_vds_v", gate_p - src)

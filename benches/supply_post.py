@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cgmbias import measure                      # noqa: E402
+from cgmbias import measure, probes              # noqa: E402
 from cgmbias.bench import FCK, emit              # noqa: E402
 from cgmbias.waveform import read_wrdata         # noqa: E402
 
@@ -15,7 +15,9 @@ PERIOD = 1 / FCK
 LOW = (22e-6, 24e-6)
 HIGH = (28e-6, 30e-6)
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
-VECTORS += ["v(xdut.xpair.gate_p_a)", "v(xdut.xpair.src_a)"]
+GATE_P = probes.voltage("gate_p_a")
+SRC = probes.voltage("src_a")
+VECTORS += [GATE_P, SRC]
 
 
 def main():
@@ -33,7 +35,7 @@ def main():
     emit("change_pct", abs(measure.worst(changes)))
 
     # M2 drain-source voltage at the low supply
-    vds = waves["v(xdut.xpair.gate_p_a)"] - waves["v(xdut.xpair.src_a)"]
+    vds = waves[GATE_P] - waves[SRC]
     emit("m2_vds_low_supply_v", measure.window_mean(time, vds, PERIOD, *LOW))
 
 

@@ -6,8 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+from cgmbias import probes
+
 ROOT = Path(__file__).resolve().parent.parent
 FCK = 20e6
+PAIR_SCHEMATIC = ROOT / "build" / "xschem" / f"{probes.PAIR_CELL}.spice"
+PAIR_INCLUDE = f"$ROOT/build/xschem/{probes.PAIR_CELL}.spice"
 
 
 class BenchError(RuntimeError):
@@ -37,9 +41,17 @@ def corner():
     }
 
 
-def harness():
-    text = (ROOT / "benches" / "harness.spice").read_text()
-    return text.replace("$ROOT", str(ROOT))
+def defines(netlist_text, name):
+    return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", netlist_text, re.M | re.I) is not None
+
+
+def harness(setup):
+    """The shared harness, without its own copy of the pair when the netlist has one."""
+    lines = (ROOT / "benches" / "harness.spice").read_text().splitlines()
+    if defines(setup["netlist"].read_text(), probes.PAIR_CELL):
+        lines = [line for line in lines
+                 if not (line.lower().startswith(".include") and line.split()[-1] == PAIR_INCLUDE)]
+    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
 
 
 def subcircuit(netlist_text, name):
@@ -79,6 +91,72 @@ def probe_subcircuit(netlist_text, name, nets, probe_name):
     return "\n".join([first, *body[1:-1], f".ends {probe_name}"])
 
 
+def inner_nets(netlist_text, name):
+    """Nets of a subcircuit that are not its ports."""
+    body = subcircuit(netlist_text, name)
+    ports = {word for word in body[0].split()[2:] if "=" not in word}
+    nets = set()
+    for line in body[1:-1]:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        nets.update(word for word in words[1:] if "=" not in word)
+    return nets - ports
+
+
+def missing_probes(netlist_text):
+    """Names of the probe table that the pair in this netlist lacks."""
+    nets = inner_nets(netlist_text, probes.PAIR_CELL)
+    return [net for net in probes.NETS if net not in nets]
+
+
+def pair_source(netlist_text, schematic=PAIR_SCHEMATIC):
+    """The text holding the simulated cgm_corepair, and where it came from.
+
+    The netlist under test wins when it has the pair (drawn and extracted).
+    Otherwise the schematic pair is included beside its children.
+    """
+    if defines(netlist_text, probes.PAIR_CELL):
+        return netlist_text, "the netlist under test"
+    schematic = Path(schematic)
+    if not schematic.is_file():
+        raise BenchError(f"missing {schematic}; run make netlists")
+    return schematic.read_text(), str(schematic)
+
+
+def array_deck(setup, range_high, schematic=PAIR_SCHEMATIC):
+    """AC deck for the switched capacitance of core A's array, switches open."""
+    source, origin = pair_source(setup["netlist"].read_text(), schematic)
+    missing = missing_probes(source)
+    if missing:
+        raise BenchError(f"{probes.PAIR_CELL} in {origin} has no net "
+                         f"{', '.join(missing)}; label it at the pair level")
+    ports = [*probes.ARRAY_A, *probes.ARRAY_B, *probes.HELD]
+    probe = probe_subcircuit(source, probes.PAIR_CELL, ports, "cgm_corepair_probe")
+    top1, top2 = probes.ARRAY_A
+    second = 1 if range_high else 0
+    held = "\n".join(f"vhold_{net} {net} 0 0" for net in [*probes.ARRAY_B, *probes.HELD])
+    return f"""* switched capacitance of core A's array
+.include {setup['header']}
+.include {setup['netlist']}
+{probe}
+vsupply vdd 0 {{vdd}}
+vrange range 0 {range_high * setup['vdd']}
+vout out 0 0
+{held}
+vplate1 {top1} 0 dc 0 ac 1
+vplate2 {top2} 0 dc 0 ac {second}
+xpair vdd 0 0 0 range out {" ".join(ports)} cgm_corepair_probe
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let cs_f = -imag(i(vplate1) + {second}*i(vplate2)) / (2*pi*1e6)
+print cs_f
+.endc
+.end
+"""
+
+
 def run(deck, folder, name, timeout=900):
     """Run one deck in batch mode; any error fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -108,29 +186,8 @@ def measured(log, name):
 
 
 def array_capacitance(setup, range_high, folder):
-    """Switched capacitance of one array, switches open, from an AC run."""
-    netlist_text = setup["netlist"].read_text()
-    probe = probe_subcircuit(netlist_text, "sc_res", ["top1", "top2"], "sc_res_probe")
-    driven = "vtop2 top2 0 dc 0 ac 1" if range_high else "vtop2 top2 0 dc 0 ac 0"
-    deck = f"""* switched capacitance of the array
-.include {setup['header']}
-.include {setup['netlist']}
-{probe}
-vsupply vdd 0 {{vdd}}
-vrange range 0 {range_high * setup['vdd']}
-vnode node 0 0
-vtop1 top1 0 dc 0 ac 1
-{driven}
-xarray vdd 0 node 0 0 range top1 top2 sc_res_probe
-.control
-set num_threads=1
-ac lin 1 1meg 1meg
-let cs_f = -imag(i(vtop1) + {1 if range_high else 0}*i(vtop2)) / (2*pi*1e6)
-print cs_f
-.endc
-.end
-"""
-    log = run(deck, folder, f"array_range{range_high}")
+    """Switched capacitance of core A's array in the pair under test."""
+    log = run(array_deck(setup, range_high), folder, f"array_range{range_high}")
     capacitance = measured(log, "cs_f")
     if not 1e-12 < capacitance < 30e-12:
         raise BenchError(f"array capacitance {capacitance:g} F is not plausible")

@@ -1,0 +1,28 @@
+"""Probe nets of the core pair"""
+
+# Every net listed here is labelled at the cgm_corepair level, so it keeps its
+# name in the flat extraction. Benches reach the pair through these nets only.
+PAIR_CELL = "cgm_corepair"
+PAIR_PATH = "xdut.xpair"
+
+NETS = (
+    "src_a", "gate_n_a", "gate_p_a", "top1_a", "top2_a", "detect_a",
+    "src_b", "gate_n_b", "gate_p_b", "top1_b", "top2_b", "detect_b",
+)
+
+# plates of core A's array, then core B's
+ARRAY_A = ("top1_a", "top2_a")
+ARRAY_B = ("top1_b", "top2_b")
+
+# nodes held at zero while the array is measured
+HELD = ("src_a", "src_b")
+
+
+def path(net):
+    if net not in NETS:
+        raise KeyError(f"{net} is not in the probe table of {PAIR_CELL}")
+    return f"{PAIR_PATH}.{net}"
+
+
+def voltage(net):
+    return f"v({path(net)})"
