@@ -15,6 +15,9 @@ netlists: $(NETLISTS)
 $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py
 	$(PYTHON) scripts/netlist.py $(NETLIST_DIR) $*
 
+# the pair's netlist names its children's ports
+$(NETLIST_DIR)/cgm_corepair.spice: xschem/cgm_core.sym xschem/sc_res.sym xschem/cgm_startup.sym
+
 # measurement code tests
 test:
 	$(PYTHON) -m pytest tests
