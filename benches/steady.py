@@ -20,12 +20,36 @@ REPLICA_VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for si
 SRC, GATE_N, GATE_P = (probes.voltage(net) for net in ("src_a", "gate_n_a", "gate_p_a"))
 NODE_VECTORS = ["v(vdd)", "i(vsupply)", "v(iout1)", SRC, GATE_N, GATE_P]
 
+# core A's mirror, M2 and their cascodes
+MARGIN_DEVICES = {
+    "mpa": "pfet_01v8_lvt", "mpb": "pfet_01v8_lvt", "mpo": "pfet_01v8_lvt",
+    "mpca": "pfet_01v8_lvt", "mpcb": "pfet_01v8_lvt", "mpco": "pfet_01v8_lvt",
+    "mpn": "pfet_01v8_lvt", "m2a": "nfet_01v8", "mc2": "nfet_01v8_lvt",
+}
+
+
+def device_vector(device, quantity):
+    model = MARGIN_DEVICES[device]
+    return f"@m.xdut.xpair.xcore_a.x{device}.msky130_fd_pr__{model}[{quantity}]"
+
+
+def margin_vectors(setup):
+    """Drain-source and saturation voltages, on the schematic core only.
+
+    An extracted pair renumbers its devices, so these names exist only while
+    cgm_core is simulated from its schematic.
+    """
+    if not bench.defines(setup["netlist"].read_text(), "cgm_core"):
+        return []
+    return [device_vector(device, quantity)
+            for device in MARGIN_DEVICES for quantity in ("vds", "vdsat")]
+
 
 def transient_deck(setup):
     vdd = setup["vdd"]
     high = setup["range_high"]
     stop = (HALVES[-1] + 1) * HALF
-    saved = " ".join(REPLICA_VECTORS + NODE_VECTORS)
+    saved = " ".join(REPLICA_VECTORS + NODE_VECTORS + margin_vectors(setup))
     return f"""* steady state of cgm_bias
 .include {setup['header']}
 .include {setup['netlist']}
@@ -53,7 +77,8 @@ def main():
 
     # whole circuit to steady state
     bench.run(transient_deck(setup), folder, "steady")
-    waves = read_wrdata(folder / "steady.txt", REPLICA_VECTORS + NODE_VECTORS)
+    margins = margin_vectors(setup)
+    waves = read_wrdata(folder / "steady.txt", REPLICA_VECTORS + NODE_VECTORS + margins)
     time = waves["time"]
 
     # replica gm against fck*Cs
@@ -93,6 +118,15 @@ def main():
     bench.emit("src_v", src)
     bench.emit("m2_vgs_v", gate_n - src)
     bench.emit("m2_vds_v", gate_p - src)
+
+    # saturation margin of each mirror and cascode device
+    if not margins:
+        print("steady: device margins are printed for the schematic core only", file=sys.stderr)
+        return
+    for device in MARGIN_DEVICES:
+        vds = measure.window_mean(time, waves[device_vector(device, "vds")], PERIOD, start, stop)
+        vdsat = measure.window_mean(time, waves[device_vector(device, "vdsat")], PERIOD, start, stop)
+        bench.emit(f"margin_{device}_v", abs(vds) - abs(vdsat))
 
 
 if __name__ == "__main__":
