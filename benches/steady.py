@@ -29,8 +29,7 @@ MARGIN_DEVICES = {
 
 
 def device_vector(device, quantity):
-    model = MARGIN_DEVICES[device]
-    return f"@m.xdut.xpair.xcore_a.x{device}.msky130_fd_pr__{model}[{quantity}]"
+    return probes.device(device, MARGIN_DEVICES[device], quantity)
 
 
 def margin_vectors(setup):

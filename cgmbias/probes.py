@@ -17,6 +17,9 @@ ARRAY_B = ("top1_b", "top2_b")
 # nodes held at zero while the array is measured
 HELD = ("src_a", "src_b")
 
+# gates of each core's varactor load, started at zero in the operating point
+VARACTOR_GATES = ("gate_n_a", "gate_n_b")
+
 
 def path(net):
     if net not in NETS:
@@ -26,3 +29,13 @@ def path(net):
 
 def voltage(net):
     return f"v({path(net)})"
+
+
+# Devices of core A on the schematic only: an extracted pair renumbers its
+# devices, so these paths exist only while cgm_core is simulated from xschem.
+CORE_A = "xcore_a"
+
+
+def device(name, model, quantity):
+    """An operating-point quantity of one device of core A's schematic."""
+    return f"@m.{PAIR_PATH}.{CORE_A}.x{name}.msky130_fd_pr__{model}[{quantity}]"
