@@ -6,7 +6,7 @@ NETLIST_DIR = build/xschem
 NETLISTS = $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 CONFIGS = signoff/cgm_bias.toml
 
-.PHONY: all netlists test typical signoff clean
+.PHONY: all netlists test typical signoff modes crossings clean
 
 all: netlists
 
@@ -27,6 +27,12 @@ typical: netlists
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# mode changes at every corner, outside CI
+modes: netlists
+	@mkdir -p build/modes
+	signoff run benches/modes/modes.toml -j 3 > build/modes/signoff.log 2>&1; \
+	  status=$$?; cat build/modes/signoff.log; exit $$status
 
 clean:
 	rm -rf build
