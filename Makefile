@@ -34,5 +34,14 @@ modes: netlists
 	signoff run benches/modes/modes.toml -j 3 > build/modes/signoff.log 2>&1; \
 	  status=$$?; cat build/modes/signoff.log; exit $$status
 
+# block and whole-circuit runs at the crossings, outside CI
+crossings: netlists
+	@mkdir -p build/crossings
+	$(PYTHON) benches/crossings/blocks.py build/crossings/blocks > build/crossings/blocks.log 2>&1; \
+	  blocks=$$?; cat build/crossings/blocks.log; \
+	  signoff run benches/crossings/crossings.toml -j 3 > build/crossings/signoff.log 2>&1; \
+	  whole=$$?; cat build/crossings/signoff.log; \
+	  test $$blocks -eq 0 -a $$whole -eq 0
+
 clean:
 	rm -rf build
