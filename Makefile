@@ -6,7 +6,7 @@ NETLIST_DIR = build/xschem
 NETLISTS = $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 CONFIGS = signoff/cgm_bias.toml
 
-.PHONY: all netlists test typical signoff clean
+.PHONY: all netlists test typical signoff modes crossings clean
 
 all: netlists
 
@@ -30,6 +30,21 @@ typical: netlists
 signoff: netlists
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# mode changes at every corner, outside CI
+modes: netlists
+	@mkdir -p build/modes
+	signoff run benches/modes/modes.toml -j 3 > build/modes/signoff.log 2>&1; \
+	  status=$$?; cat build/modes/signoff.log; exit $$status
+
+# block and whole-circuit runs at the crossings, outside CI
+crossings: netlists
+	@mkdir -p build/crossings
+	$(PYTHON) benches/crossings/blocks.py build/crossings/blocks > build/crossings/blocks.log 2>&1; \
+	  blocks=$$?; cat build/crossings/blocks.log; \
+	  signoff run benches/crossings/crossings.toml -j 3 > build/crossings/signoff.log 2>&1; \
+	  whole=$$?; cat build/crossings/signoff.log; \
+	  test $$blocks -eq 0 -a $$whole -eq 0
 
 clean:
 	rm -rf build
