@@ -6,7 +6,7 @@ NETLIST_DIR = build/xschem
 NETLISTS = $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
 CONFIGS = signoff/cgm_bias.toml
 
-.PHONY: all netlists test typical signoff modes crossings clean
+.PHONY: all netlists test typical signoff modes crossings mc clean
 
 all: netlists
 
@@ -45,6 +45,14 @@ crossings: netlists
 	  signoff run benches/crossings/crossings.toml -j 3 > build/crossings/signoff.log 2>&1; \
 	  whole=$$?; cat build/crossings/signoff.log; \
 	  test $$blocks -eq 0 -a $$whole -eq 0
+
+# start-up under mismatch with 60 fixed seeds a range at ss_cold, outside CI
+MC_SAMPLES ?= 60
+mc: netlists
+	@mkdir -p build/mc
+	signoff sim signoff/cgm_bias.toml startup_mc --corner ss_cold --samples $(MC_SAMPLES) \
+	  -j 3 --out build/signoff/mc > build/mc/signoff.log 2>&1; \
+	  status=$$?; cat build/mc/signoff.log; exit $$status
 
 clean:
 	rm -rf build

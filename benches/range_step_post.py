@@ -17,7 +17,7 @@ PERIOD = 1 / FCK
 HALF = 200e-9
 VID = 0.01
 GUARD = PERIOD
-STEPS = [(10e-6, 22e-6, "low"), (22e-6, 34e-6, "high")]
+STEPS = [(10e-6, 17e-6, "low"), (17e-6, 25e-6, "high")]
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 VECTORS += ["i(vsense_a)", "i(vsense_b)"]
 

@@ -136,8 +136,10 @@ def array_deck(setup, range_high, schematic=PAIR_SCHEMATIC):
     top1, top2 = probes.ARRAY_A
     second = 1 if range_high else 0
     held = "\n".join(f"vhold_{net} {net} 0 0" for net in [*probes.ARRAY_B, *probes.HELD])
-    # The varactor gates float at the start of the operating point search; start them
-    # at zero, as the harness does, to keep Newton away from the model's cosh limit.
+    # The varactor gates float at the start of the operating point search. Plain Newton
+    # from there can reach the varactor model's cosh limit, and its error line voids the
+    # run even when ngspice recovers, so the search starts with gmin stepping
+    # (noopiter) from the varactor gates at zero.
     nodesets = " ".join(f"v(xpair.{net})=0" for net in probes.VARACTOR_GATES)
     return f"""* switched capacitance of core A's array
 .include {setup['header']}
@@ -147,6 +149,7 @@ vsupply vdd 0 {{vdd}}
 vrange range 0 {range_high * setup['vdd']}
 vout out 0 0
 {held}
+.option noopiter
 .nodeset {nodesets}
 vplate1 {top1} 0 dc 0 ac 1
 vplate2 {top2} 0 dc 0 ac {second}

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Block testbenches at the crossings"""
 
+import os
 import re
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-COMBINED = "/opt/pdk/sky130A/libs.tech/combined"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 BLOCKS = ["clk_nov", "sc_res", "bias_dist"]
 WORKERS = 3
 

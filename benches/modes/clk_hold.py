@@ -69,6 +69,8 @@ def transient_deck(setup, level):
 .include {setup['header']}
 .include {setup['netlist']}
 {harness}
+* Truncation tolerance 30, as in the start-up benches, to shorten these long runs.
+.option trtol=30
 .param vid=0 half_period=1u
 vsupply supply 0 pwl(0 0 {RAMP} {vdd})
 vrange range_drive 0 pwl(0 0 {RAMP} {high * vdd})

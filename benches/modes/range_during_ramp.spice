@@ -1,5 +1,7 @@
 * cgm_bias with range_high switched halfway up the supply ramp
 .include $ROOT/benches/harness.spice
+* Truncation tolerance 30, as in the start-up benches, to shorten these long runs.
+.option trtol=30
 .param vid=0 half_period=1u
 
 * The range pin starts in the other range, follows the supply, and switches

@@ -1,5 +1,7 @@
 * cgm_bias from a 50 us supply ramp
 .include $ROOT/benches/harness.spice
+* Truncation tolerance 30, as in the start-up benches, to shorten these long runs.
+.option trtol=30
 .param vid=0 half_period=1u
 vsupply supply 0 pwl(0 0 50u {vdd})
 vrange range_drive 0 pwl(0 0 50u {range_high*vdd})

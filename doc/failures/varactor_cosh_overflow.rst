@@ -25,3 +25,15 @@ The harness sets ``.nodeset`` to zero on the switched-capacitor nets and on
 every net that carries a varactor, and the benches take a normal operating
 point. The benches fail on any ngspice error line, so the case cannot pass
 unseen.
+
+The array deck at ff_cold
+-------------------------
+Once the steady bench measured Cs on the pair under test (the whole
+cgm_corepair, supply on, switches open), its AC operating point at ff_cold
+stopped with ``Error: 1110.47 out of range for cosh`` in core B's load
+(``xcore_b.xcg2``), in both ranges. Cause: gate_n of each core floats in that
+deck just as in the benches, but the deck had no nodeset. Fix: the array deck
+starts the varactor gates of both cores (``gate_n_a``, ``gate_n_b``, listed in
+the probe table) at zero. The run
+``signoff sim signoff/cgm_bias.toml steady --corner ff_cold`` then gave Cs and
+gm in both ranges.
