@@ -1,8 +1,8 @@
 * start-up of cgm_bias from a 5 us supply ramp
 .include $ROOT/benches/harness.spice
 * Truncation tolerance 30 (kit default 7) cuts the run's CPU time by a third.
-* Its gm figures stayed within 0.1% of the default run at every corner; the
-* steady and supply benches keep the default.
+* Its figures stayed within 0.1% of gm of a run at the default tolerance (see
+* Tolerances in the Benches document); steady and supply keep the default.
 .option trtol=30
 .param vid=0 half_period=1u
 vsupply supply 0 pwl(0 0 5u {vdd})

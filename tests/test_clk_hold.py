@@ -12,7 +12,7 @@ import clk_hold                                          # noqa: E402
 from cgmbias.measure import MeasureError                 # noqa: E402
 from cgmbias.waveform import WaveformError, read_wrdata  # noqa: E402
 
-TIME = np.arange(12.9e-6, 52e-6 + 1e-9, 5e-9)
+TIME = np.arange(clk_hold.SETTLED[0] - 0.1e-6, clk_hold.STOP + 1e-9, 5e-9)
 
 
 def waves_of(tail):

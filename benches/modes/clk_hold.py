@@ -15,11 +15,11 @@ DELAY = 0.2e-9
 EDGE = 0.5e-9
 HIGH_TIME = 24.5e-9
 RAMP = 5e-6
-HOLD_START = 15e-6
-HOLD_STOP = 35e-6
-SETTLED = (13e-6, 15e-6)
-FINAL = (50e-6, 52e-6)
-STOP = 52e-6
+HOLD_START = 20e-6
+HOLD_STOP = 40e-6
+SETTLED = (18e-6, 20e-6)
+FINAL = (55e-6, 57e-6)
+STOP = 57e-6
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 HARNESS_CLOCK = re.compile(r"^vclock_in clock_in 0 pulse\(.*\)$", re.M)
 
@@ -61,7 +61,7 @@ def transient_deck(setup, level):
     saved = " ".join(VECTORS)
 
     # swap the harness clock for the held one
-    harness, count = HARNESS_CLOCK.subn(lambda match: clock_source(level, vdd), bench.harness())
+    harness, count = HARNESS_CLOCK.subn(lambda match: clock_source(level, vdd), bench.harness(setup))
     if count != 1:
         raise bench.BenchError("the harness has no single vclock_in pulse line to replace")
 

@@ -32,8 +32,12 @@ Once the steady bench measured Cs on the pair under test (the whole
 cgm_corepair, supply on, switches open), its AC operating point at ff_cold
 stopped with ``Error: 1110.47 out of range for cosh`` in core B's load
 (``xcore_b.xcg2``), in both ranges. Cause: gate_n of each core floats in that
-deck just as in the benches, but the deck had no nodeset. Fix: the array deck
-starts the varactor gates of both cores (``gate_n_a``, ``gate_n_b``, listed in
-the probe table) at zero. The run
-``signoff sim signoff/cgm_bias.toml steady --corner ff_cold`` then gave Cs and
-gm in both ranges.
+deck just as in the benches, and plain Newton from there tried several hundred
+volts. ngspice then recovered by gmin stepping, but the error line voids the
+run. Starting the varactor gates at zero with ``.nodeset`` moved the failure to
+ff_hot in the low range (``Error: -1478.47 out of range for cosh``). Fix: the
+array deck sets ``.option noopiter``, so the operating point search begins
+with gmin stepping, and keeps the nodeset on ``gate_n_a`` and ``gate_n_b``
+(listed in the probe table). The saved array decks of ff_cold and ff_hot in
+both ranges and of tt in the low range then gave Cs with no error line, and
+the steady bench ran at every corner.
