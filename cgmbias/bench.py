@@ -136,21 +136,17 @@ def array_deck(setup, range_high, schematic=PAIR_SCHEMATIC):
     top1, top2 = probes.ARRAY_A
     second = 1 if range_high else 0
     held = "\n".join(f"vhold_{net} {net} 0 0" for net in [*probes.ARRAY_B, *probes.HELD])
-    # The varactor gates float at the start of the operating point search. Plain Newton
-    # from there can reach the varactor model's cosh limit, and its error line voids the
-    # run even when ngspice recovers, so the search starts with gmin stepping
-    # (noopiter) from the varactor gates at zero.
-    nodesets = " ".join(f"v(xpair.{net})=0" for net in probes.VARACTOR_GATES)
+
+    # Hold the supply at zero. Every net then sits at 0 V with the switches open, as
+    # in operation, and the operating point cannot reach the varactor model's cosh limit.
     return f"""* switched capacitance of core A's array
 .include {setup['header']}
 .include {setup['netlist']}
 {probe}
-vsupply vdd 0 {{vdd}}
-vrange range 0 {range_high * setup['vdd']}
+vsupply vdd 0 0
+vrange range 0 0
 vout out 0 0
 {held}
-.option noopiter
-.nodeset {nodesets}
 vplate1 {top1} 0 dc 0 ac 1
 vplate2 {top2} 0 dc 0 ac {second}
 xpair vdd 0 0 0 range out {" ".join(ports)} cgm_corepair_probe

@@ -17,10 +17,6 @@ ARRAY_B = ("top1_b", "top2_b")
 # nodes held at zero while the array is measured
 HELD = ("src_a", "src_b")
 
-# gates of each core's varactor load, started at zero in the operating point
-VARACTOR_GATES = ("gate_n_a", "gate_n_b")
-
-
 def path(net):
     if net not in NETS:
         raise KeyError(f"{net} is not in the probe table of {PAIR_CELL}")

@@ -86,14 +86,14 @@ def test_high_range_reads_both_plates():
     deck = bench.array_deck(setup_for(EXTRACTED), 1)
     assert "vplate2 top2_a 0 dc 0 ac 1" in deck
     assert "i(vplate1) + 1*i(vplate2)" in deck
-    assert "vrange range 0 1.8" in deck
+    assert "vsupply vdd 0 0" in deck
 
 
 def test_low_range_reads_the_first_plate_alone():
     deck = bench.array_deck(setup_for(EXTRACTED), 0)
     assert "vplate2 top2_a 0 dc 0 ac 0" in deck
     assert "i(vplate1) + 0*i(vplate2)" in deck
-    assert "vrange range 0 0" in deck
+    assert "vsupply vdd 0 0" in deck
 
 
 def test_deck_without_the_schematic_pair_fails(tmp_path):

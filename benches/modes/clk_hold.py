@@ -18,8 +18,8 @@ RAMP = 5e-6
 HOLD_START = 20e-6
 HOLD_STOP = 40e-6
 SETTLED = (18e-6, 20e-6)
-FINAL = (55e-6, 57e-6)
-STOP = 57e-6
+FINAL = (60e-6, 62e-6)
+STOP = 62e-6
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 HARNESS_CLOCK = re.compile(r"^vclock_in clock_in 0 pulse\(.*\)$", re.M)
 
@@ -100,9 +100,9 @@ def figures(waves):
         highest.append(100.0 * float(averaged[held].max()) / settled)
         lowest.append(100.0 * float(averaged[held].min()) / settled)
 
-        # recovery after the clock returns
+        # recovery to the value before the hold
         final = measure.window_mean(time, tail, PERIOD, *FINAL)
-        recoveries.append(measure.settle_time(centres, averaged, final, 0.01, HOLD_STOP))
+        recoveries.append(measure.settle_time(centres, averaged, settled, 0.01, HOLD_STOP))
         if k == 1:
             first = {"settled_ua": settled * 1e6, "final_ua": final * 1e6}
     return {**first, "hold_max_pct": max(highest), "hold_min_pct": min(lowest),

@@ -35,9 +35,12 @@ stopped with ``Error: 1110.47 out of range for cosh`` in core B's load
 deck just as in the benches, and plain Newton from there tried several hundred
 volts. ngspice then recovered by gmin stepping, but the error line voids the
 run. Starting the varactor gates at zero with ``.nodeset`` moved the failure to
-ff_hot in the low range (``Error: -1478.47 out of range for cosh``). Fix: the
-array deck sets ``.option noopiter``, so the operating point search begins
-with gmin stepping, and keeps the nodeset on ``gate_n_a`` and ``gate_n_b``
-(listed in the probe table). The saved array decks of ff_cold and ff_hot in
-both ranges and of tt in the low range then gave Cs with no error line, and
-the steady bench ran at every corner.
+ff_hot in the low range (``Error: -1478.47 out of range for cosh``), and
+starting the search with gmin stepping (``.option noopiter``) still failed in
+10 of the 120 seeds of ``make mc`` at ss_cold, during the gmin steps.
+
+Fix: the array deck holds the supply and the range pin at zero. Every net of
+the pair then sits at 0 V, so the operating point is found at once, and the
+switches are open as they are in operation with both phases low. Against the
+deck at full supply, Cs moved by 0.01 to 0.04% on four saved decks of ss_cold
+(two seeds in each range), including the seed that had failed.
