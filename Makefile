@@ -48,10 +48,11 @@ crossings: netlists
 
 # start-up under mismatch with 60 fixed seeds a range at ss_cold, outside CI
 MC_SAMPLES ?= 60
+MC_JOBS ?= 3
 mc: netlists
 	@mkdir -p build/mc
 	signoff sim signoff/cgm_bias.toml startup_mc --corner ss_cold --samples $(MC_SAMPLES) \
-	  -j 3 --out build/signoff/mc > build/mc/signoff.log 2>&1; \
+	  -j $(MC_JOBS) --out build/signoff/mc > build/mc/signoff.log 2>&1; \
 	  status=$$?; cat build/mc/signoff.log; exit $$status
 
 clean:

@@ -31,12 +31,14 @@ the varactor model. No bench reuses the result of another.
        between 14 and 18 us, whole clock periods after a 200 ns guard),
        ``ripple_pct`` (largest peak-to-peak of any clock period of any output
        current, in percent of its mean), ``power_mw`` (from the vdd pin),
-       ``replica_tail_v``, ``src_v``, ``m2_vgs_v`` and ``m2_vds_v``
+       ``replica_tail_v``, ``src_v``, ``m2_vgs_v``, ``m2_vds_v``, and on the
+       schematic core ``margin_<device>_v`` for core A's mirror, cascodes,
+       MPN, M2 and MC2 (source-drain voltage less saturation voltage)
    * - ``supply``
-     - 1.62 V until 24 us, then a 1 us step to 1.98 V, at the corner's process
-       and temperature. The start-up from 1.62 V is still moving at 16 us, so
-       the first window waits until 22 us.
-     - ``change_pct`` (worst output, mean of 22 to 24 us against 28 to 30 us),
+     - 1.62 V until 20 us, then a 1 us step to 1.98 V, at the corner's process
+       and temperature. At ff_hot in the low range the start-up from 1.62 V
+       still moves 0.1% at 16 us, so the first window waits until 18 us.
+     - ``change_pct`` (worst output, mean of 18 to 20 us against 24 to 26 us),
        ``m2_vds_low_supply_v``
    * - ``startup``
      - 5 us supply ramp, then 20 us
@@ -45,7 +47,7 @@ the varactor model. No bench reuses the result of another.
        ``release_us``, ``gate_n_at_release_v``, ``gate_n_final_v``,
        ``detect_final_v``
    * - ``range_step``
-     - high range until 10 us, low range until 22 us, high range until 34 us.
+     - high range until 10 us, low range until 17 us, high range until 25 us.
        The replica square wave has 200 ns halves, so gm is read every 400 ns.
      - ``settle_us`` (until every replica gm stays within 1% of its mean over
        the last 1 us of the range), ``overshoot_pct`` (of each core's current,
@@ -55,6 +57,13 @@ the varactor model. No bench reuses the result of another.
        either side of ramp end + 10 us
      - ``gm_error_pct`` against fck·Cs, ``out_mismatch_pct`` (outputs 1 and
        2, in percent of their mean)
+
+The nets of the pair that a bench reaches are named only in
+``cgmbias/probes.py``, and each is labelled at the cgm_corepair level, so the
+same names hold in the schematic and in a flat extraction. The array deck
+holds the pair's supply at zero, so that every net sits at 0 V with the
+switches open, because an operating point at full supply can reach the
+varactor model's cosh limit.
 
 The gm, ripple, settling and overshoot figures come from ``cgmbias/measure.py``,
 whose tests are in ``tests/``. A bench fails on any ngspice error line, on a
@@ -69,3 +78,116 @@ designed. Each loads the kit's combined library at one corner and prints its
 figures. Run one after ``make netlists``, for example::
 
     ngspice -b benches/blocks/clk_nov_tb.spice
+
+Tolerances
+----------
+
+The steady and supply benches run at the kit's default transient tolerances.
+The startup, range_step and startup_mc benches set ``trtol=30``, because their
+figures are settling times and gm values that hold at that tolerance. Each
+setting was compared with the default on copies of the tree that differed only
+in the option, in runs of ``signoff sim signoff/cgm_bias.toml`` at the five
+corners in both ranges. A change is taken only where gm stays within 0.1% and
+ripple within 10% of the default run.
+
+.. list-table:: steady bench against the default tolerance
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Setting
+     - Largest gm change
+     - Largest ripple change
+     - Ripple cases over 10%
+   * - trtol 50, step limit 10 ns
+     - 0.118% (ss_hot, high)
+     - 36% (tt, low)
+     - 3 of 10
+   * - step limit 10 ns
+     - 0.006% (ff_hot, high)
+     - 27% (ss_cold, low)
+     - 6 of 9
+   * - trtol 20
+     - 0.110% (ff_cold, low)
+     - 20% (ff_cold, low)
+     - 3 of 10
+   * - trtol 30
+     - 0.091% (ss_cold, high)
+     - 33% (ff_hot, low)
+     - 2 of 10
+
+No setting held the ripple, so the steady bench keeps the default. The
+ripple of the low range (0.003 to 0.007%) is close to the solver's own
+resolution. Two runs at ``reltol=1e-4`` read 0.0042% at ff_hot and 0.0067% at
+ff_cold in the low range, where the default run reads 0.0035% and 0.0052% and
+trtol 30 reads 0.0046% and 0.0066%, so the default is the farther of the two
+there. The step-limit run at ff_hot in the low range stopped on the varactor
+error of the array deck, since fixed, so that setting has nine cases.
+
+For the other benches, trtol 30 moved the range_step gm by at most 0.074%
+(ss_cold, high range), the startup_mc gm by at most 0.063% (two seeds in each
+range at ss_cold) and the final startup current by at most 0.07%, and left
+every settling time within 0.07 us of the default. On the supply
+bench it moved the low-supply current at ss_cold in the high range by 0.18%
+and the change from 1.63 to 1.84%, so the supply bench keeps the default.
+trtol 30 with a 10 ns step limit stopped at ff_cold in the high range with
+``Timestep too small`` during the supply ramp and was not used.
+
+Run time
+--------
+
+The budget of the whole ``.ci/run`` is 100 CPU-minutes of user time, and 150 s
+of CPU for each transient run. It is not met yet. The clean-clone ``.ci/run``
+of commit b280fce spent 154.6 CPU-minutes of user time and 20.0 minutes of
+wall time on 8 cores, 1197 s of it in ``signoff run signoff/cgm_bias.toml``.
+The table gives the time of each run in that sign-off, from the first to the
+last file of its run folder, with eight runs in parallel. Run alone at tt, a
+run is about a quarter shorter (supply 221 s over 30 us, startup and
+range_step 188 s at the default tolerance).
+
+.. list-table:: Runs of the sign-off
+   :header-rows: 1
+   :widths: 20 12 22 22 24
+
+   * - Bench
+     - Runs
+     - Mean a run
+     - Longest run
+     - Sum
+   * - steady
+     - 10
+     - 183 s
+     - 206 s
+     - 1832 s
+   * - supply
+     - 10
+     - 239 s
+     - 256 s
+     - 2391 s
+   * - startup
+     - 5
+     - 165 s
+     - 181 s
+     - 823 s
+   * - range_step
+     - 5
+     - 172 s
+     - 182 s
+     - 861 s
+   * - startup_mc
+     - 40
+     - 85 s
+     - 110 s
+     - 3417 s
+
+Three attempts on the tolerances are recorded under Tolerances above: trtol 50
+with a 10 ns step limit, the step limit alone, and trtol 20 or 30. Each moved
+the ripple of the steady bench by more than 10% somewhere, so only the benches
+without a ripple figure took trtol 30. The supply step moved from 24 to 20 us
+and the range steps from 10 and 22 us to 10 and 17 us. The whole ``.ci/run``
+had spent 165 CPU-minutes at the previous review, on the earlier circuit.
+
+The runs at ``reltol=1e-4`` show that the low-range ripple of the default run
+is itself 18 to 23% away from the tighter figure at ff_hot and ff_cold, while
+trtol 30 is within 10% of it. A comparison of trtol 30 against such runs at
+every corner, for the steady and supply benches, has not been made yet, and
+the drawn pair and the model bench will add runs of their own.

@@ -84,3 +84,90 @@ column names the bench and the figure that shows the fix.
      - Each run is budgeted at 150 s, the count includes the extracted and
        model runs, and no bench caches another's operating point.
      - the signoff wall time in the CI log, recorded in the README
+
+Review of the first build
+-------------------------
+
+The first build ran at every corner and was reviewed again on its measured
+figures. The findings R1 to R8 below were fixed in the schematics and benches,
+except R4 and R5, which concern the drawn pair and stay open until it is
+drawn. Unless a row says otherwise, each figure comes from the sign-off run of
+``.ci/run`` on a clean clone (``signoff run signoff/cgm_bias.toml``, schematic
+netlists), whose log the README names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Shown by
+   * - R1
+     - ss_hot, 1.62 V, high range. The cascode bias vcp of the core mirror fell
+       to 0.23 V, MPCB went into triode and drain_a and drain_b were 36 mV
+       apart.
+     - The mirror devices are pfet_01v8_lvt at W/L 24 (MPA 47.7/2, MPB and MPO
+       48/2), the cascodes 48/1 with their bodies on their own sources, and
+       the bias diode MBP 5.5/4 fed by MBN 3.5/4, so vcp sits between the
+       cascodes' and the mirror's saturation limits.
+     - ``steady`` prints ``margin_<device>_v`` (source-drain voltage less the
+       saturation voltage) for MPA, MPB, MPO, the three cascodes, MPN, M2 and
+       MC2. At ss_cold and ss_hot in both ranges the smallest is 0.044 V (MPA,
+       ss_cold, low range). At ff_hot, 1.98 V, MPCA sits 0.11 V inside triode
+       in the high range and 0.04 V in the low range. It only shifts drain_a,
+       and gm there is within -1.6% and +3.5%.
+   * - R2
+     - Every corner. M2's drain followed vdd, and the output current moved 1.7
+       to 4.1% over 1.62 to 1.98 V.
+     - MC2, an nfet_01v8_lvt cascode of 28/1, sits in M2's pocket with its body
+       on src. Its gate vcn comes from MBD, a 1.5/4 diode fed with a quarter of
+       the core current by MPN. The attempts are in the failure note on
+       supply sensitivity (Output current follows the supply).
+     - ``supply`` at every corner in both ranges, worst 1.63% (ss_cold, high
+       range) against 2%. The new bias
+       branch has no current while the core is off, and the kick on gate_p
+       turns MPN on with the mirror. Every start-up run starts from zero
+       supply (``startup`` at five corners, ``startup_mc`` with 20 seeds in
+       each range).
+   * - R3
+     - Any run on a flat extraction. The Cs probe, the nodesets and the saved
+       detector net reached into child cells by path.
+     - The nets that benches reach are labelled at the cgm_corepair level
+       (top1_a, top2_a, detect_a, gate_n_a and their core B twins) and listed
+       once in ``cgmbias/probes.py``. Cs is measured on the netlist under test,
+       the drawn pair once it exists.
+     - ``tests/test_probes.py`` fails when a listed net is missing from either
+       form of the pair netlist or when a bench names a path of its own.
+       ``steady`` prints ``cs_pf`` from the netlist under test.
+   * - R4
+     - Drawing. The top plate of cap_mim_m3_1 is met4, the bottom plate of
+       cap_mim_m3_2, so stacking CB on Cs shorts top1 to vss.
+     - Open until the pair is drawn.
+     - LVS of cgm_corepair.
+   * - R5
+     - Silicon. M1 and M2 cannot share a diffusion strip, and sa and sb were
+       zero in every run.
+     - Open until the pair is drawn.
+     - The layout script and ``steady`` at ff_cold with the drawn sa and sb.
+   * - R6
+     - CI on a 2-core machine would pass its 120-minute limit.
+     - The supply bench steps at 20 us in place of 24 us, the range step
+       ends at 25 us in place of 34 us, and the startup, range_step and
+       startup_mc benches run at trtol 30. The steady and supply benches keep
+       the kit's default tolerance.
+     - Not met. The clean-clone ``.ci/run`` spent 154.6 CPU-minutes (user
+       time), and supply runs take about 240 s each with eight runs in
+       parallel. The attempts and the figures are under Run time in the
+       Benches document, and the item stays in ``signoff/pending``.
+   * - R7
+     - gm_accuracy. +8.9% at ff_cold and -7.9% at ss_hot in the high range.
+     - After R1 and R2 each range was centred again (MPA 47.7/2, MPX 3.8/2).
+       The worst error stayed inside ±8%, so the unit device was not widened.
+     - ``steady``. High range -6.79% at ss_hot and +6.62% at ff_cold, low
+       range -3.25% at ss_cold and +3.49% at ff_hot.
+   * - R8
+     - The slow filter corner is res high and hot, not cold.
+     - The locked ss_hot corner (res high, 125 C) is the slow filter's case.
+     - ``startup`` at ss_hot settles 9.66 us after the end of the ramp,
+       against 15 us.

@@ -20,24 +20,28 @@ Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a
 
 ## Results
 
-The figures below come from the schematic netlists (no layout is drawn yet), in one `signoff run signoff/cgm_bias.toml` on 8 cores. In `.ci/run` on a clean clone the sign-off took 1134 s and the whole of CI about 23 minutes. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner. A figure marked as a miss stands in `signoff/pending` with its reason.
+The figures below come from the schematic netlists (the pair is not drawn yet), in the sign-off of the clean-clone `.ci/run` of commit b280fce on 2026-12-24, whose log is `build/signoff_cgm_bias.log`. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner on the netlist under test. The margin is the distance from the worst figure to the nearest limit, in the row's unit.
 
-| Row | Limit | Worst figure | Where | Source |
-| --- | --- | --- | --- | --- |
-| function_typical | ±10% | +0.92% (high range), -0.25% (low range) | tt | schematic |
-| gm_accuracy | ±10% | +8.93% (ff_cold, high), -7.94% (ss_hot, high) | every corner, both ranges | schematic |
-| ripple | 1% pk-pk | 0.014% | ss_cold, high range | schematic |
-| ripple_stretch | 0.3% pk-pk | 0.014% | ss_cold, high range | schematic |
-| power | 1.0 mW | 0.335 mW | tt, high range | schematic |
-| supply | 2% | 4.14%, a miss | ss_hot, high range | schematic |
-| startup | 15 us | 9.78 us | ff_hot, low range | schematic |
-| range_settle | 10 us | 3.6 us | ss_cold, ss_hot, ff_hot | schematic |
-| loop_stability | 10% | 0.39% | ff_hot | schematic |
-| startup_mismatch | ±15%, 20 seeds | -5.40% | ss_cold, low range, seed 4 | schematic |
-| mismatch_stretch | 1% sigma | 0.72% | ss_cold, low range | schematic |
-| model_agreement | 3% | not built | | |
+| Row | Limit | Worst figure | Corner | Margin | Source |
+| --- | --- | --- | --- | --- | --- |
+| function_typical | ±10% | -0.82% (+0.33% in the high range) | tt, low range | 9.18 points | schematic |
+| gm_accuracy | ±10% | -6.79% (+6.62% at ff_cold) | ss_hot, high range | 3.21 points | schematic |
+| ripple | 1% pk-pk | 0.030% | ss_cold, high range | 0.970 points | schematic |
+| ripple_stretch | 0.3% pk-pk | 0.030% | ss_cold, high range | 0.270 points | schematic |
+| power | 1.0 mW | 0.354 mW | tt, high range | 0.646 mW | schematic |
+| supply | 2% | 1.63% | ss_cold, high range | 0.37 points | schematic |
+| startup | 15 us | 10.36 us | ff_hot, low range | 4.64 us | schematic |
+| range_settle | 10 us | 3.6 us | ss_cold | 6.4 us | schematic |
+| loop_stability | 10% | 0.38% | ff_hot | 9.62 points | schematic |
+| startup_mismatch | ±15%, 20 seeds a range | -8.36% | ss_cold, low range, sample 4 | 6.64 points | schematic |
+| mismatch_stretch | 1% sigma | 0.66% | ss_cold, low range, 20 samples | 0.34 points | schematic |
+| model_agreement | 3% | not built | | | |
 
-The same run printed the figures of the design review. At ss_hot in the high range the replica tail sits at 0.35 V and M2 keeps 0.43 V of drain-source voltage at 1.62 V (DR1, DR4). The start-up detector released 4.8 to 6.3 us after the start of the 5 us ramp with gate_n 0.41 to 0.57 V, below its final value of 0.61 to 0.70 V, and its output ends within 3.3 mV of vss at every corner (DR5).
+The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowest bias_dist filter, settles 9.66 us after the ramp ends in the same run, against 15 us.
+
+The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um and L = 4 um, because the generator holds gm at fck·Cs for that device only.
+
+CI run time: that `.ci/run` spent 154.6 CPU-minutes of user time and 20.0 minutes of wall time on 8 cores (`time` and the CPU line at the end of its log). This is above the budget of 100 CPU-minutes, which stays open in `signoff/pending`, and the runs are listed under Run time in `doc/benches.rst`.
 
 ## Pins
 
@@ -52,7 +56,7 @@ The same run printed the figures of the design review. At ss_hot in the high ran
 
 | Cell | Source | Content |
 | --- | --- | --- |
-| cgm_core | `xschem/cgm_core.sch` | M1 and the four units of M2 (body on its source), wide-swing cascoded pfet_01v8_lvt mirror with the range-switched unit, cascode bias, CG |
+| cgm_core | `xschem/cgm_core.sch` | M1 and the four units of M2 (body on its source), the cascode MC2 in M2's pocket with its bias branch MPN and MBD, wide-swing cascoded pfet_01v8_lvt mirror with the range-switched unit, cascode bias, CG |
 | sc_res | `xschem/sc_res.sch` (written by `scripts/sc_res_schematic.py`) | two 5 pF halves of Cs with equal connect and discharge switches, range gating, CB |
 | clk_nov | `xschem/clk_nov.sch` (written by `scripts/clk_nov_schematic.py`) | non-overlapping two-phase clock |
 | cgm_startup | `xschem/cgm_startup.sch` | zero-current detector made of two copies of M1, kick on gate_p |
@@ -75,3 +79,11 @@ To run the tests of the measurement code, type:
     make test
 
 `make signoff` runs every configuration whole, and `.ci/run` does all of it from a clean build as CI does. The benches are described in `doc/benches.rst`, the design review in `doc/design_review.rst`, and the design failures met so far in `doc/failures/`.
+
+Three longer runs stay outside CI, and their results are recorded in `doc/`:
+
+| Target | What it runs | Record |
+| --- | --- | --- |
+| `make crossings` | the block testbenches and the whole circuit at supply, temperature and passive corners that cross the locked ones | `doc/crossings.rst` |
+| `make modes` | the clock held high and low, the range switched during the supply ramp, and a 50 us supply ramp | `doc/mode_changes.rst` |
+| `make mc` | the start-up under mismatch with 60 fixed seeds in each range at ss_cold | `doc/mismatch.rst` |
