@@ -17,6 +17,10 @@ clock-hold bench was changed to hold the clock after the low range has settled
 and to measure recovery against the value before the hold, and the two benches
 were run again with
 ``signoff sim benches/modes/modes.toml clk_hold_high clk_hold_low slow_ramp``.
+Two earlier runs of the mended clock-hold bench were stopped part way. The
+first held the clock from 15 to 35 us, before the low range at ff_hot had
+settled. The second measured recovery against a final window 15 us after the
+hold, where the low range at ss_cold was still recovering.
 
 Held clock
 ----------
