@@ -115,13 +115,41 @@ ripple within 10% of the default run.
      - 33% (ff_hot, low)
      - 2 of 10
 
-No setting held the ripple, so the steady bench keeps the default. The
-ripple of the low range (0.003 to 0.007%) is close to the solver's own
-resolution. Two runs at ``reltol=1e-4`` read 0.0042% at ff_hot and 0.0067% at
-ff_cold in the low range, where the default run reads 0.0035% and 0.0052% and
-trtol 30 reads 0.0046% and 0.0066%, so the default is the farther of the two
-there. The step-limit run at ff_hot in the low range stopped on the varactor
-error of the array deck, since fixed, so that setting has nine cases.
+No setting held the ripple, so the steady bench keeps the default. The step
+limit run at ff_hot in the low range stopped on the varactor error of the
+array deck, since fixed, so that setting has nine cases.
+
+The ripple of the low range (0.003 to 0.007%) is close to the solver's own
+resolution, so the default run was also compared with a tighter one. The
+steady and supply decks of the clean-clone CI run were run again at
+``reltol=1e-4`` at every corner in both ranges, and the supply decks at trtol
+30 as well. The steady runs at trtol 30 are those of the table above. Their records
+were read with the benches' windows, gm from the first replica's halves and
+ripple from all four outputs.
+
+.. list-table:: Against runs at reltol 1e-4
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Default tolerance
+     - trtol 30
+   * - steady, largest gm change
+     - 0.126% (ff_cold, low)
+     - 0.133% (ff_cold, low)
+   * - steady, largest ripple change
+     - 23% (ff_cold, low)
+     - 9% (ff_hot, low)
+   * - supply, largest change of the low-supply current
+     - 0.134% (ff_cold, low)
+     - 0.204% (ss_cold, high)
+   * - supply, change_pct at ss_cold, high range
+     - 1.63% (1.58% at reltol 1e-4)
+     - 1.80%
+
+Against the tighter runs, trtol 30 holds the ripple of the steady bench but
+not its gm within 0.1%, and on the supply bench it is farther off than the
+default. Both benches therefore keep the default.
 
 For the other benches, trtol 30 moved the range_step gm by at most 0.074%
 (ss_cold, high range), the startup_mc gm by at most 0.063% (two seeds in each
@@ -186,8 +214,7 @@ without a ripple figure took trtol 30. The supply step moved from 24 to 20 us
 and the range steps from 10 and 22 us to 10 and 17 us. The whole ``.ci/run``
 had spent 165 CPU-minutes at the previous review, on the earlier circuit.
 
-The runs at ``reltol=1e-4`` show that the low-range ripple of the default run
-is itself 18 to 23% away from the tighter figure at ff_hot and ff_cold, while
-trtol 30 is within 10% of it. A comparison of trtol 30 against such runs at
-every corner, for the steady and supply benches, has not been made yet, and
-the drawn pair and the model bench will add runs of their own.
+The comparison with the runs at ``reltol=1e-4`` closes the tolerance route for
+the steady and supply benches, so the rest of the budget must come from the
+benches' own length and count. The drawn pair and the model bench will add
+runs of their own.
