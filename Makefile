@@ -1,22 +1,51 @@
 # ludlow-bias build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CELLS = cgm_core sc_res clk_nov cgm_startup bias_dist cgm_corepair
 NETLIST_DIR = build/xschem
 NETLISTS = $(addprefix $(NETLIST_DIR)/,$(addsuffix .spice,$(CELLS)))
-CONFIGS = signoff/cgm_bias.toml
+CONFIGS = signoff/cgm_corepair.toml signoff/cgm_bias.toml
+PAIR_GDS = build/layout/cgm_corepair.gds
+PAIR_EXTRACTED = build/extracted/cgm_corepair_drawn.spice
 
-.PHONY: all netlists test typical signoff modes crossings mc clean
+.PHONY: all netlists layout extract plot test typical signoff modes crossings mc clean
 
-all: netlists
+all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(NETLIST_DIR)/cgm_corepair_hier.spice
 
 $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py
 	$(PYTHON) scripts/netlist.py $(NETLIST_DIR) $*
 
 # the pair's netlist names its children's ports
 $(NETLIST_DIR)/cgm_corepair.spice: xschem/cgm_core.sym xschem/sc_res.sym xschem/cgm_startup.sym
+
+# the pair with its children, for LVS
+$(NETLIST_DIR)/cgm_corepair_hier.spice: $(addprefix $(NETLIST_DIR)/,cgm_core.spice sc_res.spice cgm_startup.spice cgm_corepair.spice)
+	cat $^ > $@
+
+# drawn core pair, GDS from the Magic script (never committed)
+layout: $(PAIR_GDS)
+
+# Magic reads .mag files it finds in its folder, so it starts in an empty one
+$(PAIR_GDS): layout/cgm_corepair.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/cgm_corepair.tcl \
+	  > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "layout: magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+# Magic's extraction of the pair with the drawn sa and sb of its matched units
+extract: $(PAIR_EXTRACTED)
+
+$(PAIR_EXTRACTED): $(PAIR_GDS) $(NETLIST_DIR)/cgm_corepair_hier.spice scripts/drawn_netlist.py
+	signoff extract signoff/cgm_corepair.toml cgm_corepair -D drawn=
+	$(PYTHON) scripts/drawn_netlist.py build/extracted/cgm_corepair.spice $@
+
+# picture of the layout for the documents
+plot: $(PAIR_GDS)
+	$(PYTHON_EXE) scripts/layout_png.py $(PAIR_GDS) doc/cgm_corepair.png
 
 # measurement code tests
 test:
@@ -27,7 +56,7 @@ typical: netlists
 	signoff sim signoff/cgm_bias.toml steady --corner tt
 
 # every configuration, whole
-signoff: netlists
+signoff: netlists extract
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 

@@ -28,13 +28,14 @@ vgate_n gate_n_drive 0 pulse({vcm+vid/2} {vcm-vid/2} 0 1n 1n {half_period-1n} {2
 vreplica_drain replica_drain 0 1.2
 
 * replicas of the client pairs, drains held by their own ammeters
+* Each client device is the core's unit, drawn as the core draws it (sa = sb = 0.29 um).
 .subckt replica tail gate_p gate_n drain
 rgate_p gate_p gp 1k
 rgate_n gate_n gn 1k
 vdrain_p drain dp 0
 vdrain_n drain dn 0
-xmp dp gp tail 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
-xmn dn gn tail 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+xmp dp gp tail 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0.29 sb=0.29
+xmn dn gn tail 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0.29 sb=0.29
 .ends replica
 xreplica1 iout1 gate_p_drive gate_n_drive replica_drain replica
 xreplica2 iout2 gate_p_drive gate_n_drive replica_drain replica
@@ -46,8 +47,8 @@ ecopy_a copy_a 0 xdut.xpair.gate_n_a 0 1
 ecopy_b copy_b 0 xdut.xpair.gate_n_b 0 1
 vsense_a copy_a sense_a 0
 vsense_b copy_b sense_b 0
-xsense_a sense_a sense_a 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
-xsense_b sense_b sense_b 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207
+xsense_a sense_a sense_a 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0.29 sb=0.29
+xsense_b sense_b sense_b 0 0 sky130_fd_pr__nfet_01v8 L=4 W=14 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 nrd=0.0207 nrs=0.0207 sa=0.29 sb=0.29
 
 * The switched-capacitor nets float in the operating point at zero supply.
 * Start them and the other varactor nets at zero, to keep Newton away from

@@ -10,9 +10,9 @@ from cgmbias import bench, measure                      # noqa: E402
 from cgmbias.waveform import read_wrdata                # noqa: E402
 
 PERIOD = 1 / bench.FCK
-RAMP = 5e-6
+RAMP = 1e-6
 HALF = 0.5e-6
-HALVES = [29, 30]
+HALVES = [21, 22]
 GUARD = 2 * PERIOD
 VID = 0.01
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]

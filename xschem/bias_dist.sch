@@ -238,7 +238,7 @@ C {lab_pin.sym} 1140 370 0 1 {name=l44 lab=cascode_bias}
 C {lab_pin.sym} 1140 430 0 1 {name=l45 lab=cascode}
 C {lab_pin.sym} 1120 400 0 0 {name=l46 lab=vss}
 
-T {about 68 kOhm, 0.65 us with CG1, CG2
+T {about 68 kOhm, 0.65 us with CG1
 and the sink gates} 1320 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1300 400 0 0 {name=RG
 W=0.35
@@ -252,15 +252,11 @@ C {lab_pin.sym} 1280 400 0 0 {name=l49 lab=vss}
 
 T {accumulation, well at vss,
 hvt keeps 80% of its value at 0.45 V} 1420 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_hvt.sym} 1440 560 0 0 {name=CG1 model=cap_var_hvt W=20 L=10 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_hvt.sym} 1440 560 0 0 {name=CG1 model=cap_var_hvt W=40 L=10 VM=1 spiceprefix=X}
 C {lab_pin.sym} 1440 530 0 1 {name=l50 lab=gate}
 C {lab_pin.sym} 1440 590 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1400 580 0 0 {name=l52 lab=vss}
 
-C {sky130_fd_pr/cap_var_hvt.sym} 1580 560 0 0 {name=CG2 model=cap_var_hvt W=20 L=10 VM=1 spiceprefix=X}
-C {lab_pin.sym} 1580 530 0 1 {name=l53 lab=gate}
-C {lab_pin.sym} 1580 590 0 1 {name=l54 lab=vss}
-C {lab_pin.sym} 1540 580 0 0 {name=l55 lab=vss}
 
 T {each sink copies the input diode 1:1, four unit fingers under two cascode fingers} 1780 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=MS1_1

@@ -12,28 +12,28 @@ C {iopin.sym} -400 -680 0 0 {name=p5 lab=gate_p}
 C {opin.sym} -400 -650 0 0 {name=p6 lab=out}
 C {ipin.sym} -400 -620 0 0 {name=p7 lab=range_high}
 T {K = 4 core} -400 -880 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.29 sb=0.29 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 620 -30 0 1 {name=l1 lab=gate_n}
 C {lab_pin.sym} 580 0 0 0 {name=l2 lab=gate_n}
 C {lab_pin.sym} 620 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l4 lab=vss}
-T {unit device, L = 4 and 56 um2 for a 1.5 mV pair offset; W/L gives 200 uS near 25 uA} 560 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2A W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+T {unit device, L = 4 and 56 um2 for a 1.5 mV pair offset; W/L gives 200 uS near 25 uA; sa and sb 0.29 as drawn, alike in every unit} 560 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2A W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.29 sb=0.29 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=d2}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=gate_n}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=src}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=src}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2B W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M2B W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.29 sb=0.29 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=d2}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=gate_n}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=src}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=src}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2C W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M2C W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.29 sb=0.29 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=d2}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=gate_n}
 C {lab_pin.sym} 420 30 0 1 {name=l15 lab=src}
 C {lab_pin.sym} 420 0 0 1 {name=l16 lab=src}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2D W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M2D W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.29 sb=0.29 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=gate_n}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=src}
@@ -97,28 +97,11 @@ C {lab_pin.sym} 980 0 0 0 {name=l62 lab=gate_n}
 C {lab_pin.sym} 1020 30 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 1020 0 0 1 {name=l64 lab=vss}
 T {quarter of M1, sinks I1/4 for the cascode bias} 980 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_lvt.sym} 0 300 0 0 {name=CG1 model=cap_var_lvt W=400 L=10 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_hvt.sym} 0 300 0 0 {name=CG1 model=cap_var_hvt W=800 L=10 VM=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=lg1a lab=gate_n}
 C {lab_pin.sym} 0 330 0 0 {name=lg1b lab=vss}
 C {lab_pin.sym} -40 320 0 0 {name=lg1c lab=vss}
-C {sky130_fd_pr/cap_var_lvt.sym} 120 300 0 0 {name=CG2 model=cap_var_lvt W=400 L=10 VM=1 spiceprefix=X}
-C {lab_pin.sym} 120 270 0 0 {name=lg2a lab=gate_n}
-C {lab_pin.sym} 120 330 0 0 {name=lg2b lab=vss}
-C {lab_pin.sym} 80 320 0 0 {name=lg2c lab=vss}
-T {CG, two accumulation varactors of 4000 um2 with the well at vss: 53 pF at ss_hot, few instances because each is a slow charge model in ngspice, at least CB + Cs/2 for a damped loop} 0 360 0 0 0.2 0.2 {}
-C {capa.sym} 1800 0 0 0 {name=cw_gate_n m=1 value=100f}
-C {lab_pin.sym} 1800 -30 0 0 {name=l65 lab=gate_n}
-C {lab_pin.sym} 1800 30 0 0 {name=l66 lab=vss}
-C {capa.sym} 1900 0 0 0 {name=cw_gate_p m=1 value=60f}
-C {lab_pin.sym} 1900 -30 0 0 {name=l67 lab=gate_p}
-C {lab_pin.sym} 1900 30 0 0 {name=l68 lab=vss}
-C {capa.sym} 2000 0 0 0 {name=cw_src m=1 value=60f}
-C {lab_pin.sym} 2000 -30 0 0 {name=l69 lab=src}
-C {lab_pin.sym} 2000 30 0 0 {name=l70 lab=vss}
-C {capa.sym} 2100 0 0 0 {name=cw_vcp m=1 value=40f}
-C {lab_pin.sym} 2100 -30 0 0 {name=l71 lab=vcp}
-C {lab_pin.sym} 2100 30 0 0 {name=l72 lab=vss}
-T {estimated wire loads} 1800 60 0 0 0.2 0.2 {}
+T {CG, one accumulation varactor of 8000 um2 with the well at vss: 53 pF at ss_hot, at least CB + Cs/2 for a damped loop; hvt, because Magic's full DRC rules flag every lvt varactor's tap (licon.16), and its C-V lies within 3% of the lvt device's at gate_n; one instance, because ngspice evaluates each varactor's behavioural charge at every step} 0 360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MVK W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
 C {lab_pin.sym} 1020 -230 0 1 {name=l73 lab=vcp}
 C {lab_pin.sym} 980 -200 0 0 {name=l74 lab=gate_p}
@@ -143,9 +126,3 @@ C {lab_pin.sym} 1380 0 0 0 {name=l110 lab=vcn}
 C {lab_pin.sym} 1420 30 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l112 lab=vss}
 T {cascode gate bias, a diode at I1/4 whose overdrive tracks M1's, so d2 follows gate_n and not vdd} 1380 50 0 0 0.2 0.2 {}
-C {capa.sym} 2200 0 0 0 {name=cw_d2 m=1 value=20f}
-C {lab_pin.sym} 2200 -30 0 0 {name=l113 lab=d2}
-C {lab_pin.sym} 2200 30 0 0 {name=l114 lab=vss}
-C {capa.sym} 2300 0 0 0 {name=cw_vcn m=1 value=20f}
-C {lab_pin.sym} 2300 -30 0 0 {name=l115 lab=vcn}
-C {lab_pin.sym} 2300 30 0 0 {name=l116 lab=vss}

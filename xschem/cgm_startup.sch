@@ -21,24 +21,20 @@ C {lab_pin.sym} 180 -150 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 220 -120 0 1 {name=l7 lab=detect}
 C {lab_pin.sym} 220 -150 0 1 {name=l8 lab=vdd}
 T {pull-up reference, two W = 0.6 L = 20 in series: 0.25 to 0.5 uA over the corners, a twentieth of the smallest core current} 260 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS1 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MS1 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.29 sb=0.29 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 20 -30 0 1 {name=l9 lab=detect}
 C {lab_pin.sym} -20 0 0 0 {name=l10 lab=sense}
 C {lab_pin.sym} 20 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MS2 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MS2 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.29 sb=0.29 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 220 -30 0 1 {name=l13 lab=detect}
 C {lab_pin.sym} 180 0 0 0 {name=l14 lab=sense}
 C {lab_pin.sym} 220 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 220 0 0 1 {name=l16 lab=vss}
-T {two units of M1 on gate_n, so the trip point follows M1's own threshold and sits below it where they draw the pull-up current} -20 50 0 0 0.2 0.2 {}
+T {two units of M1 on gate_n, drawn like them (sa and sb 0.29), so the trip point follows M1's own threshold and sits below it where they draw the pull-up current} -20 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=MK W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 520 -30 0 1 {name=l17 lab=kick}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=detect}
 C {lab_pin.sym} 520 30 0 1 {name=l19 lab=vss}
 C {lab_pin.sym} 520 0 0 1 {name=l20 lab=vss}
 T {kick on gate_p, about 40 uA at full drive; L = 2 keeps its leak at 125 C in the tens of pA} 480 50 0 0 0.2 0.2 {}
-C {capa.sym} 800 0 0 0 {name=cw_detect m=1 value=10f}
-C {lab_pin.sym} 800 -30 0 0 {name=l21 lab=detect}
-C {lab_pin.sym} 800 30 0 0 {name=l22 lab=vss}
-T {estimated wire load} 780 50 0 0 0.2 0.2 {}

@@ -878,23 +878,15 @@ C {lab_pin.sym} 1560 290 0 1 {name=l198 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 400 0 0 {name=CS2_4 model=cap_mim_m3_1 W=24.85 L=24.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 370 0 1 {name=l199 lab=top2}
 C {lab_pin.sym} 1560 430 0 1 {name=l200 lab=vss}
-T {CB, 3 hvt varactors of 200 x 20 um under 16 MIM m3_2 units of 27.2 um, 12000 um2 each} -400 600 0 0 0.2 0.2 {}
+T {CB, one hvt varactor of 600 x 20 um (drawn as fingers) under 16 MIM m3_2 units of 27.2 um, 12000 um2 each} -400 600 0 0 0.2 0.2 {}
 T {the varactor sits near flatband at 0.05 to 0.25 V, so the MIM carries about half of CB} -400 620 0 0 0.2 0.2 {}
 T {the area keeps CB above 50 pF at 0.06 V at ss and near 55 pF at tt, which sets the loop settling time} -400 640 0 0 0.2 0.2 {}
 T {few large varactors, because each unit is a behavioural charge that costs transient time} -400 660 0 0 0.2 0.2 {}
 T {W/L = 10 balances the poly and n-well series resistance of each unit} -400 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_var_hvt.sym} -340 780 0 0 {name=CBV1 model=cap_var_hvt W=200 L=20 VM=1 spiceprefix=X}
+C {sky130_fd_pr/cap_var_hvt.sym} -340 780 0 0 {name=CBV1 model=cap_var_hvt W=600 L=20 VM=1 spiceprefix=X}
 C {lab_pin.sym} -340 750 0 1 {name=l201 lab=node}
 C {lab_pin.sym} -340 810 0 1 {name=l202 lab=vss}
 C {lab_pin.sym} -380 800 0 0 {name=l203 lab=vss}
-C {sky130_fd_pr/cap_var_hvt.sym} -240 780 0 0 {name=CBV2 model=cap_var_hvt W=200 L=20 VM=1 spiceprefix=X}
-C {lab_pin.sym} -240 750 0 1 {name=l204 lab=node}
-C {lab_pin.sym} -240 810 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} -280 800 0 0 {name=l206 lab=vss}
-C {sky130_fd_pr/cap_var_hvt.sym} -140 780 0 0 {name=CBV3 model=cap_var_hvt W=200 L=20 VM=1 spiceprefix=X}
-C {lab_pin.sym} -140 750 0 1 {name=l207 lab=node}
-C {lab_pin.sym} -140 810 0 1 {name=l208 lab=vss}
-C {lab_pin.sym} -180 800 0 0 {name=l209 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_2.sym} -340 920 0 0 {name=CBM1 model=cap_mim_m3_2 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} -340 890 0 1 {name=l210 lab=node}
 C {lab_pin.sym} -340 950 0 1 {name=l211 lab=vss}
@@ -943,25 +935,3 @@ C {lab_pin.sym} 1060 950 0 1 {name=l239 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 1160 920 0 0 {name=CBM16 model=cap_mim_m3_2 W=27.2 L=27.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1160 890 0 1 {name=l240 lab=node}
 C {lab_pin.sym} 1160 950 0 1 {name=l241 lab=vss}
-T {estimated wire loads} -400 1020 0 0 0.2 0.2 {}
-C {capa.sym} -340 1120 0 0 {name=cw_top1
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -340 1090 0 1 {name=l242 lab=top1}
-C {lab_pin.sym} -340 1150 0 1 {name=l243 lab=vss}
-C {capa.sym} -240 1120 0 0 {name=cw_top2
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -240 1090 0 1 {name=l244 lab=top2}
-C {lab_pin.sym} -240 1150 0 1 {name=l245 lab=vss}
-C {capa.sym} -140 1120 0 0 {name=cw_node
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} -140 1090 0 1 {name=l246 lab=node}
-C {lab_pin.sym} -140 1150 0 1 {name=l247 lab=vss}

@@ -1,0 +1,101 @@
+Layout of the core pair
+=======================
+
+``cgm_corepair`` is drawn by one Magic script, ``layout/cgm_corepair.tcl``.
+Every device is placed by the kit's own Magic generator, and the script draws
+every wire. It builds three cells and assembles them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Cell
+     - Size (um)
+     - Content
+   * - ``core``
+     - 79.0 x 59.2
+     - one cgm_core and its cgm_startup, without CG
+   * - ``switches``
+     - 24.8 x 16.6
+     - the switches and gating logic of one sc_res
+   * - ``passives``
+     - 260 x 206
+     - CG, CB and Cs of both cores
+   * - ``cgm_corepair``
+     - 260 x 289.4
+     - the band of core A, switches A, switches B and core B over the passive
+       field, mirrored about the centre line
+
+.. image:: cgm_corepair.png
+   :width: 60%
+
+To build the GDS (never committed), the extraction used by the benches and the
+picture above, type::
+
+    make layout
+    make extract
+    make plot
+
+``make plot`` needs a Python with the klayout module (``$PYTHON_EXE`` here).
+
+Floorplan
+---------
+
+The varactors lie in the passive field under the MIM arrays. Each core's CB
+varactor runs along the bottom edge and its CG varactor above it, with core B
+the mirror image of core A. The CB MIM units (cap_mim_m3_2, metal4 and metal5)
+sit on the outer sides and in the centre. The Cs array (cap_mim_m3_1, metal3
+and metal4) sits in the upper centre beside them. The two kinds of MIM are not
+stacked, because cap_mim_m3_1's top plate and cap_mim_m3_2's bottom plate are
+both metal4 and would short top1 to vss. Cs's metal3 bottom plate at vss
+shields its top plate from the varactor wiring beneath.
+
+The band of transistor cells sits above the field, with a channel of metal3
+tracks and metal2 risers between them for src, top1, top2, gate_n and vss,
+and a second channel above the band for out, range_high, ph1 and ph2. Core B
+and switches B are mirrored copies of core A and switches A, so both cores see
+the same wiring.
+
+Matching
+--------
+
+The five units of each core (M1 and M2A to M2D, nfet_01v8 14/4) and the two
+detector units MS1 and MS2 share one deep n-well. Each unit has a p-well region
+of its own, with a dummy on either side and a p-tap ring, and the regions are
+separated by n-well strips at vdd. The regions of M2 are tapped to src (M2's
+body is on its source) and those of M1, MS1 and MS2 to vss. The order
+M2A M2B MS1 M1 MS2 M2C M2D puts M2's centroid on M1, with the detector
+either side of M1. Every unit has the same diffusion, dummies and distance to
+its well edge, and ends its diffusion 0.29 um from each gate edge, so the
+schematics give M1, M2, MS1, MS2 and the bench's replica devices sa = sb =
+0.29 um. A client must draw its input pair the same way.
+
+The mirror devices MPA, MPB and MPO are each two nf = 2 devices with 12 um
+fingers, in one n-well in the order dummy A B O X O B A dummy, centred on
+MPX. Each keeps its exact total width (47.7 um for MPA), because the mirror
+ratio is trimmed.
+
+The sixteen Cs units of both cores form one 4 x 4 array. Each plate
+(top1_a, top2_a, top1_b, top2_b) has one unit in every row and every column,
+and the pattern maps onto itself when it is mirrored with a and b swapped. The
+plates of core A and core B have the same strap lengths and crossings.
+
+Extraction
+----------
+
+signoff extracts capacitance only. ``scripts/drawn_netlist.py`` turns Magic's
+extraction into the netlist that the benches simulate, and ``signoff`` checks
+that it still matches the schematic:
+
+- the drawn sa and sb are added to the fourteen matched units, because Magic
+  writes none;
+- the fingers of each varactor are joined into one device of their summed
+  width, as in the schematic. Each instance of the kit's varactor is a
+  behavioural charge model, and the fingers made a steady run 2.4 times
+  slower (381 s against 161 s at tt);
+- the dummies, whose drain, gate and source share one net, are left out, as
+  LVS leaves them out.
+
+A planted fault, ``tests/faults/m2d_pocket_on_vss.patch``, taps M2D's p-well
+region to vss instead of src in a copy of the script. The LVS check of
+``signoff/cgm_corepair.toml`` must fail on it.
