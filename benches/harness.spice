@@ -5,9 +5,11 @@
 .param vcm=1.3
 
 * top level under test
-* The pair's own include is dropped once the netlist under test holds cgm_corepair.
+* Each block's own include is dropped when the netlist under test holds it.
 * Inner nets of the pair are named only as in cgmbias/probes.py.
 .include $ROOT/build/xschem/cgm_corepair.spice
+.include $ROOT/build/xschem/clk_nov.spice
+.include $ROOT/build/xschem/bias_dist.spice
 .include $ROOT/spice/cgm_bias.spice
 xdut vdd 0 clk range_pin iout1 iout2 iout3 iout4 cgm_bias
 

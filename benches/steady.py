@@ -11,8 +11,8 @@ from cgmbias.waveform import read_wrdata                # noqa: E402
 
 PERIOD = 1 / bench.FCK
 HALF = 1e-6
-FIRST_HALF = 12
-HALVES = [12, 13, 14, 15]
+FIRST_HALF = 14
+HALVES = [14, 15, 16, 17]
 GUARD = 4 * PERIOD
 VID = 0.01
 

@@ -12,8 +12,8 @@ from cgmbias.bench import FCK, emit              # noqa: E402
 from cgmbias.waveform import read_wrdata         # noqa: E402
 
 PERIOD = 1 / FCK
-LOW = (12e-6, 14e-6)
-HIGH = (18e-6, 20e-6)
+LOW = (18e-6, 20e-6)
+HIGH = (24e-6, 26e-6)
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 GATE_P = probes.voltage("gate_p_a")
 SRC = probes.voltage("src_a")

@@ -11,7 +11,6 @@ from cgmbias import probes
 ROOT = Path(__file__).resolve().parent.parent
 FCK = 20e6
 PAIR_SCHEMATIC = ROOT / "build" / "xschem" / f"{probes.PAIR_CELL}.spice"
-PAIR_INCLUDE = f"$ROOT/build/xschem/{probes.PAIR_CELL}.spice"
 
 
 class BenchError(RuntimeError):
@@ -45,12 +44,18 @@ def defines(netlist_text, name):
     return re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", netlist_text, re.M | re.I) is not None
 
 
+BLOCK_INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/xschem/(\w+)\.spice\s*$", re.I)
+
+
 def harness(setup):
-    """The shared harness, without its own copy of the pair when the netlist has one."""
-    lines = (ROOT / "benches" / "harness.spice").read_text().splitlines()
-    if defines(setup["netlist"].read_text(), probes.PAIR_CELL):
-        lines = [line for line in lines
-                 if not (line.lower().startswith(".include") and line.split()[-1] == PAIR_INCLUDE)]
+    """The shared harness, without its own copy of each block that the netlist has."""
+    netlist = setup["netlist"].read_text()
+    lines = []
+    for line in (ROOT / "benches" / "harness.spice").read_text().splitlines():
+        block = BLOCK_INCLUDE.match(line)
+        if block and defines(netlist, block.group(1)):
+            continue
+        lines.append(line)
     return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
 
 

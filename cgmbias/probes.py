@@ -14,8 +14,9 @@ NETS = (
 ARRAY_A = ("top1_a", "top2_a")
 ARRAY_B = ("top1_b", "top2_b")
 
-# nodes held at zero while the array is measured
-HELD = ("src_a", "src_b")
+# nodes held at zero while the array is measured; gate_n is held too, because
+# left floating its varactor can reach the model's cosh limit in a mismatch sample
+HELD = ("src_a", "src_b", "gate_n_a", "gate_n_b")
 
 def path(net):
     if net not in NETS:

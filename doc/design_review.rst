@@ -89,9 +89,8 @@ Review of the first build
 -------------------------
 
 The first build ran at every corner and was reviewed again on its measured
-figures. The findings R1 to R8 below were fixed in the schematics and benches,
-except R4 and R5, which concern the drawn pair and stay open until it is
-drawn. Unless a row says otherwise, each figure comes from the sign-off run of
+figures. The findings R1 to R8 below were fixed in the schematics, benches
+and layout. Unless a row says otherwise, each figure comes from the sign-off run of
 ``.ci/run`` on a clean clone (``signoff run signoff/cgm_bias.toml``, schematic
 netlists), whose log the README names.
 
@@ -143,13 +142,20 @@ netlists), whose log the README names.
    * - R4
      - Drawing. The top plate of cap_mim_m3_1 is met4, the bottom plate of
        cap_mim_m3_2, so stacking CB on Cs shorts top1 to vss.
-     - Open until the pair is drawn.
-     - LVS of cgm_corepair.
+     - Cs and CB's MIM units lie side by side over the varactors, not
+       stacked, and Cs's metal3 bottom plate at vss shields its top plate
+       (Layout of the core pair, Floorplan).
+     - ``signoff run signoff/cgm_corepair.toml``: LVS match, 198 devices and
+       6 ports, and zero DRC errors in both decks.
    * - R5
      - Silicon. M1 and M2 cannot share a diffusion strip, and sa and sb were
        zero in every run.
-     - Open until the pair is drawn.
-     - The layout script and ``steady`` at ff_cold with the drawn sa and sb.
+     - Every M1, M2 and detector unit sits in a p-well region of its own with
+       the same dummies and well distance, and ends its diffusion 0.29 um
+       from each gate. The schematics, the replica devices and the drawn
+       netlist carry sa = sb = 0.29 um (Layout of the core pair, Matching).
+     - ``steady`` at ff_cold in the low range on the extracted pair with the
+       drawn sa and sb: FFCOLD_LOW.
    * - R6
      - CI on a 2-core machine would pass its 120-minute limit.
      - The supply bench steps at 20 us in place of 24 us, the range step

@@ -116,3 +116,10 @@ def test_harness_keeps_the_pair_beside_its_children():
     text = bench.harness(setup_for(CHILDREN))
     assert f".include {ROOT}/build/xschem/cgm_corepair.spice" in text
     assert "$ROOT" not in text
+
+
+def test_harness_keeps_only_the_blocks_that_the_netlist_lacks():
+    text = bench.harness(setup_for(EXTRACTED))
+    assert "build/xschem/clk_nov.spice" not in text
+    assert f".include {ROOT}/build/xschem/bias_dist.spice" in text
+    assert f".include {ROOT}/spice/cgm_bias.spice" in text
