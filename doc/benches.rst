@@ -53,7 +53,7 @@ the varactor model. No bench reuses the result of another.
        the last 1 us of the range), ``overshoot_pct`` (of each core's current,
        averaged over one clock period, in percent of the change)
    * - ``startup_mc``
-     - one mismatch sample: 5 us supply ramp, then the replica gm over 0.5 us
+     - one mismatch sample: 1 us supply ramp, then the replica gm over 0.5 us
        either side of ramp end + 10 us
      - ``gm_error_pct`` against fck·Cs, ``out_mismatch_pct`` (outputs 1 and
        2, in percent of their mean)
@@ -164,17 +164,19 @@ Run time
 --------
 
 The budget of the whole ``.ci/run`` is 100 CPU-minutes of user time, and 150 s
-of CPU for each transient run. It is not met yet. The clean-clone ``.ci/run``
-of commit b280fce spent 154.6 CPU-minutes of user time and 20.0 minutes of
-wall time on 8 cores, 1197 s of it in ``signoff run signoff/cgm_bias.toml``.
-The table gives the time of each run in that sign-off, from the first to the
-last file of its run folder, with eight runs in parallel. Run alone at tt, a
-run is about a quarter shorter (supply 221 s over 30 us, startup and
-range_step 188 s at the default tolerance).
+of CPU for each transient run. FINAL_RUN
 
-.. list-table:: Runs of the sign-off
+The table gives the CPU time of each run in the sign-off of commit 8f7c304,
+which ran eight runs at a time, from the first to the last file of its run
+folder. That ``.ci/run`` spent 131.1 CPU-minutes of user time and 18.3 minutes
+of wall time. The same supply runs took 160 s each with four at a time
+(``signoff sim signoff/cgm_bias.toml supply -j 4``), and the supply run at
+ss_hot in the high range took 144 s alone, so ``.ci/run`` now runs three at a
+time.
+
+.. list-table:: Runs of the sign-off of commit 8f7c304, eight at a time
    :header-rows: 1
-   :widths: 20 12 22 22 24
+   :widths: 30 12 22 22 24
 
    * - Bench
      - Runs
@@ -183,38 +185,58 @@ range_step 188 s at the default tolerance).
      - Sum
    * - steady
      - 10
-     - 183 s
-     - 206 s
-     - 1832 s
+     - 133 s
+     - 151 s
+     - 1327 s
+   * - steady (cgm_corepair)
+     - 5
+     - 119 s
+     - 125 s
+     - 594 s
    * - supply
      - 10
-     - 239 s
-     - 256 s
-     - 2391 s
+     - 219 s
+     - 253 s
+     - 2186 s
    * - startup
      - 5
-     - 165 s
-     - 181 s
-     - 823 s
+     - 144 s
+     - 163 s
+     - 718 s
    * - range_step
      - 5
-     - 172 s
-     - 182 s
-     - 861 s
+     - 133 s
+     - 145 s
+     - 667 s
    * - startup_mc
      - 40
-     - 85 s
-     - 110 s
-     - 3417 s
+     - 58 s
+     - 74 s
+     - 2340 s
 
-Three attempts on the tolerances are recorded under Tolerances above: trtol 50
-with a 10 ns step limit, the step limit alone, and trtol 20 or 30. Each moved
-the ripple of the steady bench by more than 10% somewhere, so only the benches
-without a ripple figure took trtol 30. The supply step moved from 24 to 20 us
-and the range steps from 10 and 22 us to 10 and 17 us. The whole ``.ci/run``
-had spent 165 CPU-minutes at the previous review, on the earlier circuit.
+These attempts were made on the budget:
 
-The comparison with the runs at ``reltol=1e-4`` closes the tolerance route for
-the steady and supply benches, so the rest of the budget must come from the
-benches' own length and count. The drawn pair and the model bench will add
-runs of their own.
+1. Tolerances, recorded under Tolerances above. Only the benches without a
+   ripple figure took trtol 30. A 10 ns step limit on the supply deck at
+   ss_hot in the high range saved 5% of its time and moved change_pct from
+   1.699 to 1.718%, and was not taken.
+2. Shorter runs. The startup_mc bench ramps the supply over 1 us in place of
+   5 us and reads gm over the same window, 9.5 to 10.5 us after the ramp
+   ends, which shortens each of its forty runs from 15.5 to 11.5 us. A supply
+   step at 14 us in place of 20 us and steady windows from 12 us were tried in
+   a clean-clone run and dropped: the low range at ff_hot was still rising by
+   4.3% between 12 and 14 us, and the supply row read 4.15% there.
+3. A start from the operating point. The steady, supply and range_step benches
+   were run from an operating point at full supply, with each src loaded by
+   1/(fck·Cs) through a bench switch that opened 1 ns into the run. At tt the
+   steady bench reached the gm of the 18 us run (212.99 uS) within 3 us and
+   spent 67 s a run in place of about 156 s. At ss_cold the operating point at
+   full supply overflowed the varactor model's cosh in every setting tried
+   (nodesets near the operating values, noopiter, gminfactor 2 and 4, gmin
+   1e-10 and 1e-9, rshunt 1e10 and 1e12, source stepping alone), and an
+   ngspice error voids the run, so the benches still start from zero supply.
+4. Fewer devices. The drawn pair's netlist joins each varactor's fingers into
+   one device and leaves the dummies out (Layout of the core pair,
+   Extraction). Before the joining, a steady run on the extraction spent
+   381 s at tt.
+5. Fewer runs at a time, as above.

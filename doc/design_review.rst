@@ -155,7 +155,8 @@ netlists), whose log the README names.
        from each gate. The schematics, the replica devices and the drawn
        netlist carry sa = sb = 0.29 um (Layout of the core pair, Matching).
      - ``steady`` at ff_cold in the low range on the extracted pair with the
-       drawn sa and sb: FFCOLD_LOW.
+       drawn sa and sb: -0.27% of gm error (Cs 4.73 pF) in the run that
+       the README names.
    * - R6
      - CI on a 2-core machine would pass its 120-minute limit.
      - The supply bench steps at 20 us in place of 24 us, the range step

@@ -2,8 +2,8 @@ Start-up under mismatch
 =======================
 
 CI starts the generator under 20 fixed mismatch samples in each range at
-ss_cold (1.62 V, -40 C) and reads the replica gm 10 us after the end of a 5 us
-supply ramp. ``make mc`` runs the same startup_mc bench with 60 fixed samples
+ss_cold (1.62 V, -40 C) and reads the replica gm 10 us after the end of a 1 us
+supply ramp (5 us in the runs recorded below). ``make mc`` runs the same startup_mc bench with 60 fixed samples
 in each range, outside CI::
 
     make mc MC_JOBS=8

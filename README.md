@@ -20,28 +20,36 @@ Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a
 
 ## Results
 
-The figures below come from the schematic netlists (the pair is not drawn yet), in the sign-off of the clean-clone `.ci/run` of commit b280fce on 2026-12-24, whose log is `build/signoff_cgm_bias.log`. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner on the netlist under test. The margin is the distance from the worst figure to the nearest limit, in the row's unit.
+The figures below come from the sign-off in the clean-clone `.ci/run` of commit 8f7c304 on 2026-12-24, whose logs are `build/signoff_cgm_bias.log` and `build/signoff_cgm_corepair.log`. The core pair (both cores, their arrays and start-up circuits) is simulated from its drawn layout, extracted with capacitance. The clock generator, bias_dist and the top level are simulated from their schematics, so signoff marks the rows of `signoff/cgm_bias.toml` as met on the schematic. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner on the netlist under test. The margin is the distance from the worst figure to the nearest limit, in the row's unit.
 
 | Row | Limit | Worst figure | Corner | Margin | Source |
 | --- | --- | --- | --- | --- | --- |
-| function_typical | ±10% | -0.82% (+0.33% in the high range) | tt, low range | 9.18 points | schematic |
-| gm_accuracy | ±10% | -6.79% (+6.62% at ff_cold) | ss_hot, high range | 3.21 points | schematic |
-| ripple | 1% pk-pk | 0.030% | ss_cold, high range | 0.970 points | schematic |
-| ripple_stretch | 0.3% pk-pk | 0.030% | ss_cold, high range | 0.270 points | schematic |
-| power | 1.0 mW | 0.354 mW | tt, high range | 0.646 mW | schematic |
-| supply | 2% | 1.63% | ss_cold, high range | 0.37 points | schematic |
-| startup | 15 us | 10.36 us | ff_hot, low range | 4.64 us | schematic |
-| range_settle | 10 us | 3.6 us | ss_cold | 6.4 us | schematic |
-| loop_stability | 10% | 0.38% | ff_hot | 9.62 points | schematic |
-| startup_mismatch | ±15%, 20 seeds a range | -8.36% | ss_cold, low range, sample 4 | 6.64 points | schematic |
-| mismatch_stretch | 1% sigma | 0.66% | ss_cold, low range, 20 samples | 0.34 points | schematic |
+| function_typical | ±10% | -1.24% (+0.84% in the high range) | tt, low range | 8.76 points | extracted pair |
+| gm_accuracy | ±10% | +7.31% (-6.22% at ss_hot) | ff_cold, high range | 2.69 points | extracted pair |
+| ripple | 1% pk-pk | 0.039% | ss_hot, high range | 0.961 points | extracted pair |
+| ripple_stretch | 0.3% pk-pk | 0.039% | ss_hot, high range | 0.261 points | extracted pair |
+| power | 1.0 mW | 0.408 mW | tt, high range | 0.592 mW | extracted pair |
+| supply | 2% | 1.71% | ss_hot, high range | 0.29 points | extracted pair |
+| startup | 15 us | 10.94 us | ss_hot, low range | 4.06 us | extracted pair |
+| range_settle | 10 us | 3.8 us | ff_hot | 6.2 us | extracted pair |
+| loop_stability | 10% | 0.45% | ff_hot | 9.55 points | extracted pair |
+| startup_mismatch | ±15%, 20 seeds a range | -7.68% | ss_cold, low range, sample 8 | 7.32 points | extracted pair |
+| mismatch_stretch | 1% sigma | 0.82% | ss_cold, low range, 20 samples | 0.18 points | extracted pair |
 | model_agreement | 3% | not built | | | |
 
-The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowest bias_dist filter, settles 9.66 us after the ramp ends in the same run, against 15 us.
+`signoff/cgm_corepair.toml` holds the drawn pair's own rows in the same run: gm_accuracy +7.31% at ff_cold and ripple 0.040% at ss_hot, both in the high range, with zero DRC errors in both decks and an LVS match (198 devices, 6 ports). It ends SIGNOFF PASS.
 
-The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um and L = 4 um, because the generator holds gm at fck·Cs for that device only.
+The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowest bias_dist filter, is also the slowest start-up above, 10.94 us after the ramp ends against 15 us.
 
-CI run time: that `.ci/run` spent 154.6 CPU-minutes of user time and 20.0 minutes of wall time on 8 cores (`time` and the CPU line at the end of its log). This is above the budget of 100 CPU-minutes, which stays open in `signoff/pending`, and the runs are listed under Run time in `doc/benches.rst`.
+The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um and L = 4 um drawn as the core draws it, with its diffusion ending 0.29 um from each gate edge (sa = sb = 0.29 um), because the generator holds gm at fck·Cs for that device only.
+
+CI run time: CPU_LINE
+
+## Layout
+
+The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout.rst`. It covers 260 x 289.4 um, 75,244 um² (the area figure of the sign-off above). That is above the 0.05 mm² estimate of the plan, because the varactors of CG and CB alone take 40,000 um² of gate under the MIM arrays. The extraction holds 7,218 fF of wiring capacitance (the wiring figure of the same sign-off), mostly on src (1.73 pF a core, the CB plates and varactor wiring) and gate_n (0.55 pF a core), which both carry tens of picofarads of their own. Only the picture `doc/cgm_corepair.png` is committed, never the GDS.
+
+![cgm_corepair](doc/cgm_corepair.png)
 
 ## Pins
 
@@ -61,14 +69,14 @@ CI run time: that `.ci/run` spent 154.6 CPU-minutes of user time and 20.0 minute
 | clk_nov | `xschem/clk_nov.sch` (written by `scripts/clk_nov_schematic.py`) | non-overlapping two-phase clock |
 | cgm_startup | `xschem/cgm_startup.sch` | zero-current detector made of two copies of M1, kick on gate_p |
 | bias_dist | `xschem/bias_dist.sch` | cascoded input diode, res_high_po filter, four cascoded sinks |
-| cgm_corepair | `xschem/cgm_corepair.sch` | both cores with their resistors and start-up circuits |
+| cgm_corepair | `xschem/cgm_corepair.sch`, drawn by `layout/cgm_corepair.tcl` | both cores with their resistors and start-up circuits |
 | cgm_bias | `spice/cgm_bias.spice` | top level |
 
 Each size is explained by the text beside its device in the schematic. The leaf cells are netlisted by `scripts/netlist.py`, which runs xschem with the kit's xschemrc and checks the port order against the symbol.
 
 ## Using it
 
-The project needs ngspice, xschem and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. `signoff` is the sign-off tool of the project. It simulates the benches at every corner of `signoff/cgm_bias.limits.toml` and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items listed in `signoff/pending`.
+The project needs ngspice, xschem, Magic and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. `signoff` is the sign-off tool of the project. It simulates the benches at every corner of `signoff/cgm_bias.limits.toml` and `signoff/cgm_corepair.limits.toml`, checks the drawn pair's DRC and LVS, and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items listed in `signoff/pending`.
 
 To run the whole circuit at typical in both ranges and print gm and ripple, type:
 
@@ -78,7 +86,7 @@ To run the tests of the measurement code, type:
 
     make test
 
-`make signoff` runs every configuration whole, and `.ci/run` does all of it from a clean build as CI does. The benches are described in `doc/benches.rst`, the design review in `doc/design_review.rst`, and the design failures met so far in `doc/failures/`.
+`make layout` draws the core pair into `build/layout/cgm_corepair.gds`, and `make extract` writes the netlist of the drawn pair that the benches simulate (`doc/layout.rst`). `make signoff` runs every configuration whole, three runs at a time, and `.ci/run` does all of it from a clean build as CI does. The benches are described in `doc/benches.rst`, the design review in `doc/design_review.rst`, and the design failures met so far in `doc/failures/`.
 
 Three longer runs stay outside CI, and their results are recorded in `doc/`:
 
