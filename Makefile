@@ -58,7 +58,7 @@ typical: netlists
 # every configuration, whole
 signoff: netlists extract
 	@status=0; for config in $(CONFIGS); do \
-	  echo "signoff run $$config"; signoff run $$config -j 3 || status=1; done; exit $$status
+	  echo "signoff run $$config"; signoff run $$config || status=1; done; exit $$status
 
 # mode changes at every corner, outside CI
 modes: netlists

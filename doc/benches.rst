@@ -169,10 +169,15 @@ of CPU for each transient run. FINAL_RUN
 The table gives the CPU time of each run in the sign-off of commit 8f7c304,
 which ran eight runs at a time, from the first to the last file of its run
 folder. That ``.ci/run`` spent 131.1 CPU-minutes of user time and 18.3 minutes
-of wall time. The same supply runs took 160 s each with four at a time
-(``signoff sim signoff/cgm_bias.toml supply -j 4``), and the supply run at
-ss_hot in the high range took 144 s alone, so ``.ci/run`` now runs three at a
-time.
+of wall time.
+
+The CPU time of a run on this machine moves with the load of the host. The
+same steady deck (tt, 125 C, high range) took 97.6 s of CPU alone at one
+time of the day and 137.8 s later, with three other runs beside it, and eight
+copies side by side took 96 to 98 s each at the first time. The supply runs
+took 160 s each with four at a time (``signoff sim signoff/cgm_bias.toml
+supply -j 4``) and 219 s in the sign-off above, and the supply run at ss_hot
+in the high range took 144 s alone.
 
 .. list-table:: Runs of the sign-off of commit 8f7c304, eight at a time
    :header-rows: 1
@@ -239,4 +244,7 @@ These attempts were made on the budget:
    one device and leaves the dummies out (Layout of the core pair,
    Extraction). Before the joining, a steady run on the extraction spent
    381 s at tt.
-5. Fewer runs at a time, as above.
+5. Fewer runs at a time. A clean-clone ``.ci/run`` of commit bd7f174 ran the
+   sign-off three runs at a time and spent 173.5 CPU-minutes and 60.0 minutes
+   of wall time, its supply runs 260 s each. The host was slower then (the
+   second time above), so the setting was not kept.
