@@ -164,7 +164,10 @@ Run time
 --------
 
 The budget of the whole ``.ci/run`` is 100 CPU-minutes of user time, and 150 s
-of CPU for each transient run. FINAL_RUN
+of CPU for each transient run. Neither is met yet. The last clean-clone
+``.ci/run``, of commit c3928c0, spent 192.6 CPU-minutes of user time and
+27.1 minutes of wall time for the same work as the run of commit 8f7c304
+below, on a slower host.
 
 The table gives the CPU time of each run in the sign-off of commit 8f7c304,
 which ran eight runs at a time, from the first to the last file of its run

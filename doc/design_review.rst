@@ -66,7 +66,7 @@ column names the bench and the figure that shows the fix.
        gives 0.74 to 0.82 of Cox, and Cs adds to CB while connected, so the
        overshoot reaches about 7% against 10%.
      - erodes loop_stability
-     - CG is an accumulation-mode varactor (cap_var_lvt) with its well at vss,
+     - CG is an accumulation-mode varactor (cap_var_hvt since the layout) with its well at vss,
        at least CB + Cs/2 at its worst corner.
      - ``range_step`` (``overshoot_pct``) at ff_cold
    * - DR7
@@ -162,11 +162,13 @@ netlists), whose log the README names.
      - The supply bench steps at 20 us in place of 24 us, the range step
        ends at 25 us in place of 34 us, and the startup, range_step and
        startup_mc benches run at trtol 30. The steady and supply benches keep
-       the kit's default tolerance.
-     - Not met. The clean-clone ``.ci/run`` spent 154.6 CPU-minutes (user
-       time), and supply runs take about 240 s each with eight runs in
-       parallel. The attempts and the figures are under Run time in the
-       Benches document, and the item stays in ``signoff/pending``.
+       the kit's default tolerance. The startup_mc bench ramps over 1 us, and
+       the drawn pair's netlist joins varactor fingers and leaves the dummies
+       out.
+     - Not met. The clean-clone ``.ci/run`` of commit 8f7c304 spent
+       131.1 CPU-minutes (user time) and that of commit c3928c0 192.6 on a
+       slower host. The attempts and the figures are under Run time
+       in the Benches document, and the item stays in ``signoff/pending``.
    * - R7
      - gm_accuracy. +8.9% at ff_cold and -7.9% at ss_hot in the high range.
      - After R1 and R2 each range was centred again (MPA 47.7/2, MPX 3.8/2).

@@ -43,7 +43,7 @@ The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowe
 
 The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um and L = 4 um drawn as the core draws it, with its diffusion ending 0.29 um from each gate edge (sa = sb = 0.29 um), because the generator holds gm at fck·Cs for that device only.
 
-CI run time: CPU_LINE
+CI run time: the clean-clone `.ci/run` of commit 8f7c304 spent 131.1 CPU-minutes of user time and 18.3 minutes of wall time on 8 cores; that of commit c3928c0, the same work on a slower host, spent 192.6 CPU-minutes and 27.1 minutes. The budget is 100 CPU-minutes; it is not met and stays in `signoff/pending` (Benches document, Run time).
 
 ## Layout
 
