@@ -11,8 +11,8 @@ from cgmbias.waveform import read_wrdata                # noqa: E402
 
 PERIOD = 1 / bench.FCK
 HALF = 1e-6
-FIRST_HALF = 14
-HALVES = [14, 15, 16, 17]
+HALVES = [4, 5, 6, 7]
+DRIFT_LIMIT_PCT = 0.3
 GUARD = 4 * PERIOD
 VID = 0.01
 
@@ -44,22 +44,25 @@ def margin_vectors(setup):
             for device in MARGIN_DEVICES for quantity in ("vds", "vdsat")]
 
 
-def transient_deck(setup):
-    vdd = setup["vdd"]
-    high = setup["range_high"]
+def sources(setup):
+    return f""".param vid={VID} half_period={HALF}
+vsupply supply 0 dc {setup['vdd']}
+vrange range_drive 0 dc {setup['range_high'] * setup['vdd']}"""
+
+
+def transient_deck(setup, initial):
     stop = (HALVES[-1] + 1) * HALF
     saved = " ".join(REPLICA_VECTORS + NODE_VECTORS + margin_vectors(setup))
     return f"""* steady state of cgm_bias
 .include {setup['header']}
 .include {setup['netlist']}
-{bench.harness(setup)}
-.param vid={VID} half_period={HALF}
-vsupply supply 0 pwl(0 0 1u {vdd})
-vrange range_drive 0 pwl(0 0 1u {high * vdd})
+{bench.harness(setup, nodesets=False)}
+{sources(setup)}
+{initial}
 .control
 set num_threads=1
 save {saved}
-tran 2n {stop} {FIRST_HALF * HALF - 0.1e-6}
+tran 2n {stop} {HALVES[0] * HALF - 0.1e-6}
 wrdata steady.txt {saved}
 .endc
 .end
@@ -74,8 +77,9 @@ def main():
     cs = bench.array_capacitance(setup, setup["range_high"], folder)
     target = bench.FCK * cs
 
-    # whole circuit to steady state
-    bench.run(transient_deck(setup), folder, "steady")
+    # whole circuit from its operating point, with Rs standing for the array
+    initial = bench.operating_point(setup, sources(setup), cs, folder)
+    bench.run(transient_deck(setup, initial), folder, "steady")
     margins = margin_vectors(setup)
     waves = read_wrdata(folder / "steady.txt", REPLICA_VECTORS + NODE_VECTORS + margins)
     time = waves["time"]
@@ -88,6 +92,15 @@ def main():
         gm = measure.square_gm(time, current_p, current_n, VID, HALF, HALVES, PERIOD, GUARD)
         bench.emit(f"gm{k}_us", gm * 1e6)
         errors.append(measure.error_pct(gm, target))
+
+    # settled: gm of the first two halves against the last two
+    current_p, current_n = waves["i(v.xreplica1.vdrain_p)"], waves["i(v.xreplica1.vdrain_n)"]
+    early = measure.square_gm(time, current_p, current_n, VID, HALF, HALVES[:2], PERIOD, GUARD)
+    late = measure.square_gm(time, current_p, current_n, VID, HALF, HALVES[2:], PERIOD, GUARD)
+    drift = measure.error_pct(late, early)
+    bench.emit("gm_drift_pct", drift)
+    if abs(drift) > DRIFT_LIMIT_PCT:
+        raise bench.BenchError(f"gm moved {drift:.3g}% between the halves, so the run has not settled")
 
     # output ripple inside each half, away from the square-wave edges
     ripples = []

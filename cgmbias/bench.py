@@ -24,8 +24,11 @@ def environment(name):
     return value
 
 
-def corner():
-    """Header, netlist, run folder and the corner's values."""
+def corner(ranged=True):
+    """Header, netlist, run folder and the corner's values.
+
+    A bench that sets the range itself passes ranged=False.
+    """
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
     for path in (header, netlist):
@@ -36,7 +39,7 @@ def corner():
         "netlist": netlist,
         "folder": Path(environment("SIGNOFF_DIR")),
         "vdd": float(environment("SIGNOFF_VDD")),
-        "range_high": int(float(environment("SIGNOFF_RANGE_HIGH"))),
+        "range_high": int(float(environment("SIGNOFF_RANGE_HIGH"))) if ranged else None,
     }
 
 
@@ -47,16 +50,121 @@ def defines(netlist_text, name):
 BLOCK_INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/xschem/(\w+)\.spice\s*$", re.I)
 
 
-def harness(setup):
-    """The shared harness, without its own copy of each block that the netlist has."""
+def harness(setup, nodesets=True):
+    """The shared harness, without its own copy of each block that the netlist has.
+
+    A deck that starts from the operating point gives every node by .ic, so it
+    drops the harness's zero-supply nodesets.
+    """
     netlist = setup["netlist"].read_text()
     lines = []
     for line in (ROOT / "benches" / "harness.spice").read_text().splitlines():
         block = BLOCK_INCLUDE.match(line)
         if block and defines(netlist, block.group(1)):
             continue
+        if not nodesets and line.lower().startswith(".nodeset"):
+            continue
         lines.append(line)
     return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+
+
+# Start from the operating point
+#
+# At full supply the kit varactor's charge, log(cosh(v/0.15)), overflows while
+# Newton searches for the operating point. A varactor carries no DC current, so
+# the operating point of a copy with the varactors left open is the same; its
+# node voltages are then given to the real deck by .ic, which holds them during
+# that deck's own operating point and lets go at the first time step.
+VARACTOR = re.compile(r"\bsky130_fd_pr__cap_var_(?:hvt|lvt)\b", re.I)
+OPEN_VARACTOR = """.subckt open_varactor c0 c1 b w=1 l=1 vm=1
+c0 c0 c1 1f
+.ends open_varactor
+"""
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
+
+
+def without_varactors(text):
+    """Netlist text with every kit varactor replaced by an open one."""
+    return VARACTOR.sub("open_varactor", text)
+
+
+def inline_includes(text):
+    """Harness text with each included file written out in place."""
+    lines = []
+    for line in text.splitlines():
+        include = INCLUDE.match(line)
+        if include:
+            path = Path(include.group(1))
+            if not path.is_file():
+                raise BenchError(f"missing {path}")
+            lines.append(path.read_text())
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def read_operating_point(raw_text):
+    """Node voltages from an ASCII raw file of one operating point."""
+    lines = raw_text.splitlines()
+    try:
+        first = lines.index("Variables:") + 1
+        values_at = lines.index("Values:")
+    except ValueError:
+        raise BenchError("the operating point file has no Variables or Values section") from None
+    names = []
+    for line in lines[first:values_at]:
+        words = line.split()
+        if len(words) < 3:
+            raise BenchError(f"unreadable variable line in the operating point file: {line!r}")
+        names.append((words[1], words[2]))
+    values = []
+    for line in lines[values_at + 1:values_at + 1 + len(names)]:
+        try:
+            values.append(float(line.split()[-1]))
+        except (ValueError, IndexError):
+            raise BenchError(f"unreadable value line in the operating point file: {line!r}") from None
+    if len(values) != len(names):
+        raise BenchError(f"the operating point file holds {len(values)} values for {len(names)} names")
+    voltages = {}
+    for (name, kind), value in zip(names, values):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        voltages[node] = value
+    if not voltages:
+        raise BenchError("the operating point file holds no node voltage")
+    return voltages
+
+
+def operating_point(setup, sources, capacitance, folder):
+    """.ic lines for every node, from the operating point at the deck's sources.
+
+    Each core's src is loaded by 1/(fck*Cs), the resistance that its switched
+    array stands for, because a still clock moves no charge.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "operating_point_netlist.spice"
+    netlist.write_text(without_varactors(setup["netlist"].read_text()) + "\n" + OPEN_VARACTOR)
+    resistance = 1 / (FCK * capacitance)
+    loads = "\n".join(f"rstart_{net} {probes.path(net)} 0 {resistance:.6g}"
+                      for net in ("src_a", "src_b"))
+    deck = f"""* operating point of cgm_bias with its varactors open
+.include {setup['header']}
+.include {netlist}
+{without_varactors(inline_includes(harness(setup, nodesets=False)))}
+{sources}
+{loads}
+.control
+set num_threads=1
+op
+set filetype=ascii
+write operating_point.raw
+.endc
+.end
+"""
+    run(deck, folder, "operating_point")
+    voltages = read_operating_point((folder / "operating_point.raw").read_text())
+    return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items()))
 
 
 def subcircuit(netlist_text, name):

@@ -28,6 +28,62 @@ VARACTORS = 4
 # which carries CB, and each one costs a BSIM evaluation at every step.
 MOS = re.compile(r"^X\S+ (?P<drain>\S+) (?P<gate>\S+) (?P<source>\S+) \S+ sky130_fd_pr__[np]fet_")
 
+# Fingers drawn side by side extract as one device a finger. Fingers on the
+# same nets with the same size are joined into one instance of m=N, whose
+# diffusion areas and perimeters are the fingers' mean, so the junctions are
+# unchanged. mult=N scales the kit's mismatch as for N fingers, the
+# convention of the schematic netlists.
+FINGER = re.compile(
+    r"^(?P<name>X\S+) (?P<drain>\S+) (?P<gate>\S+) (?P<source>\S+) (?P<body>\S+) "
+    r"(?P<model>sky130_fd_pr__[np]fet_\w+) (?P<params>(?:\w+=\S+ ?)+)$")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd", "sa": "sb", "sb": "sa"}
+SUMMED = ("ad", "as", "pd", "ps")
+
+
+def join_fingers(lines):
+    """MOS lines with parallel fingers joined; other lines kept in place."""
+    groups, order = {}, []
+    for line in lines:
+        match = FINGER.match(line)
+        if not match:
+            order.append(line)
+            continue
+        params = dict(word.split("=", 1) for word in match.group("params").split())
+        if "m" in params or "mult" in params:
+            raise ValueError(f"an extracted device already has m or mult: {line}")
+        drain, source = match.group("drain"), match.group("source")
+        if source < drain:
+            drain, source = source, drain
+            renamed = {SWAPPED.get(key, key): value for key, value in params.items()}
+            params = {key: renamed.pop(key) for key in params if key in renamed} | renamed
+        fixed = tuple(sorted((key, value) for key, value in params.items() if key not in SUMMED))
+        summed = tuple(sorted(key for key in params if key in SUMMED))
+        key = (match.group("model"), drain, match.group("gate"), source, match.group("body"),
+               fixed, summed)
+        if key not in groups:
+            groups[key] = {"name": match.group("name"), "keys": list(params), "fingers": []}
+            order.append(key)
+        groups[key]["fingers"].append(params)
+    joined = []
+    for item in order:
+        if isinstance(item, str):
+            joined.append(item)
+            continue
+        model, drain, gate, source, body, _, _ = item
+        fingers = groups[item]["fingers"]
+        count = len(fingers)
+        words = [groups[item]["name"], drain, gate, source, body, model]
+        for key in groups[item]["keys"]:
+            if key in SUMMED:
+                mean = sum(float(finger[key]) for finger in fingers) / count
+                words.append(f"{key}={mean:.6g}")
+            else:
+                words.append(f"{key}={fingers[0][key]}")
+        if count > 1:
+            words += [f"mult={count}", f"m={count}"]
+        joined.append(" ".join(words))
+    return joined
+
 
 def drawn_netlist(text):
     lines, units, dummies = [], 0, 0
@@ -59,7 +115,7 @@ def drawn_netlist(text):
     for key, (index, name) in first.items():
         gate, well, body, model, length = key
         lines[index] = f"{name} {gate} {well} {body} {model} w={groups[key]:g} l={length}"
-    return "\n".join(lines) + "\n", dummies
+    return "\n".join(join_fingers(lines)) + "\n", dummies
 
 
 def main():
@@ -73,8 +129,10 @@ def main():
     except ValueError as error:
         sys.exit(f"drawn_netlist: {error}")
     target.write_text(text)
+    devices = sum(1 for line in text.splitlines() if FINGER.match(line))
     print(f"drawn_netlist: wrote {target}, sa and sb on {UNITS} units, "
-          f"{VARACTORS} varactor groups joined, {dummies} dummies left out")
+          f"{VARACTORS} varactor groups joined, {dummies} dummies left out, "
+          f"{devices} transistor instances after joining fingers")
 
 
 if __name__ == "__main__":

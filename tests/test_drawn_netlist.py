@@ -17,8 +17,38 @@ CASE = Path(__file__).parent / "cases" / "drawn_extraction.spice"
 def test_units_get_the_drawn_stress():
     text, _ = drawn_netlist.drawn_netlist(CASE.read_text())
     units = [line for line in text.splitlines() if "w=14 l=4" in line]
-    assert len(units) == 14
-    assert all(line.endswith("sa=0.29 sb=0.29") for line in units)
+    assert all("sa=0.29 sb=0.29" in line for line in units)
+    counts = [int(line.split("m=")[-1]) if " m=" in line else 1 for line in units]
+    assert sum(counts) == 14
+
+
+def test_parallel_fingers_are_joined_with_mean_areas():
+    lines = [
+        "X1 out bias vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=2 as=3 ps=4 w=1 l=0.15",
+        "X2 vdd bias out vdd sky130_fd_pr__pfet_01v8 ad=5 pd=6 as=7 ps=8 w=1 l=0.15",
+        "X3 out bias vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=2 as=3 ps=4 w=2 l=0.15",
+        "C1 out vss 1e-15",
+    ]
+    joined = drawn_netlist.join_fingers(lines)
+    assert joined == [
+        "X1 out bias vdd vdd sky130_fd_pr__pfet_01v8 ad=4 pd=5 as=4 ps=5 w=1 l=0.15 mult=2 m=2",
+        "X3 out bias vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=2 as=3 ps=4 w=2 l=0.15",
+        "C1 out vss 1e-15",
+    ]
+
+
+def test_fingers_on_other_gates_stay_apart():
+    lines = [
+        "X1 out bias vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=2 as=3 ps=4 w=1 l=0.15",
+        "X2 out other vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=2 as=3 ps=4 w=1 l=0.15",
+    ]
+    assert drawn_netlist.join_fingers(lines) == lines
+
+
+def test_a_device_with_a_multiplier_fails():
+    lines = ["X1 out bias vdd vdd sky130_fd_pr__pfet_01v8 ad=1 pd=2 as=3 ps=4 w=1 l=0.15 m=2"]
+    with pytest.raises(ValueError, match="already has m or mult"):
+        drawn_netlist.join_fingers(lines)
 
 
 def test_varactor_fingers_are_joined_by_net():

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Settling of replica gm and core overshoot after each range change"""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,17 +8,48 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cgmbias import measure                      # noqa: E402
-from cgmbias.bench import FCK, emit              # noqa: E402
-from cgmbias.waveform import read_wrdata         # noqa: E402
+from cgmbias import bench, measure                      # noqa: E402
+from cgmbias.waveform import read_wrdata                # noqa: E402
 
-PERIOD = 1 / FCK
+PERIOD = 1 / bench.FCK
 HALF = 200e-9
 VID = 0.01
 GUARD = PERIOD
-STEPS = [(10e-6, 17e-6, "low"), (17e-6, 25e-6, "high")]
+TO_LOW, TO_HIGH, END = 3e-6, 10e-6, 18e-6
+STEPS = [(TO_LOW, TO_HIGH, "low"), (TO_HIGH, END, "high")]
+EDGE = 0.5e-9
+
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 VECTORS += ["i(vsense_a)", "i(vsense_b)"]
+
+
+def sources(setup):
+    vdd = setup["vdd"]
+    return f""".param vid={VID} half_period={HALF}
+vsupply supply 0 dc {vdd}
+vrange range_drive 0 pwl(0 {vdd} {TO_LOW} {vdd} {TO_LOW + EDGE} 0 {TO_HIGH} 0 {TO_HIGH + EDGE} {vdd})"""
+
+
+def transient_deck(setup, initial):
+    saved = " ".join(VECTORS)
+    return f"""* range change of cgm_bias, high to low and back
+.include {setup['header']}
+.include {setup['netlist']}
+{bench.harness(setup, nodesets=False)}
+* Truncation tolerance 30 (kit default 7) cuts the run's CPU time by a third.
+* Its figures stayed within 0.1% of gm of a run at the default tolerance (see
+* Tolerances in the Benches document); steady and supply keep the default.
+.option trtol=30
+{sources(setup)}
+{initial}
+.control
+set num_threads=1
+save {saved}
+tran 2n {END} {TO_LOW - 1.1e-6}
+wrdata range_step.txt {saved}
+.endc
+.end
+"""
 
 
 def gm_track(time, current_p, current_n, start, stop):
@@ -36,8 +66,16 @@ def gm_track(time, current_p, current_n, start, stop):
 
 
 def main():
-    waves = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "range_step.txt", VECTORS)
+    setup = bench.corner(ranged=False)
+    folder = setup["folder"]
+
+    # start from the operating point in the high range
+    cs = bench.array_capacitance(setup, 1, folder)
+    initial = bench.operating_point(setup, sources(setup), cs, folder)
+    bench.run(transient_deck(setup, initial), folder, "range_step")
+    waves = read_wrdata(folder / "range_step.txt", VECTORS)
     time = waves["time"]
+
     settles, overshoots = [], []
     for step_time, end, name in STEPS:
 
@@ -48,7 +86,7 @@ def main():
             final = float(np.mean(gm[stamps > end - 1e-6]))
             settles.append(measure.settle_time(stamps, gm, final, 0.01, step_time))
             if k == 1:
-                emit(f"gm1_{name}_us", final * 1e6)
+                bench.emit(f"gm1_{name}_us", final * 1e6)
 
         # overshoot of each core's cycle-averaged current
         for core in "ab":
@@ -59,13 +97,13 @@ def main():
             inside = centres < end
             overshoots.append(measure.overshoot_pct(centres[inside], averaged[inside],
                                                     step_time, before, after))
-    emit("settle_us", max(settles) * 1e6)
-    emit("overshoot_pct", max(overshoots))
+    bench.emit("settle_us", max(settles) * 1e6)
+    bench.emit("overshoot_pct", max(overshoots))
 
 
 if __name__ == "__main__":
     try:
         main()
-    except RuntimeError as error:
+    except (bench.BenchError, measure.MeasureError, RuntimeError) as error:
         print(f"range_step: {error}", file=sys.stderr)
         sys.exit(1)
