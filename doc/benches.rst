@@ -11,9 +11,10 @@ bodies at vss, gates at a 1.3 V common mode through 1 kOhm each, drains held
 at 1.2 V and the common source on the output. Two bench copies of M1, biased
 at each core's gate_n, read the current of each core.
 
-Each run starts from zero with the supply ramping, because the switched
-capacitor leaves src without a DC path and the operating point search upsets
-the varactor model. No bench reuses the result of another.
+The startup and startup_mc benches start from zero with the supply ramping,
+because the start-up is what they judge. The steady, supply and range_step
+benches start from the operating point at their first supply and range (see
+Operating-point start below). No bench reuses the result of another.
 
 .. list-table::
    :header-rows: 1
@@ -23,22 +24,23 @@ the varactor model. No bench reuses the result of another.
      - Run
      - Figures
    * - ``steady``
-     - 1 us supply ramp, then 18 us. The replica input is a square wave of
-       +10 mV and -10 mV differential with 1 us halves. An AC run of the
-       array's switched nets (top1 and top2, switches open) in the netlist
-       under test gives Cs at the corner.
+     - 8 us from the operating point at the corner's supply. The replica
+       input is a square wave of +10 mV and -10 mV differential with 1 us
+       halves. An AC run of the array's switched nets (top1 and top2,
+       switches open) in the netlist under test gives Cs at the corner.
      - ``gm_error_pct`` (the replica farthest from fck·Cs, from the halves
-       between 14 and 18 us, whole clock periods after a 200 ns guard),
+       between 4 and 8 us, whole clock periods after a 200 ns guard),
+       ``gm_drift_pct`` (gm of the halves from 6 to 8 us against those from
+       4 to 6 us; above 0.3% the bench fails as not settled),
        ``ripple_pct`` (largest peak-to-peak of any clock period of any output
        current, in percent of its mean), ``power_mw`` (from the vdd pin),
        ``replica_tail_v``, ``src_v``, ``m2_vgs_v``, ``m2_vds_v``, and on the
        schematic core ``margin_<device>_v`` for core A's mirror, cascodes,
        MPN, M2 and MC2 (source-drain voltage less saturation voltage)
    * - ``supply``
-     - 1.62 V until 20 us, then a 1 us step to 1.98 V, at the corner's process
-       and temperature. At ff_hot in the low range the start-up from 1.62 V
-       still moves 0.1% at 16 us, so the first window waits until 18 us.
-     - ``change_pct`` (worst output, mean of 18 to 20 us against 24 to 26 us),
+     - from the operating point at 1.62 V, 1.62 V until 5 us, then a 1 us
+       step to 1.98 V, at the corner's process and temperature
+     - ``change_pct`` (worst output, mean of 3 to 5 us against 9 to 11 us),
        ``m2_vds_low_supply_v``
    * - ``startup``
      - 5 us supply ramp, then 20 us
@@ -47,8 +49,9 @@ the varactor model. No bench reuses the result of another.
        ``release_us``, ``gate_n_at_release_v``, ``gate_n_final_v``,
        ``detect_final_v``
    * - ``range_step``
-     - high range until 10 us, low range until 17 us, high range until 25 us.
-       The replica square wave has 200 ns halves, so gm is read every 400 ns.
+     - from the operating point in the high range, high range until 3 us,
+       low range until 10 us, high range until 18 us. The replica square
+       wave has 200 ns halves, so gm is read every 400 ns.
      - ``settle_us`` (until every replica gm stays within 1% of its mean over
        the last 1 us of the range), ``overshoot_pct`` (of each core's current,
        averaged over one clock period, in percent of the change)
@@ -69,6 +72,80 @@ The gm, ripple, settling and overshoot figures come from ``cgmbias/measure.py``,
 whose tests are in ``tests/``. A bench fails on any ngspice error line, on a
 missing or garbled waveform file, and on a window that the record does not
 cover.
+
+Operating-point start
+---------------------
+
+At full supply, Newton's search for the operating point drives the varactor
+nets far enough that the kit model's ``log(cosh(v/0.15))`` overflows (see the
+failure note Varactor model overflows in the operating point). A varactor carries no DC current, so a
+copy of the deck with every varactor replaced by an open ``open_varactor``
+has the same operating point and none of the overflow. In that copy each
+core's src is loaded by 1/(fck·Cs), the resistance that its switched array
+stands for, because the clock does not move in an operating point. Cs is the
+value of the bench's own array deck. The copy's node voltages go into the real
+deck as ``.ic`` lines, which hold each node during the real deck's operating
+point and let go at the first time step (``bench.operating_point`` in
+``cgmbias/bench.py``). The zero-supply nodesets of the harness are left out
+of these decks.
+
+From there the loop settles within about 3 us. The ripple takes longest,
+because the bias_dist filter starts without the ripple of a running clock,
+so the steady bench reads its figures from 4 us on. The first runs read
+them from 2 us, and ripple at ss_cold in the low range came out 66% above
+the run from zero supply (0.0121 against 0.0073%). The table compares the
+operating-point start with the earlier runs from zero supply on the same
+extraction, before fingers were joined (runs of ``signoff sim
+signoff/cgm_bias.toml steady`` and ``supply`` on commit 484f10c and on this
+bench).
+
+.. list-table:: Operating-point start against the start from zero supply
+   :header-rows: 1
+   :widths: 30 24 23 23
+
+   * - Case
+     - Figure
+     - From zero supply
+     - From the operating point
+   * - steady, tt, high range
+     - gm, ripple
+     - 212.99 uS, 0.0343%
+     - 212.99 uS, 0.0343%
+   * - steady, ss_cold, low range
+     - gm, ripple
+     - 114.45 uS, 0.0073%
+     - 114.45 uS, 0.0081%
+   * - steady, ss_cold, high range
+     - gm, ripple
+     - 241.26 uS, 0.0357%
+     - 241.27 uS, 0.0367%
+   * - steady, ff_hot, low range
+     - gm, ripple
+     - 97.615 uS, 0.0050%
+     - 97.617 uS, 0.0053%
+   * - steady, ff_hot, high range
+     - gm, ripple
+     - 185.93 uS, 0.0275%
+     - 185.93 uS, 0.0275%
+   * - supply, ss_hot, high range
+     - change_pct
+     - 1.708%
+     - 1.704%
+   * - supply, ss_cold, high range
+     - change_pct
+     - 1.605%
+     - 1.592%
+   * - supply, ff_hot, high range
+     - change_pct
+     - 0.743%
+     - 0.739%
+
+The steady figures in the table were read from 3 us, one half earlier than
+the bench now reads them. gm moved by at most 0.004% and the ripple by at most
+11% (ss_cold, low range, 0.0008 points against a limit of 1%). The range_step
+figures at tt, ss_cold and ff_hot (settling 3.4 to 3.8 us, overshoot at most
+0.46%) match those of the clean-clone run of commit 8f7c304 (3.8 us and 0.45%
+worst, at ff_hot).
 
 Block benches
 -------------
@@ -251,3 +328,14 @@ These attempts were made on the budget:
    sign-off three runs at a time and spent 173.5 CPU-minutes and 60.0 minutes
    of wall time, its supply runs 260 s each. The host was slower then (the
    second time above), so the setting was not kept.
+6. A start from the operating point of a copy with open varactors (see
+   Operating-point start above). The steady run shrinks from 18 to 8 us, the
+   supply run from 26 to 11 us and the range step from 25 to 18 us. A steady
+   run on the extraction at ff_cold took 55 s of CPU alone, with its array
+   and operating-point decks, and gave the gm of the clean-clone run of
+   commit 8f7c304 (+7.31%).
+7. Joined fingers. The drawn pair's netlist runs parallel fingers of the same
+   size on the same nets as one instance of m=N (180 transistor instances
+   become 100). A 4 us run from zero supply at tt took 18.7 s in place of
+   26.2 s with the same 5,821 time points, and its replica current matched to
+   seven digits.

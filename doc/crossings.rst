@@ -147,8 +147,9 @@ gate_n is still far below its final value at hot corners, so the loop climbs
 the rest of the way by itself, and at 1.62 V the current is still 0.3% below
 its final value in the steady window (16.07 uA against the 16.12 uA that the
 supply bench reads at ff_hot, 1.62 V, between 22 and 24 us). That is also why its
-ripple figure is ten times the others. Both rows are met there, and the supply
-bench waits until 18 us for the same reason.
+ripple figure is ten times the others. Both rows are met there. The steady and supply
+benches have since started from the operating point, which removes this slow
+climb from their windows.
 
 The signoff run reported its lock item as failed, because the tree did not
 yet hold the locked limits of the drawn pair, which have been copied in since.

@@ -94,7 +94,12 @@ that it still matches the schematic:
   behavioural charge model, and the fingers made a steady run 2.4 times
   slower (381 s against 161 s at tt);
 - the dummies, whose drain, gate and source share one net, are left out, as
-  LVS leaves them out.
+  LVS leaves them out;
+- parallel transistor fingers of the same size on the same nets run as one
+  instance of m=N, with the fingers' mean diffusion areas and perimeters, so
+  the junctions are unchanged. mult=N scales the kit's mismatch as for N
+  fingers, the convention of the schematic netlists. The 180 transistor
+  instances become 100, and a run takes about 30% less CPU.
 
 A planted fault, ``tests/faults/m2d_pocket_on_vss.patch``, taps M2D's p-well
 region to vss instead of src in a copy of the script. The LVS check of

@@ -1,10 +1,11 @@
-"""Tests of the netlist probe used for the array capacitance"""
+"""Tests of the netlist probe and the operating-point start"""
 
 from pathlib import Path
 
 import pytest
 
-from cgmbias.bench import BenchError, probe_subcircuit, subcircuit
+from cgmbias.bench import (BenchError, inline_includes, probe_subcircuit, read_operating_point,
+                           subcircuit, without_varactors)
 
 NETLIST = (Path(__file__).parent / "cases" / "probe_netlist.spice").read_text()
 
@@ -38,3 +39,49 @@ def test_missing_subcircuit_fails():
 def test_port_cannot_be_probed_twice():
     with pytest.raises(BenchError, match="already a port"):
         probe_subcircuit(NETLIST, "sc_res", ["node"], "probe")
+
+
+# operating point start
+RAW = (Path(__file__).parent / "cases" / "operating_point.raw").read_text()
+
+
+def test_operating_point_gives_node_voltages_only():
+    assert read_operating_point(RAW) == {
+        "xdut.xpair.src_a": 0.125, "vdd": 1.8, "xdut.xdist.gate": 0.601}
+
+
+def test_operating_point_without_values_fails():
+    with pytest.raises(BenchError, match="no Variables or Values"):
+        read_operating_point(RAW.split("Values:")[0])
+
+
+def test_operating_point_with_a_garbled_value_fails():
+    with pytest.raises(BenchError, match="unreadable value"):
+        read_operating_point(RAW.replace("1.800000000000000e+00", "1.8V"))
+
+
+def test_operating_point_with_missing_values_fails():
+    with pytest.raises(BenchError, match="4 values for 5 names"):
+        read_operating_point(RAW.rsplit("\n\t", 1)[0] + "\n")
+
+
+def test_varactors_are_opened_in_both_flavours():
+    text = ("X1 gate_n vss vss sky130_fd_pr__cap_var_hvt w=800 l=10\n"
+            "X2 gate vss vss sky130_fd_pr__cap_var_lvt w=40 l=10\n"
+            "X3 out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+    opened = without_varactors(text)
+    assert opened.count("open_varactor") == 2
+    assert "cap_var" not in opened
+    assert "sky130_fd_pr__nfet_01v8" in opened
+
+
+def test_a_missing_include_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        inline_includes(f".include {tmp_path / 'none.spice'}\n")
+
+
+def test_includes_are_written_in_place(tmp_path):
+    block = tmp_path / "block.spice"
+    block.write_text(".subckt block a\n.ends block")
+    assert inline_includes(f"* top\n.include {block}\nx1 a block\n") == \
+        "* top\n.subckt block a\n.ends block\nx1 a block\n"
