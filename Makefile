@@ -75,10 +75,11 @@ crossings: netlists
 	  whole=$$?; cat build/crossings/signoff.log; \
 	  test $$blocks -eq 0 -a $$whole -eq 0
 
-# start-up under mismatch with 60 fixed seeds a range at ss_cold, outside CI
+# start-up under mismatch with 60 fixed seeds a range at ss_cold, outside CI,
+# on the drawn pair's extraction as in CI
 MC_SAMPLES ?= 60
 MC_JOBS ?= 3
-mc: netlists
+mc: netlists extract
 	@mkdir -p build/mc
 	signoff sim signoff/cgm_bias.toml startup_mc --corner ss_cold --samples $(MC_SAMPLES) \
 	  -j $(MC_JOBS) --out build/signoff/mc > build/mc/signoff.log 2>&1; \

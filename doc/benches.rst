@@ -156,6 +156,12 @@ figures. Run one after ``make netlists``, for example::
 
     ngspice -b benches/blocks/clk_nov_tb.spice
 
+``clk_loss_tb.spice`` is a second deck of clk_nov: the clock stops high for
+6 us, runs, stops low for 6 us and runs again, and the deck prints how long
+clk_nov takes to see each stop, the fallback ring's frequency, how fast the
+phases go back to clk, and the largest overlap of the phases over the whole
+run. ``make crossings`` runs it with the other block decks.
+
 Tolerances
 ----------
 

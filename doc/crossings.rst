@@ -65,8 +65,13 @@ Results
 -------
 
 Every block ran at every crossing, and the whole generator met both of its
-rows there. The figures come from one ``make crossings`` on the schematic
-netlists of the tree that holds this document.
+rows there. The figures come from one ``make crossings`` of 2026-12-24 on the
+schematic netlists of the tree that holds this document, after the clock
+generator gained its clock-loss timers and fallback ring (the block decks through
+``python3 benches/crossings/blocks.py build/crossings/blocks``, the whole
+generator through ``signoff run benches/crossings/crossings.toml -j 3``). The
+record made before that change, on older sc_res and steady benches, is in the
+history of this file.
 
 .. list-table:: Block testbenches (``python3 benches/crossings/blocks.py build/crossings/blocks``)
    :header-rows: 1
@@ -83,16 +88,32 @@ netlists of the tree that holds this document.
      - 23.7 to 24.0 ns
    * - clk_nov
      - largest overlap of the two phases
-     - 1.1 mV (ff_hot_1v62)
+     - 0.9 mV (ff_hot_1v62)
+   * - clk_nov
+     - supply current with the clock running
+     - 10.2 uA (tt_cold) to 11.8 uA (ss_cold_1v98)
+   * - clk_nov (clock loss)
+     - time from a stopped clock to the fallback ring
+     - 0.33 us (ss_cold_1v98, held low) to 0.49 us (ff_hot_1v62, held high)
+   * - clk_nov (clock loss)
+     - fallback ring frequency
+     - 7.4 MHz (ff_hot_1v62) to 11.4 MHz (ss_cold_1v98)
+   * - clk_nov (clock loss)
+     - time from the clock's return to the phases following it
+     - 4.2 ns (held low) to 29.7 ns (held high, timed from the end of the
+       hold's last high half period)
+   * - clk_nov (clock loss)
+     - largest overlap of the two phases, changes of clock included
+     - 0.9 mV (ff_hot_1v62)
    * - sc_res
      - equivalent resistance against 1/(fck·Cs), high range at 25 uA
-     - +0.55% (ff_hot_1v62) to +1.32% (ss_cold_1v98)
+     - -0.42% (ff_hot_1v62) to +0.77% (ss_cold_1v98)
    * - sc_res
      - same, low range at 6.25 uA
-     - +0.14% (ff_hot_1v62) to +0.49% (ss_rclow)
+     - -0.29% (ff_hot_1v62) to +0.26% (ss_rclow)
    * - sc_res
      - connect switch time constant Ron·Cs
-     - 0.72 ns (tt_cold) to 1.06 ns (tt_hot)
+     - 0.71 ns (tt_cold) to 1.06 ns (tt_hot)
    * - bias_dist
      - output against input ratio error, 8 and 80 uA
      - -0.069% (ss_rclow) to +0.079% (ff_hot_1v62)
@@ -115,42 +136,33 @@ netlists of the tree that holds this document.
      - Ripple, low / high range
      - Output 1, low / high range
    * - ss_cold_1v98
-     - -2.29% / +2.51%
-     - 0.007% / 0.031%
-     - 12.7 / 45.1 uA
+     - -2.41% / +3.00%
+     - 0.011% / 0.041%
+     - 12.5 / 45.1 uA
    * - ff_hot_1v62
-     - +3.07% / -1.83%
-     - 0.101% / 0.014%
-     - 16.1 / 55.5 uA
+     - +3.59% / -0.91%
+     - 0.005% / 0.027%
+     - 16.0 / 55.9 uA
    * - tt_cold
-     - -1.54% / +4.21%
-     - 0.005% / 0.024%
-     - 10.7 / 36.9 uA
+     - -1.58% / +4.81%
+     - 0.007% / 0.034%
+     - 10.6 / 36.9 uA
    * - tt_hot
-     - -0.21% / -4.16%
-     - 0.006% / 0.020%
-     - 18.7 / 71.6 uA
+     - +0.10% / -3.30%
+     - 0.007% / 0.034%
+     - 18.7 / 72.3 uA
    * - ss_rclow
-     - -1.32% / +4.91%
-     - 0.005% / 0.031%
-     - 9.1 / 30.0 uA
+     - -1.44% / +5.35%
+     - 0.006% / 0.040%
+     - 9.0 / 29.9 uA
    * - ff_rchigh
-     - -0.50% / -5.24%
-     - 0.004% / 0.016%
-     - 22.6 / 92.0 uA
+     - +0.02% / -4.03%
+     - 0.008% / 0.031%
+     - 22.6 / 93.9 uA
 
 The limits of the configuration are those of the locked rows, ±10% on gm and
-1% on ripple. The worst gm error is -5.24% at ff_rchigh in the high range.
-
-ff_hot_1v62 in the low range is the slowest case. The detector releases while
-gate_n is still far below its final value at hot corners, so the loop climbs
-the rest of the way by itself, and at 1.62 V the current is still 0.3% below
-its final value in the steady window (16.07 uA against the 16.12 uA that the
-supply bench reads at ff_hot, 1.62 V, between 22 and 24 us). That is also why its
-ripple figure is ten times the others. Both rows are met there. The steady and supply
-benches have since started from the operating point, which removes this slow
-climb from their windows.
-
-The signoff run reported its lock item as failed, because the tree did not
-yet hold the locked limits of the drawn pair, which have been copied in since.
-Its two rows passed.
+1% on ripple. The worst gm error is +5.35% at ss_rclow in the high range, and
+the largest ripple 0.041% at ss_cold_1v98 in the high range. The steady bench
+starts from the operating point, and the largest gm drift that it printed
+between its two halves was 0.0046% (ss_rclow, low range), so every case had
+settled in its window.

@@ -37,6 +37,13 @@ def inverter(prefix, x, y, a, z, wn=0.65, wp=1.0, l=0.15):
     fet("n", "MN" + prefix, x, y + 120, z, a, "vss", wn, l)
 
 
+def nor(prefix, x, y, a, b, z, stack, w=0.42, l=1.0):
+    fet("p", "MP" + prefix + "_a", x, y, stack, a, "vdd", w, l)
+    fet("p", "MP" + prefix + "_b", x, y + 100, z, b, stack, w, l)
+    fet("n", "MN" + prefix + "_a", x, y + 220, z, a, "vss", w, l)
+    fet("n", "MN" + prefix + "_b", x + 140, y + 220, z, b, "vss", w, l)
+
+
 def nand(prefix, x, y, early, late, z, stack):
     # late input on the device next to the output
     fet("p", "MP" + prefix + "_late", x, y, z, late, "vdd", 1.0, 0.15)
@@ -47,6 +54,9 @@ def nand(prefix, x, y, early, late, z, stack):
 
 DELAY_L = 0.7
 DRIVER_UNITS = 4
+RING_L = 6
+RING_STAGES = 4
+TIMER_L = 20
 
 # ports, in the symbol's order
 out.append("C {iopin.sym} -400 -400 0 0 {name=p1 lab=vdd}")
@@ -54,15 +64,45 @@ out.append("C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}")
 out.append("C {iopin.sym} -400 -340 0 0 {name=p3 lab=clk}")
 out.append("C {iopin.sym} -340 -310 0 0 {name=p4 lab=ph1}")
 out.append("C {iopin.sym} -340 -280 0 0 {name=p5 lab=ph2}")
-text(-420, -480, "Non-overlapping two-phase clock")
+text(-420, -480, "Non-overlapping two-phase clock, with a fallback ring while clk is stopped")
 text(-420, -450, "Written by scripts/clk_nov_schematic.py, edit that script and run it again")
 text(-420, -220, "Wide devices are repeated nf=1 units. Without ngbehavior=hsa, nf>1 bins by total W")
 text(-420, -195, "and pfet_01v8 at W=4, nf=4 gets a negative Vsat at ff_cold.")
 
-inverter("_clk", -200, 0, "clk", "clk_n")
+inverter("_clk", -200, 0, "clock", "clk_n")
 text(-240, -80, "clock inverter, x1")
 
-for row, (phase, other, clock) in enumerate((("ph1", "ph2", "clk"), ("ph2", "ph1", "clk_n"))):
+# clock-loss timers, one for each level at which clk can stop
+inverter("_clk_in", -200, 1100, "clk", "clk_in_n")
+for column, (timer, reset) in enumerate((("low_timer", "clk"), ("high_timer", "clk_in_n"))):
+    x = 0 + 300 * column
+    fet("p", f"MP_{timer}", x, 1100, timer, "vss", "vdd", 0.6, TIMER_L)
+    fet("n", f"MN_{timer}_reset", x, 1220, timer, reset, "vss", 0.42, 0.15)
+    fet("p", f"MC_{timer}", x + 140, 1100, "vdd", timer, "vdd", 8, 8)
+text(-240, 1020, f"clock-loss timers: 0.6/{TIMER_L} pull-up into an 8/8 pfet gate, reset by each level of clk")
+text(-240, 995, "they trip 0.27 to 0.68 us after clk stops (clk_loss_tb), far beyond the 25 ns of a running half period")
+nor("_lost", 600, 1100, "low_timer", "high_timer", "clock_ok", "lost_stack")
+inverter("_lost", 740, 1100, "clock_ok", "clock_lost")
+text(560, 1020, "clock_ok falls when either timer trips, L = 1 for the slow timer edge")
+
+# fallback ring, stopped while clk runs
+ring = [f"ring{stage}" for stage in range(RING_STAGES + 1)]
+nand("_ring", 0, 1600, "clock_lost", ring[-1], ring[0], "ring_stack")
+for stage in range(RING_STAGES):
+    inverter(f"_ring{stage + 1}", 340 + 140 * stage, 1600, ring[stage], ring[stage + 1],
+             wn=0.42, wp=0.42, l=RING_L)
+inverter("_ring_out", 340 + 140 * RING_STAGES, 1600, ring[-1], "backup")
+text(-40, 1520, f"fallback ring, enabled by clock_lost: L = {RING_L} gives 5.7 MHz at ss_hot to 14.5 MHz at ff_cold,")
+text(-40, 1545, "under fck at every corner, so the held current stays below its running value")
+
+# clock select
+nand("_pass_clk", 0, 2100, "clock_ok", "clk", "pass_clk", "pass_clk_stack")
+nand("_pass_backup", 340, 2100, "clock_lost", "backup", "pass_backup", "pass_backup_stack")
+nand("_select", 680, 2100, "pass_backup", "pass_clk", "clock", "select_stack")
+text(-40, 2020, "clock is clk while it runs and the ring while it is lost; a runt edge at the change")
+text(-40, 2045, "cannot overlap the phases, because each phase waits for the other one's feedback")
+
+for row, (phase, other, clock) in enumerate((("ph1", "ph2", "clock"), ("ph2", "ph1", "clk_n"))):
     y = row * 500
     nand(f"_{phase}_set", 0, y, clock, f"{other}_off", f"{phase}_n", f"{phase}_stack")
     text(-40, y - 80, f"{phase} gate: NAND2 x1, enabled once {other} is off")

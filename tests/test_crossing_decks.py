@@ -55,3 +55,13 @@ def test_deck_with_two_libraries_fails():
     line = next(line for line in source.splitlines() if line.startswith(".lib "))
     with pytest.raises(blocks.CrossingError, match="kit library"):
         blocks.crossing_deck(source.replace(line, line + "\n" + line), "sc_res", "tt_hot")
+
+
+def test_clock_loss_deck_is_crossed_without_passives():
+    text = blocks.crossing_deck(deck("clk_loss"), "clk_loss", "ff_hot_1v62")
+    assert ".param vsup=1.62\n" in text
+    assert "\n.temp 125\n" in text
+    assert "corners/ff.spice" in text
+    assert ("clk_loss", "ss_rclow") in blocks.SKIPPED
+    assert ("clk_loss", "ff_rchigh") in blocks.SKIPPED
+    assert ("clk_loss", "tt_hot") not in blocks.SKIPPED

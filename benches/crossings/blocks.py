@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-BLOCKS = ["clk_nov", "sc_res", "bias_dist"]
+BLOCKS = ["clk_nov", "clk_loss", "sc_res", "bias_dist"]
 WORKERS = 3
 
 # name: process, supply, temperature, res, cap
@@ -23,8 +23,10 @@ CROSSINGS = {
     "ff_rchigh": ("ff", 1.98, 125, "high", "high"),
 }
 
-# clk_nov has no resistor or MIM capacitor, so its passive crossings equal ss_cold and ff_hot
-SKIPPED = {("clk_nov", "ss_rclow"), ("clk_nov", "ff_rchigh")}
+# clk_nov has no resistor or MIM capacitor, so its passive crossings equal ss_cold and ff_hot;
+# clk_loss is clk_nov's clock-loss bench
+NO_PASSIVES = ("clk_nov", "clk_loss")
+SKIPPED = {(block, crossing) for block in NO_PASSIVES for crossing in ("ss_rclow", "ff_rchigh")}
 
 # bias_dist input current over the generator's whole span (ff_cold low range to ss_hot high range)
 BIAS_DIST_CURRENTS = "ilow=8u ihigh=80u"
@@ -68,7 +70,7 @@ def crossing_deck(text, block, crossing):
     # drop the deck's own corner parameter files
     text, count = re.subn(r"^\.include \S*/continuous/parameters_(res|cap)_\w+\.spice\n", "",
                           text, flags=re.M)
-    if block != "clk_nov" and count == 0:
+    if block not in NO_PASSIVES and count == 0:
         raise CrossingError("no parameter include lines to replace")
 
     # put the crossing's models, supply and temperature in place

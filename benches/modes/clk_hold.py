@@ -69,8 +69,8 @@ def transient_deck(setup, level):
 .include {setup['header']}
 .include {setup['netlist']}
 {harness}
-* Truncation tolerance 30, as in the start-up benches, to shorten these long runs.
-.option trtol=30
+* ngspice's default tolerances: at trtol 30 the run held low at ss_cold in the
+* high range stopped on a varactor overflow with the fallback ring running.
 .param vid=0 half_period=1u
 vsupply supply 0 pwl(0 0 {RAMP} {vdd})
 vrange range_drive 0 pwl(0 0 {RAMP} {high * vdd})

@@ -56,7 +56,7 @@ The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout
 | Pin | Direction | Function |
 | --- | --- | --- |
 | vdd, vss | supply | 1.62 to 1.98 V |
-| clk | input | 20 MHz system clock, CMOS levels. It must run whenever the generator is powered |
+| clk | input | 20 MHz system clock, CMOS levels. If it stops, clk_nov drives the phases from its own ring at 5.7 to 14.5 MHz within 0.7 us: the outputs fall to between 4.6% and 66% of their value and come back within 1% in at most 5.8 us once clk returns (Mode changes document) |
 | range_high | input | static. 1 selects Cs = 10 pF (200 uS), 0 selects Cs = 5 pF (100 uS) |
 | iout1 to iout4 | output | sinks of 2·I1 each, about 50 uA in the high range and 13 uA in the low range at typical |
 
@@ -66,7 +66,7 @@ The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout
 | --- | --- | --- |
 | cgm_core | `xschem/cgm_core.sch` | M1 and the four units of M2 (body on its source), the cascode MC2 in M2's pocket with its bias branch MPN and MBD, wide-swing cascoded pfet_01v8_lvt mirror with the range-switched unit, cascode bias, CG |
 | sc_res | `xschem/sc_res.sch` (written by `scripts/sc_res_schematic.py`) | two 5 pF halves of Cs with equal connect and discharge switches, range gating, CB |
-| clk_nov | `xschem/clk_nov.sch` (written by `scripts/clk_nov_schematic.py`) | non-overlapping two-phase clock |
+| clk_nov | `xschem/clk_nov.sch` (written by `scripts/clk_nov_schematic.py`) | non-overlapping two-phase clock, with two clock-loss timers and a fallback ring that drives the phases while clk is stopped |
 | cgm_startup | `xschem/cgm_startup.sch` | zero-current detector made of two copies of M1, kick on gate_p |
 | bias_dist | `xschem/bias_dist.sch` | cascoded input diode, res_high_po filter, four cascoded sinks |
 | cgm_corepair | `xschem/cgm_corepair.sch`, drawn by `layout/cgm_corepair.tcl` | both cores with their resistors and start-up circuits |
