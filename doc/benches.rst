@@ -247,25 +247,30 @@ Run time
 --------
 
 The budget of the whole ``.ci/run`` is 100 CPU-minutes of user time, and 150 s
-of CPU for each transient run. Neither is met yet. The last clean-clone
-``.ci/run``, of commit c3928c0, spent 192.6 CPU-minutes of user time and
-27.1 minutes of wall time for the same work as the run of commit 8f7c304
-below, on a slower host.
+of CPU for each transient run. Both are met. The clean-clone ``.ci/run`` of
+commit d94245e spent 85.2 CPU-minutes of user time and 12.5 minutes of wall
+time on 8 cores, and its longest run took 131 s. That of commit 1d912c1, the
+same benches before the clock generator gained its fallback ring, spent
+62.7 CPU-minutes and 9.7 minutes of wall time, its longest run 106 s.
 
-The table gives the CPU time of each run in the sign-off of commit 8f7c304,
-which ran eight runs at a time, from the first to the last file of its run
-folder. That ``.ci/run`` spent 131.1 CPU-minutes of user time and 18.3 minutes
-of wall time.
+Part of the difference is the clock generator and part is the host. Run side
+by side from two trees, the steady bench at tt in the high range took 66.3 s
+of CPU with the clock generator of commit 1d912c1 and 75.6 s with that of
+commit d94245e (``signoff sim signoff/cgm_bias.toml steady --corner tt --at
+range_high=1``), 14% more for its 40 more devices. The DRC, LVS and extraction
+of the drawn pair, which do not see the clock generator, took 17, 12 and 12 s
+in the later run against 14, 10 and 10 s in the earlier one, so the host was
+about a fifth slower as well. The CPU time of a run on this machine moves with
+the load of the host: the same steady deck (tt, 125 C, high range, from zero
+supply) once took 97.6 s of CPU alone at one time of the day and 137.8 s
+later.
 
-The CPU time of a run on this machine moves with the load of the host. The
-same steady deck (tt, 125 C, high range) took 97.6 s of CPU alone at one
-time of the day and 137.8 s later, with three other runs beside it, and eight
-copies side by side took 96 to 98 s each at the first time. The supply runs
-took 160 s each with four at a time (``signoff sim signoff/cgm_bias.toml
-supply -j 4``) and 219 s in the sign-off above, and the supply run at ss_hot
-in the high range took 144 s alone.
+The table gives the time of each run in the sign-off of commit d94245e, which
+ran eight runs at a time, from the first to the last file of its run folder.
+Each run is one single-threaded ngspice process with its post-processing, so
+the time is close to its CPU time.
 
-.. list-table:: Runs of the sign-off of commit 8f7c304, eight at a time
+.. list-table:: Runs of the sign-off of commit d94245e, eight at a time
    :header-rows: 1
    :widths: 30 12 22 22 24
 
@@ -276,34 +281,39 @@ in the high range took 144 s alone.
      - Sum
    * - steady
      - 10
-     - 133 s
-     - 151 s
-     - 1327 s
+     - 61 s
+     - 71 s
+     - 610 s
    * - steady (cgm_corepair)
      - 5
-     - 119 s
-     - 125 s
-     - 594 s
+     - 63 s
+     - 71 s
+     - 313 s
    * - supply
      - 10
-     - 219 s
-     - 253 s
-     - 2186 s
+     - 85 s
+     - 96 s
+     - 849 s
    * - startup
      - 5
-     - 144 s
-     - 163 s
-     - 718 s
+     - 114 s
+     - 131 s
+     - 570 s
    * - range_step
      - 5
-     - 133 s
-     - 145 s
-     - 667 s
+     - 98 s
+     - 110 s
+     - 490 s
    * - startup_mc
      - 40
-     - 58 s
-     - 74 s
-     - 2340 s
+     - 56 s
+     - 73 s
+     - 2240 s
+
+The runs of commit 8f7c304, before the start from the operating point and the
+joined fingers, took 133 s (steady), 219 s (supply), 144 s (startup), 133 s
+(range_step) and 58 s (startup_mc) a run on average, and its ``.ci/run``
+131.1 CPU-minutes.
 
 These attempts were made on the budget:
 
@@ -345,3 +355,6 @@ These attempts were made on the budget:
    become 100). A 4 us run from zero supply at tt took 18.7 s in place of
    26.2 s with the same 5,821 time points, and its replica current matched to
    seven digits.
+
+Attempts 6 and 7 met the budget: the next clean-clone ``.ci/run``, of commit
+1d912c1, spent 62.7 CPU-minutes of user time.

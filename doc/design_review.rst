@@ -91,8 +91,8 @@ Review of the first build
 The first build ran at every corner and was reviewed again on its measured
 figures. The findings R1 to R8 below were fixed in the schematics, benches
 and layout. Unless a row says otherwise, each figure comes from the sign-off run of
-``.ci/run`` on a clean clone (``signoff run signoff/cgm_bias.toml``, schematic
-netlists), whose log the README names.
+``.ci/run`` on a clean clone of commit b280fce (``signoff run
+signoff/cgm_bias.toml``, schematic netlists, before the pair was drawn).
 
 .. list-table::
    :header-rows: 1
@@ -155,20 +155,22 @@ netlists), whose log the README names.
        from each gate. The schematics, the replica devices and the drawn
        netlist carry sa = sb = 0.29 um (Layout of the core pair, Matching).
      - ``steady`` at ff_cold in the low range on the extracted pair with the
-       drawn sa and sb: -0.27% of gm error (Cs 4.73 pF) in the run that
-       the README names.
+       drawn sa and sb: -0.27% of gm error (Cs 4.73 pF) in the clean-clone
+       run of commit d94245e that the README names.
    * - R6
      - CI on a 2-core machine would pass its 120-minute limit.
-     - The supply bench steps at 20 us in place of 24 us, the range step
-       ends at 25 us in place of 34 us, and the startup, range_step and
-       startup_mc benches run at trtol 30. The steady and supply benches keep
-       the kit's default tolerance. The startup_mc bench ramps over 1 us, and
-       the drawn pair's netlist joins varactor fingers and leaves the dummies
-       out.
-     - Not met. The clean-clone ``.ci/run`` of commit 8f7c304 spent
-       131.1 CPU-minutes (user time) and that of commit c3928c0 192.6 on a
-       slower host. The attempts and the figures are under Run time
-       in the Benches document, and the item stays in ``signoff/pending``.
+     - The steady, supply and range_step benches start from the operating
+       point of a copy with open varactors (runs of 8, 11 and 18 us), the
+       startup, range_step and startup_mc benches run at trtol 30 while the
+       steady and supply benches keep the default tolerance, the startup_mc
+       bench ramps over 1 us, and the drawn pair's netlist joins varactor
+       fingers and parallel transistor fingers and leaves the dummies out.
+     - Met. The clean-clone ``.ci/run`` of commit d94245e spent
+       85.2 CPU-minutes of user time and 12.5 minutes of wall time, its
+       longest run 131 s (startup at ff_cold); that of commit 1d912c1 spent
+       62.7 CPU-minutes. Before the operating-point start and the joined
+       fingers, commit 8f7c304 spent 131.1. The runs and the attempts are
+       under Run time in the Benches document.
    * - R7
      - gm_accuracy. +8.9% at ff_cold and -7.9% at ss_hot in the high range.
      - After R1 and R2 each range was centred again (MPA 47.7/2, MPX 3.8/2).

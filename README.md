@@ -20,30 +20,30 @@ Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a
 
 ## Results
 
-The figures below come from the sign-off in the clean-clone `.ci/run` of commit 8f7c304 on 2026-12-24, whose logs are `build/signoff_cgm_bias.log` and `build/signoff_cgm_corepair.log`. The core pair (both cores, their arrays and start-up circuits) is simulated from its drawn layout, extracted with capacitance. The clock generator, bias_dist and the top level are simulated from their schematics, so signoff marks the rows of `signoff/cgm_bias.toml` as met on the schematic. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner on the netlist under test. The margin is the distance from the worst figure to the nearest limit, in the row's unit.
+The figures below come from the sign-off in the clean-clone `.ci/run` of commit d94245e on 2026-12-24, whose logs are `build/signoff_cgm_bias.log` and `build/signoff_cgm_corepair.log`. The core pair (both cores, their arrays and start-up circuits) is simulated from its drawn layout, extracted with capacitance. The clock generator, bias_dist and the top level are simulated from their schematics, so signoff marks the rows of `signoff/cgm_bias.toml` as met on the schematic. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner on the netlist under test. The margin is the distance from the worst figure to the nearest limit, in the row's unit.
 
 | Row | Limit | Worst figure | Corner | Margin | Source |
 | --- | --- | --- | --- | --- | --- |
-| function_typical | ±10% | -1.24% (+0.84% in the high range) | tt, low range | 8.76 points | extracted pair |
+| function_typical | ±10% | -1.22% (+0.85% in the high range) | tt, low range | 8.78 points | extracted pair |
 | gm_accuracy | ±10% | +7.31% (-6.22% at ss_hot) | ff_cold, high range | 2.69 points | extracted pair |
-| ripple | 1% pk-pk | 0.039% | ss_hot, high range | 0.961 points | extracted pair |
-| ripple_stretch | 0.3% pk-pk | 0.039% | ss_hot, high range | 0.261 points | extracted pair |
-| power | 1.0 mW | 0.408 mW | tt, high range | 0.592 mW | extracted pair |
+| ripple | 1% pk-pk | 0.041% | ss_hot, high range | 0.959 points | extracted pair |
+| ripple_stretch | 0.3% pk-pk | 0.041% | ss_hot, high range | 0.259 points | extracted pair |
+| power | 1.0 mW | 0.410 mW | tt, high range | 0.590 mW | extracted pair |
 | supply | 2% | 1.71% | ss_hot, high range | 0.29 points | extracted pair |
-| startup | 15 us | 10.94 us | ss_hot, low range | 4.06 us | extracted pair |
+| startup | 15 us | 10.95 us | ss_hot, low range | 4.05 us | extracted pair |
 | range_settle | 10 us | 3.8 us | ff_hot | 6.2 us | extracted pair |
 | loop_stability | 10% | 0.45% | ff_hot | 9.55 points | extracted pair |
-| startup_mismatch | ±15%, 20 seeds a range | -7.68% | ss_cold, low range, sample 8 | 7.32 points | extracted pair |
-| mismatch_stretch | 1% sigma | 0.82% | ss_cold, low range, 20 samples | 0.18 points | extracted pair |
+| startup_mismatch | ±15%, 20 seeds a range | -8.86% | ss_cold, low range, sample 2 | 6.14 points | extracted pair |
+| mismatch_stretch | 1% sigma | 0.57% | ss_cold, low range, 20 samples | 0.43 points | extracted pair |
 | model_agreement | 3% | not built | | | |
 
-`signoff/cgm_corepair.toml` holds the drawn pair's own rows in the same run: gm_accuracy +7.31% at ff_cold and ripple 0.040% at ss_hot, both in the high range, with zero DRC errors in both decks and an LVS match (198 devices, 6 ports). It ends SIGNOFF PASS.
+`signoff/cgm_corepair.toml` holds the drawn pair's own rows in the same run: gm_accuracy +7.31% at ff_cold and ripple 0.041% at ss_hot, both in the high range, with zero DRC errors in both decks and an LVS match (198 devices, 6 ports). It ends SIGNOFF PASS.
 
-The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowest bias_dist filter, is also the slowest start-up above, 10.94 us after the ramp ends against 15 us.
+The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowest bias_dist filter, is also the slowest start-up above, 10.95 us after the ramp ends against 15 us.
 
 The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um and L = 4 um drawn as the core draws it, with its diffusion ending 0.29 um from each gate edge (sa = sb = 0.29 um), because the generator holds gm at fck·Cs for that device only.
 
-CI run time: the clean-clone `.ci/run` of commit 8f7c304 spent 131.1 CPU-minutes of user time and 18.3 minutes of wall time on 8 cores; that of commit c3928c0, the same work on a slower host, spent 192.6 CPU-minutes and 27.1 minutes. The budget is 100 CPU-minutes; it is not met and stays in `signoff/pending` (Benches document, Run time).
+CI run time: the clean-clone `.ci/run` of commit d94245e spent 85.2 CPU-minutes of user time and 12.5 minutes of wall time on 8 cores, within the budget of 100 CPU-minutes; that of commit 1d912c1, before the clock generator's fallback ring, spent 62.7 CPU-minutes and 9.7 minutes. The runs and the attempts behind the budget are in the Benches document, under Run time.
 
 ## Layout
 
