@@ -94,4 +94,4 @@ Three longer runs stay outside CI, and their results are recorded in `doc/`:
 | --- | --- | --- |
 | `make crossings` | the block testbenches and the whole circuit at supply, temperature and passive corners that cross the locked ones | `doc/crossings.rst` |
 | `make modes` | the clock held high and low, the range switched during the supply ramp, and a 50 us supply ramp | `doc/mode_changes.rst` |
-| `make mc` | the start-up under mismatch with 60 fixed seeds in each range at ss_cold | `doc/mismatch.rst` |
+| `make mc` | the start-up under mismatch with 60 fixed seeds in each range at ss_cold (200 in the recorded run, `make mc MC_SAMPLES=200`) | `doc/mismatch.rst` |
