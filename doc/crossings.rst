@@ -100,8 +100,8 @@ history of this file.
      - 7.4 MHz (ff_hot_1v62) to 11.4 MHz (ss_cold_1v98)
    * - clk_nov (clock loss)
      - time from the clock's return to the phases following it
-     - 4.2 ns (held low) to 29.7 ns (held high, timed from the end of the
-       hold's last high half period)
+     - 4.1 to 4.6 ns after clk's first edge (the deck's back_high_ns less
+       the 25.2 ns from 8 us to that edge, and back_low_ns)
    * - clk_nov (clock loss)
      - largest overlap of the two phases, changes of clock included
      - 0.9 mV (ff_hot_1v62)

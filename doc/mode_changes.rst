@@ -29,7 +29,7 @@ drives the phases from its own ring at 5.7 MHz (ss_hot) to 14.5 MHz
 at the five corners). Rs then rises by the ratio of the two frequencies, so
 each core's current falls, to between 4.6% (ss_hot, high range, held low) and
 66% (ff_cold, low range) of its value, and nothing rises above its value
-before the hold. When the clock returns, the phases follow it within 32 ns
+before the hold. When the clock returns, the phases follow it within 7 ns of its first edge
 and the cores climb back from that current.
 
 .. list-table:: Clock held high and held low for 20 us

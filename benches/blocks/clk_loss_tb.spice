@@ -48,7 +48,9 @@ let t_ring_b = -1
 let lower_peak = -1
 let idd_avg = 1
 
-* clock_lost rises once in each hold and falls once after it
+* clock_lost rises once in each hold and falls once after it; back_high_ns is
+* timed from 8 us, 25.2 ns before clk's first edge after the high hold (its
+* fall), and back_low_ns from 16 us, 0.2 ns before clk's first rise
 meas tran t_lost_high when v(xdut.clock_lost)=$&vmid rise=1 td=2u
 meas tran t_back_high when v(xdut.clock_lost)=$&vmid fall=1 td=8u
 meas tran t_lost_low when v(xdut.clock_lost)=$&vmid rise=1 td=10u

@@ -27,7 +27,7 @@ bench timed the return to within 1% at 15.9 us. The start-up after the supply ra
 (8.7 us at ss_cold), because there the detector sees gate_n at zero and kicks
 gate_p with its full strength.
 
-The detector could not be made to fire earlier: its trip point lies below
+Making the detector fire earlier was not tried, because its trip point lies below
 M1's threshold so that it releases at ff_cold in the low range, where gate_n
 sits only 0.09 V above that threshold.
 
@@ -39,10 +39,10 @@ to 0.68 us, clock_lost rises and a five-stage ring of L = 6 devices drives
 the phase generator in place of clk. The ring runs at 5.7 MHz at ss_hot to
 14.5 MHz at ff_cold, under the 20 MHz clock at every corner, so Rs stays
 finite and higher than in running: while the clock is held, the output falls
-to between 5% (ss_hot, high range) and 66% (ff_cold, low range) of its value
+to between 4.6% (ss_hot, high range) and 66% (ff_cold, low range) of its value
 and never rises above it. When clk
-returns, the timer of its new level is reset within 3 to 32 ns and the
-select gates hand the phases back to clk; the phase generator's own feedback
+returns, clock_lost falls 3 to 7 ns after clk's first edge and the select
+gates hand the phases back to clk; the phase generator's own feedback
 keeps the phases apart through the change (largest overlap 1.0 mV).
 
 Block figures at the locked corners come from ``benches/blocks/clk_loss_tb.spice``
