@@ -43,7 +43,7 @@ The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowe
 
 The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um and L = 4 um drawn as the core draws it, with its diffusion ending 0.29 um from each gate edge (sa = sb = 0.29 um), because the generator holds gm at fck·Cs for that device only.
 
-CI run time: the clean-clone `.ci/run` of commit d94245e spent 85.2 CPU-minutes of user time and 12.5 minutes of wall time on 8 cores, within the budget of 100 CPU-minutes; that of commit 1d912c1, before the clock generator's fallback ring, spent 62.7 CPU-minutes and 9.7 minutes. The runs and the attempts behind the budget are in the Benches document, under Run time.
+CI run time: the clean-clone `.ci/run` of commit d94245e spent 85.2 CPU-minutes of user time and 12.5 minutes of wall time on 8 cores, within the budget of 100 CPU-minutes; that of commit 1d912c1, before the clock generator's fallback ring, spent 62.7 CPU-minutes and 9.7 minutes. A later clean-clone `.ci/run` of commit e4787d7, whose changes since d94245e touch documents and a bench comment only, gave the same figures and spent 76.2 CPU-minutes and 11.4 minutes. The runs and the attempts behind the budget are in the Benches document, under Run time.
 
 ## Layout
 
