@@ -42,7 +42,7 @@ def test_port_cannot_be_probed_twice():
 
 
 # operating point start
-RAW = (Path(__file__).parent / "cases" / "operating_point.raw").read_text()
+RAW = (Path(__file__).parent / "cases" / "operating_point_raw.txt").read_text()
 
 
 def test_operating_point_gives_node_voltages_only():
