@@ -30,26 +30,18 @@ vsupply supply 0 dc {vdd}
 vrange range_drive 0 pwl(0 {vdd} {TO_LOW} {vdd} {TO_LOW + EDGE} 0 {TO_HIGH} 0 {TO_HIGH + EDGE} {vdd})"""
 
 
-def transient_deck(setup, initial):
-    saved = " ".join(VECTORS)
-    return f"""* range change of cgm_bias, high to low and back
-.include {setup['header']}
-.include {setup['netlist']}
-{bench.harness(setup, nodesets=False)}
-* Truncation tolerance 30 (kit default 7) cuts the run's CPU time by a third.
+# option lines of the deck, with their reason
+OPTIONS = """* Truncation tolerance 30 (kit default 7) cuts the run's CPU time by a third.
 * Its figures stayed within 0.1% of gm of a run at the default tolerance (see
 * Tolerances in the Benches document); steady and supply keep the default.
 .option trtol=30
-{sources(setup)}
-{initial}
-.control
-set num_threads=1
-save {saved}
-tran 2n {END} {TO_LOW - 1.1e-6}
-wrdata range_step.txt {saved}
-.endc
-.end
 """
+
+
+def transient_deck(setup, initial):
+    return bench.transient_from_operating_point(
+        setup, "range change of cgm_bias, high to low and back", sources(setup), initial,
+        VECTORS, f"tran 2n {END} {TO_LOW - 1.1e-6}", "range_step", OPTIONS)
 
 
 def gm_track(time, current_p, current_n, start, stop):

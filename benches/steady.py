@@ -52,21 +52,10 @@ vrange range_drive 0 dc {setup['range_high'] * setup['vdd']}"""
 
 def transient_deck(setup, initial):
     stop = (HALVES[-1] + 1) * HALF
-    saved = " ".join(REPLICA_VECTORS + NODE_VECTORS + margin_vectors(setup))
-    return f"""* steady state of cgm_bias
-.include {setup['header']}
-.include {setup['netlist']}
-{bench.harness(setup, nodesets=False)}
-{sources(setup)}
-{initial}
-.control
-set num_threads=1
-save {saved}
-tran 2n {stop} {HALVES[0] * HALF - 0.1e-6}
-wrdata steady.txt {saved}
-.endc
-.end
-"""
+    vectors = REPLICA_VECTORS + NODE_VECTORS + margin_vectors(setup)
+    return bench.transient_from_operating_point(
+        setup, "steady state of cgm_bias", sources(setup), initial, vectors,
+        f"tran 2n {stop} {HALVES[0] * HALF - 0.1e-6}", "steady")
 
 
 def main():

@@ -28,21 +28,9 @@ vrange range_drive 0 pwl(0 {high * LOW_SUPPLY} {STEP} {high * LOW_SUPPLY} {STEP_
 
 
 def transient_deck(setup, initial):
-    saved = " ".join(VECTORS)
-    return f"""* supply step of cgm_bias from 1.62 to 1.98 V
-.include {setup['header']}
-.include {setup['netlist']}
-{bench.harness(setup, nodesets=False)}
-{sources(setup)}
-{initial}
-.control
-set num_threads=1
-save {saved}
-tran 2n {HIGH[1]} {LOW[0] - 0.1e-6}
-wrdata supply.txt {saved}
-.endc
-.end
-"""
+    return bench.transient_from_operating_point(
+        setup, "supply step of cgm_bias from 1.62 to 1.98 V", sources(setup), initial, VECTORS,
+        f"tran 2n {HIGH[1]} {LOW[0] - 0.1e-6}", "supply")
 
 
 def main():

@@ -167,6 +167,29 @@ write operating_point.raw
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items()))
 
 
+
+def transient_from_operating_point(setup, title, sources, initial, vectors, tran, name, options=""):
+    """The whole circuit's transient deck, started from the .ic lines of operating_point.
+
+    options holds any .option lines, each ending in a newline; the saved
+    vectors are written to NAME.txt.
+    """
+    saved = " ".join(vectors)
+    return f"""* {title}
+.include {setup['header']}
+.include {setup['netlist']}
+{harness(setup, nodesets=False)}
+{options}{sources}
+{initial}
+.control
+set num_threads=1
+save {saved}
+{tran}
+wrdata {name}.txt {saved}
+.endc
+.end
+"""
+
 def subcircuit(netlist_text, name):
     """The lines of one .subckt, continuation lines joined."""
     lines = []
