@@ -9,7 +9,7 @@ CONFIGS = signoff/cgm_corepair.toml signoff/cgm_bias.toml
 PAIR_GDS = build/layout/cgm_corepair.gds
 PAIR_EXTRACTED = build/extracted/cgm_corepair_drawn.spice
 
-.PHONY: all netlists layout extract plot test typical signoff modes crossings mc clean
+.PHONY: all netlists layout extract plot plots gm_temperature test typical signoff modes crossings mc sweeps alternative noise clean
 
 all: netlists layout
 
@@ -84,6 +84,41 @@ mc: netlists extract
 	signoff sim signoff/cgm_bias.toml startup_mc --corner ss_cold --samples $(MC_SAMPLES) \
 	  -j $(MC_JOBS) --out build/signoff/mc > build/mc/signoff.log 2>&1; \
 	  status=$$?; cat build/mc/signoff.log; exit $$status
+
+# model records over clock, temperature and supply, calibrated at every corner, outside CI
+SWEEPS_RUN ?= build/signoff/sweeps
+SWEEPS_RUN_NAME ?= signoff sim signoff/cgm_bias.toml model -j 5 --out $(SWEEPS_RUN)
+STEADY_RUN ?= build/signoff/cgm_bias/spec/steady
+STEADY_RUN_NAME ?= signoff run in $(dir $(STEADY_RUN))
+sweeps: netlists extract
+	@mkdir -p build/sweeps
+	signoff sim signoff/cgm_bias.toml model -j 5 --out $(SWEEPS_RUN) > build/sweeps/signoff.log 2>&1; \
+	  status=$$?; cat build/sweeps/signoff.log; exit $$status
+	$(PYTHON) scripts/model_sweeps.py $(SWEEPS_RUN)/spec/model doc/model_sweeps.rst --run "$(SWEEPS_RUN_NAME)"
+
+# gm against temperature, model curves and transistor corners
+gm_temperature:
+	$(PYTHON) scripts/plots/gm_temperature.py $(SWEEPS_RUN)/spec/model $(STEADY_RUN) \
+	  doc/plots/gm_temperature.png --run "$(SWEEPS_RUN_NAME)" --steady-run "$(STEADY_RUN_NAME)"
+
+# datasheet plots from a kept sign-off run and the values of make mc
+PLOT_RUN ?= build/signoff/cgm_bias/spec
+PLOT_RUN_NAME ?= signoff run in $(PLOT_RUN)
+MC_VALUES ?= build/signoff/mc/spec/values.csv
+MC_RUN_NAME ?= make mc run in $(dir $(MC_VALUES))
+plots: gm_temperature
+	$(PYTHON) scripts/plots/startup.py $(PLOT_RUN)/startup/ss_hot_range_high_0 doc/plots/startup.png --run "$(PLOT_RUN_NAME)"
+	$(PYTHON) scripts/plots/range_step.py $(PLOT_RUN)/range_step/ff_hot doc/plots/range_step.png --run "$(PLOT_RUN_NAME)"
+	$(PYTHON) scripts/plots/ripple.py $(PLOT_RUN)/steady/ss_hot_range_high_1 doc/plots/ripple.png --run "$(PLOT_RUN_NAME)"
+	$(PYTHON) scripts/plots/mismatch.py $(MC_VALUES) doc/plots/mismatch.png --run "$(MC_RUN_NAME)"
+
+# the customer's alternative: the same core on a res_high_po resistor, outside CI
+alternative: netlists
+	signoff run benches/alternative/alternative.toml -j 2 --out build/signoff/alternative
+
+# output current noise estimate at every corner, outside CI
+noise: netlists
+	signoff run benches/noise/noise.toml -j 2 --out build/signoff/noise
 
 clean:
 	rm -rf build

@@ -50,7 +50,17 @@ def defines(netlist_text, name):
 BLOCK_INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/xschem/(\w+)\.spice\s*$", re.I)
 
 
-def harness(setup, nodesets=True):
+HARNESS_CLOCK = re.compile(r"^vclock_in clock_in 0 pulse\(.*\)$", re.M)
+
+
+def clock_pulse(frequency):
+    """The harness clock source at another frequency, same edges and duty cycle."""
+    period = 1 / frequency
+    return (f"vclock_in clock_in 0 pulse(0 {{vdd}} 0.2n 0.5n 0.5n "
+            f"{period / 2 - 0.5e-9:.6g} {period:.6g})")
+
+
+def harness(setup, nodesets=True, frequency=FCK):
     """The shared harness, without its own copy of each block that the netlist has.
 
     A deck that starts from the operating point gives every node by .ic, so it
@@ -65,7 +75,12 @@ def harness(setup, nodesets=True):
         if not nodesets and line.lower().startswith(".nodeset"):
             continue
         lines.append(line)
-    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+    text = "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+    if frequency != FCK:
+        text, count = HARNESS_CLOCK.subn(clock_pulse(frequency), text)
+        if count != 1:
+            raise BenchError("the harness has no single vclock_in pulse line to replace")
+    return text
 
 
 # Start from the operating point
@@ -136,7 +151,7 @@ def read_operating_point(raw_text):
     return voltages
 
 
-def operating_point(setup, sources, capacitance, folder):
+def operating_point(setup, sources, capacitance, folder, frequency=FCK):
     """.ic lines for every node, from the operating point at the deck's sources.
 
     Each core's src is loaded by 1/(fck*Cs), the resistance that its switched
@@ -145,7 +160,7 @@ def operating_point(setup, sources, capacitance, folder):
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "operating_point_netlist.spice"
     netlist.write_text(without_varactors(setup["netlist"].read_text()) + "\n" + OPEN_VARACTOR)
-    resistance = 1 / (FCK * capacitance)
+    resistance = 1 / (frequency * capacitance)
     loads = "\n".join(f"rstart_{net} {probes.path(net)} 0 {resistance:.6g}"
                       for net in ("src_a", "src_b"))
     deck = f"""* operating point of cgm_bias with its varactors open
@@ -168,7 +183,8 @@ write operating_point.raw
 
 
 
-def transient_from_operating_point(setup, title, sources, initial, vectors, tran, name, options=""):
+def transient_from_operating_point(setup, title, sources, initial, vectors, tran, name, options="",
+                                   frequency=FCK):
     """The whole circuit's transient deck, started from the .ic lines of operating_point.
 
     options holds any .option lines, each ending in a newline; the saved
@@ -178,7 +194,7 @@ def transient_from_operating_point(setup, title, sources, initial, vectors, tran
     return f"""* {title}
 .include {setup['header']}
 .include {setup['netlist']}
-{harness(setup, nodesets=False)}
+{harness(setup, nodesets=False, frequency=frequency)}
 {options}{sources}
 {initial}
 .control

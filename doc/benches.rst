@@ -12,8 +12,8 @@ at 1.2 V and the common source on the output. Two bench copies of M1, biased
 at each core's gate_n, read the current of each core.
 
 The startup and startup_mc benches start from zero with the supply ramping,
-because the start-up is what they judge. The steady, supply and range_step
-benches start from the operating point at their first supply and range (see
+because the start-up is what they judge. The steady, supply, range_step and
+model benches start from the operating point at their first supply and range (see
 Operating-point start below). No bench reuses the result of another.
 
 .. list-table::
@@ -60,6 +60,21 @@ Operating-point start below). No bench reuses the result of another.
        either side of ramp end + 10 us
      - ``gm_error_pct`` against fck·Cs, ``out_mismatch_pct`` (outputs 1 and
        2, in percent of their mean)
+   * - ``model``
+     - both ranges. Calibration: Cs by the AC run of each range, then one
+       ngspice run of operating points with each array replaced by its
+       resistance 1/(fck·Cs) and the varactors open, at 10, 20 and 40 MHz,
+       -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, each with a 1 kHz AC run
+       of the replica, a supply sweep down from the corner's supply, and an
+       AC run of the sink current's response to a current into src.
+       Comparison: the calibrated model in Icarus, and the whole circuit at
+       a 16 MHz clock for 2.5 us from its operating point, with 0.5 us halves
+       of the replica square wave
+     - ``gm_agreement_pct`` (largest \|model - transistors\| / transistors
+       of both ranges, gm from the halves between 1.5 and 2.5 us), and the
+       calibration figures ``kappa_<range>``, ``tau_<range>_us``,
+       ``cs_<range>_pf``, ``vdd_on_v``, with each range's gm of both
+       sides and its signed agreement
 
 The nets of the pair that a bench reaches are named only in
 ``cgmbias/probes.py``, and each is labelled at the cgm_corepair level, so the

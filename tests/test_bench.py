@@ -85,3 +85,14 @@ def test_includes_are_written_in_place(tmp_path):
     block.write_text(".subckt block a\n.ends block")
     assert inline_includes(f"* top\n.include {block}\nx1 a block\n") == \
         "* top\n.subckt block a\n.ends block\nx1 a block\n"
+
+
+def test_harness_clock_at_another_frequency():
+    from cgmbias.bench import harness
+    setup = {"netlist": Path(__file__).parent / "cases" / "probe_netlist.spice"}
+    print("moving the harness clock to 16 MHz")
+    nominal = harness(setup)
+    slower = harness(setup, frequency=16e6)
+    assert "pulse(0 {vdd} 0.2n 0.5n 0.5n 24.5n 50n)" in nominal
+    assert "pulse(0 {vdd} 0.2n 0.5n 0.5n 3.075e-08 6.25e-08)" in slower
+    assert nominal.replace("24.5n 50n", "3.075e-08 6.25e-08") == slower

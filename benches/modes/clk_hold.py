@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Output current with the clock held, and its recovery"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -21,7 +20,6 @@ SETTLED = (18e-6, 20e-6)
 FINAL = (60e-6, 62e-6)
 STOP = 62e-6
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
-HARNESS_CLOCK = re.compile(r"^vclock_in clock_in 0 pulse\(.*\)$", re.M)
 
 
 def clock_pulses(level):
@@ -61,7 +59,7 @@ def transient_deck(setup, level):
     saved = " ".join(VECTORS)
 
     # swap the harness clock for the held one
-    harness, count = HARNESS_CLOCK.subn(lambda match: clock_source(level, vdd), bench.harness(setup))
+    harness, count = bench.HARNESS_CLOCK.subn(lambda match: clock_source(level, vdd), bench.harness(setup))
     if count != 1:
         raise bench.BenchError("the harness has no single vclock_in pulse line to replace")
 

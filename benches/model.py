@@ -1,0 +1,229 @@
+#!/usr/bin/env python3
+"""Real-number model, calibrated at the corner and compared with the transistors"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cgmbias import bench, calibration, measure, probes     # noqa: E402
+from cgmbias.waveform import read_wrdata                    # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = [ROOT / "model" / "cgm_bias.sv", ROOT / "model" / "cgm_bias_point.sv"]
+
+# comparison clock, used by no calibration point
+CHECK_HZ = 16e6
+CHECK_PERIOD = 1 / CHECK_HZ
+HALF = 0.5e-6
+HALVES = [3, 4]
+GUARD = 2 * CHECK_PERIOD
+VID = 0.01
+REPLICA = ["i(v.xreplica1.vdrain_p)", "i(v.xreplica1.vdrain_n)"]
+LOADS = ("src_a", "src_b")
+SUPPLY_SWEEP = (0.3, 0.05)
+
+
+def sources(setup, range_high, vid):
+    return f""".param vid={vid} half_period={HALF}
+vsupply supply 0 dc {setup['vdd']}
+vrange range_drive 0 dc {range_high * setup['vdd']}"""
+
+
+def loads(resistance):
+    return "\n".join(f"rload_{net} {probes.path(net)} 0 {resistance:.6g}" for net in LOADS)
+
+
+def point_commands(label, range_high, capacitance, point):
+    """Control lines for one operating point: its current, then its gm by a 1 kHz AC run."""
+    frequency, temperature, supply = point
+    resistance = 1 / (frequency * capacitance)
+    lines = [f"option temp={temperature:g}",
+             f"alter vsupply dc={supply:g}",
+             f"alter vclock_supply dc={supply:g}",
+             f"alter vrange dc={range_high * supply:g}"]
+    lines += [f"alter rload_{net}={resistance:.6g}" for net in LOADS]
+    lines += ["op",
+              f"let {label}_current = {REPLICA[0]} + {REPLICA[1]}",
+              f"print {label}_current",
+              "ac lin 1 1k 1k",
+              f"let {label}_gm = real({REPLICA[0]} - {REPLICA[1]})",
+              f"print {label}_gm"]
+    return lines
+
+
+def calibration_deck(setup, folder, capacitances):
+    """Operating points of both ranges, with each array replaced by its resistance.
+
+    The varactors are open, as in the benches' operating point; at 1 kHz their
+    capacitance plays no part in gm.
+    """
+    netlist = folder / "calibration_netlist.spice"
+    netlist.write_text(bench.without_varactors(setup["netlist"].read_text()) + "\n" + bench.OPEN_VARACTOR)
+    harness = bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False)))
+    temperature = float(bench.environment("SIGNOFF_TEMP"))
+    control = ["set num_threads=1",
+               "alter @vgate_p[acmag]=0.5",
+               "alter @vgate_n[acmag]=0.5",
+               "alter @vgate_n[acphase]=180"]
+    for range_high, label in enumerate(calibration.RANGES):
+        for index, point in enumerate(calibration.points(temperature, setup["vdd"])):
+            control += point_commands(f"{label}{index}", range_high, capacitances[range_high], point)
+
+    # Sweep each range's supply downwards from the reference point. Each step
+    # then starts from its neighbour's solution; upwards from 0.3 V, where every
+    # device is off, each step costs seconds of gmin stepping.
+    for range_high, label in enumerate(calibration.RANGES):
+        resistance = 1 / (calibration.REFERENCE_HZ * capacitances[range_high])
+        control += [f"option temp={temperature:g}",
+                    f"alter vclock_supply dc={setup['vdd']:g}",
+                    f"alter vrange dc={range_high * setup['vdd']:g}"]
+        control += [f"alter rload_{net}={resistance:.6g}" for net in LOADS]
+        control += [f"dc vsupply {setup['vdd']:g} {SUPPLY_SWEEP[0]:g} {-SUPPLY_SWEEP[1]:g}",
+                    f"wrdata supply_{label}.txt {REPLICA[0]} + {REPLICA[1]}"]
+    body = "\n".join(control)
+    return f"""* calibration points of cgm_bias with each array as its resistance
+.include {setup['header']}
+.include {netlist}
+{harness}
+{sources(setup, 0, 0)}
+{loads(1e4)}
+.control
+{body}
+.endc
+.end
+"""
+
+
+def response_deck(setup, range_high, capacitance, folder):
+    """AC response of a sink's current to a current into both cores' src.
+
+    The varactors take part here, so the operating point of the open-varactor
+    copy is given as .nodeset, which keeps Newton away from their cosh limit.
+    """
+    resistance = 1 / (calibration.REFERENCE_HZ * capacitance)
+    initial = bench.operating_point(setup, sources(setup, range_high, 0), capacitance, folder)
+    nodesets = initial.replace(".ic v(", ".nodeset v(")
+    injection = "\n".join(f"iinject_{net} {probes.path(net)} 0 dc 0 ac 1" for net in LOADS)
+    return f"""* response of cgm_bias to a current step into src
+.include {setup['header']}
+.include {setup['netlist']}
+{bench.harness(setup, nodesets=False)}
+{sources(setup, range_high, 0)}
+{loads(resistance)}
+{injection}
+{nodesets}
+.control
+set num_threads=1
+op
+ac dec 20 1k 100meg
+let response = mag({REPLICA[0]} + {REPLICA[1]})
+wrdata response.txt response
+.endc
+.end
+"""
+
+
+def time_constant(setup, range_high, capacitance, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    bench.run(response_deck(setup, range_high, capacitance, folder), folder, "response")
+    frequencies, magnitudes = calibration.read_sweep(folder / "response.txt")
+    return 1 / (2 * np.pi * calibration.corner_frequency(frequencies, magnitudes))
+
+
+def calibrate(setup, folder):
+    """Calibration file of the model at this corner, from block simulations."""
+    temperature = float(bench.environment("SIGNOFF_TEMP"))
+    capacitances = [bench.array_capacitance(setup, range_high, folder) for range_high in (0, 1)]
+    log = bench.run(calibration_deck(setup, folder, capacitances), folder, "calibration")
+
+    values = {"reference_hz": calibration.REFERENCE_HZ, "reference_c": temperature,
+              "reference_v": setup["vdd"]}
+    lowest = []
+    for range_high, label in enumerate(calibration.RANGES):
+        measured = {}
+        for index, point in enumerate(calibration.points(temperature, setup["vdd"])):
+            gm = calibration.read_printed(log, f"{label}{index}_gm")
+            current = calibration.read_printed(log, f"{label}{index}_current")
+            measured[point] = (gm, current)
+        tau = time_constant(setup, range_high, capacitances[range_high], folder / f"response_{label}")
+        parameters = calibration.range_parameters(capacitances[range_high], measured,
+                                                  temperature, setup["vdd"], tau)
+        values.update({f"{label}_{name}": value for name, value in parameters.items()})
+        supplies, currents = calibration.read_sweep(folder / f"supply_{label}.txt")
+        lowest.append(calibration.lowest_supply(supplies, currents))
+    values["vdd_on_v"] = max(lowest)
+    path = folder / "calibration.txt"
+    path.write_text(calibration.write_calibration(values))
+    return values, path
+
+
+def run_model(folder, calibration_path, range_high, frequency, vdd, temperature):
+    """gm and sink current of the model at one point, from Icarus."""
+    program = folder / "model.vvp"
+    if not program.is_file():
+        result = subprocess.run(["iverilog", "-g2012", "-o", str(program),
+                                 *map(str, MODEL_SOURCES)], capture_output=True, text=True)
+        if result.returncode != 0:
+            raise bench.BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    result = subprocess.run(["vvp", "-n", str(program), f"+calibration={calibration_path}",
+                             f"+frequency={frequency:g}", f"+range_high={range_high}",
+                             f"+vdd={vdd:g}", f"+temp={temperature:g}"],
+                            capture_output=True, text=True, cwd=folder)
+    log = result.stdout + result.stderr
+    (folder / f"model_range{range_high}.log").write_text(log)
+    if result.returncode != 0 or "FATAL" in log:
+        raise bench.BenchError(f"the model failed:\n{log}")
+    return (calibration.read_printed(log, "gm_us") * 1e-6,
+            calibration.read_printed(log, "iout_ua") * 1e-6)
+
+
+def transistor_gm(setup, range_high, capacitance, folder):
+    """Replica gm of the whole circuit at the comparison clock."""
+    deck_sources = sources(setup, range_high, VID)
+    initial = bench.operating_point(setup, deck_sources, capacitance, folder, frequency=CHECK_HZ)
+    stop = (HALVES[-1] + 1) * HALF
+    deck = bench.transient_from_operating_point(
+        setup, f"cgm_bias at {CHECK_HZ / 1e6:g} MHz", deck_sources, initial, REPLICA,
+        f"tran 2n {stop} {HALVES[0] * HALF - 0.1e-6}", "check", frequency=CHECK_HZ)
+    bench.run(deck, folder, "check")
+    waves = read_wrdata(folder / "check.txt", REPLICA)
+    return measure.square_gm(waves["time"], waves[REPLICA[0]], waves[REPLICA[1]], VID, HALF,
+                             HALVES, CHECK_PERIOD, GUARD)
+
+
+def main():
+    setup = bench.corner(ranged=False)
+    folder = setup["folder"]
+    temperature = float(bench.environment("SIGNOFF_TEMP"))
+
+    # calibrate from block simulations
+    values, path = calibrate(setup, folder)
+    bench.emit("vdd_on_v", values["vdd_on_v"])
+    for label in calibration.RANGES:
+        bench.emit(f"cs_{label}_pf", values[f"{label}_cs_f"] * 1e12)
+        bench.emit(f"kappa_{label}", values[f"{label}_kappa"])
+        bench.emit(f"tau_{label}_us", values[f"{label}_tau_s"] * 1e6)
+
+    # model against transistors at the comparison clock
+    pairs = []
+    for range_high, label in enumerate(calibration.RANGES):
+        model_gm, model_current = run_model(folder, path, range_high, CHECK_HZ, setup["vdd"], temperature)
+        transistors = transistor_gm(setup, range_high, values[f"{label}_cs_f"], folder / f"check_{label}")
+        bench.emit(f"model_gm_{label}_us", model_gm * 1e6)
+        bench.emit(f"model_iout_{label}_ua", model_current * 1e6)
+        bench.emit(f"transistor_gm_{label}_us", transistors * 1e6)
+        bench.emit(f"agreement_{label}_pct", calibration.agreement_pct(model_gm, transistors))
+        pairs.append((model_gm, transistors))
+    bench.emit("gm_agreement_pct", calibration.worst_agreement(pairs))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, calibration.CalibrationError, measure.MeasureError, RuntimeError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,358 @@
+ludlow-bias datasheet
+=====================
+
+ludlow-bias is a constant-transconductance bias generator for SKY130 (sky130A).
+It holds the gm of matched nfet_01v8 devices at fck·Cs: 200 uS with Cs = 10 pF
+(high range) or 100 uS with Cs = 5 pF (low range), where fck is the 20 MHz
+system clock. Because Cs is a MIM capacitor, the gm/C of a client's gm-C stage
+with a MIM load holds over process, supply and temperature, which a client's own
+res_high_po beta multiplier cannot do.
+
+Two K = 4 constant-gm cores set the gm. The resistor of each core is a switched
+cap_mim_m3_1 array with a shunt capacitor CB, and the two cores run on
+anti-phase clocks so that their switching ripple cancels in the summed current.
+A cascoded mirror behind an RC filter copies the sum to four sink outputs, each
+the tail current of a client pair.
+
+::
+
+   clk ─▶ clk_nov ─ ph1, ph2 ─┬──────────────────────────────┐
+                              ▼                              ▼
+                       sc_res A (con=ph1, dis=ph2)    sc_res B (con=ph2, dis=ph1)
+   range_high ──────────▶  │ src                          │ src        ◀── range_high
+                       cgm_core A ◀─ cgm_startup A    cgm_core B ◀─ cgm_startup B
+                           │ out (I1)                     │ out (I1)
+                           └──────────────┬───────────────┘
+                                          ▼ 2·I1
+                             bias_dist (RC bias-line filter)
+                                          ▼
+                         iout1  iout2  iout3  iout4   (sinks, 2·I1 each)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - clk
+     - input
+     - 20 MHz system clock, CMOS levels (see Clock requirements)
+   * - range_high
+     - input
+     - static; 1 selects Cs = 10 pF (200 uS), 0 selects Cs = 5 pF (100 uS)
+   * - iout1 to iout4
+     - output
+     - current sinks, each the tail of one client pair
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Clock
+     - 20 MHz, 50% duty cycle, edges of about 0.5 ns
+   * - Sink compliance
+     - tested with each sink's replica tail at 0.42 to 0.53 V (replica drains at 1.2 V, gates at 1.3 V)
+   * - Client device
+     - nfet_01v8, W = 14 um, L = 4 um, sa = sb = 0.29 um (see Unit device)
+
+The generator is judged at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C, res and cap high), ss_hot (ss, 1.62 V, 125 C, res and cap high), ff_cold
+(ff, 1.98 V, -40 C, res and cap low) and ff_hot (ff, 1.98 V, 125 C, res and cap
+low).
+
+Specification
+-------------
+
+Every row of the specification is in the table below. The transistor figures
+come from the sign-off of the clean-clone CI run of commit e4787d7 on
+2026-12-24 (``signoff run signoff/cgm_bias.toml``), in which the core pair is
+the drawn layout extracted with capacitance and the clock generator, bias_dist
+and top level are schematics, so "extraction" below means that mixture. The
+model row comes from ``make sweeps`` on 2026-12-24 (``signoff sim
+signoff/cgm_bias.toml model -j 5``), whose transistor runs use the same
+netlists. The margin is the distance from the worst figure to the nearest
+limit, in the row's unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 14 20 17 11 10 11
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Corner
+     - Margin
+     - Source
+     - Run
+   * - function_typical
+     - ±10%
+     - -1.22%
+     - tt, low range
+     - 8.78 points
+     - extraction
+     - CI e4787d7
+   * - gm_accuracy
+     - ±10%
+     - +7.31%
+     - ff_cold, high range
+     - 2.69 points
+     - extraction
+     - CI e4787d7
+   * - ripple
+     - 1% pk-pk
+     - 0.041%
+     - ss_hot, high range
+     - 0.959 points
+     - extraction
+     - CI e4787d7
+   * - ripple_stretch
+     - 0.3% pk-pk
+     - 0.041%
+     - ss_hot, high range
+     - 0.259 points
+     - extraction
+     - CI e4787d7
+   * - power
+     - 1.0 mW
+     - 0.410 mW
+     - tt, high range
+     - 0.590 mW
+     - extraction
+     - CI e4787d7
+   * - supply
+     - 2%
+     - 1.71%
+     - ss_hot, high range
+     - 0.29 points
+     - extraction
+     - CI e4787d7
+   * - startup
+     - 15 us
+     - 10.95 us
+     - ss_hot, low range
+     - 4.05 us
+     - extraction
+     - CI e4787d7
+   * - range_settle
+     - 10 us
+     - 3.8 us
+     - ff_hot
+     - 6.2 us
+     - extraction
+     - CI e4787d7
+   * - loop_stability
+     - 10%
+     - 0.45%
+     - ff_hot
+     - 9.55 points
+     - extraction
+     - CI e4787d7
+   * - startup_mismatch
+     - ±15%, 20 seeds a range
+     - -8.86%
+     - ss_cold, low range, sample 2
+     - 6.14 points
+     - extraction
+     - CI e4787d7
+   * - mismatch_stretch
+     - 1% sigma
+     - 0.57%
+     - ss_cold, low range
+     - 0.43 points
+     - extraction
+     - CI e4787d7
+   * - model_agreement
+     - 3%
+     - 1.64%
+     - ff_hot, high range
+     - 1.36 points
+     - model against extraction
+     - make sweeps
+
+The drawn pair's own configuration, ``signoff/cgm_corepair.toml``, holds
+gm_accuracy (+7.31%, ff_cold) and ripple (0.041%, ss_hot) in the high range on
+the same extraction, with zero DRC errors and an LVS match. Under mismatch,
+``make mc`` with 200 fixed seeds a range at ss_cold gives a worst gm error of
+-9.36% (low range, sample 188) and sigmas of 2.18% (low) and 1.37% (high), as
+the Mismatch document records.
+
+Typical figures
+---------------
+
+.. list-table:: At tt, 1.8 V and 27 C (steady bench, CI e4787d7, extraction)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Low range
+     - High range
+   * - Switched capacitance Cs
+     - 5.32 pF
+     - 10.56 pF
+   * - Replica gm (target fck·Cs)
+     - 105.05 uS (106.36 uS)
+     - 213.0 uS (211.21 uS)
+   * - Sink current
+     - 14.8 uA
+     - 55.0 uA
+   * - Power from vdd
+     - 0.131 mW
+     - 0.410 mW
+
+Area
+----
+
+The drawn core pair covers 260 x 289.4 um (75,244 um²). The clock generator and
+bias_dist are not drawn yet. The layout is described in the Layout document.
+
+.. image:: cgm_corepair.png
+   :alt: layout of cgm_corepair
+
+Unit device
+-----------
+
+The generator holds gm at fck·Cs for one device only, which the clients must
+use for every matched pair: nfet_01v8 with W = 14 um and L = 4 um, drawn as the
+core draws its units, with its diffusion ending 0.29 um from each gate edge
+(sa = sb = 0.29 um). A device of another size or layout gets a gm that scales
+with its own W/L and stress, and loses the tracking with Cs.
+
+Clock requirements
+------------------
+
+The generator needs the 20 MHz clock running. gm scales with fck (the model's
+gm against the clock is in the Model sweeps document). If clk stops, clk_nov
+sees it within 0.27 to 0.68 us and drives the phases from its own ring at 5.7
+to 14.5 MHz, below 20 MHz at every corner. The outputs then fall to between
+4.6% and 66% of their value and never rise above it. When the clock returns,
+the phases follow it within 7 ns of its first edge, and every output is back
+within 1% in at most 5.8 us. These figures come from ``make modes`` on
+2026-12-24, as the Mode changes document records.
+
+Model
+-----
+
+``model/cgm_bias.sv`` is a real-number SystemVerilog model of the generator
+for system simulation. It measures fck from clk's rising edges and computes
+
+* Rs = 1/(fck·Cs), with Cs of the selected range,
+* gm = κ/Rs, where κ = kappa·(fck/f0)^-nu·(1 + kappa_t1·dT + kappa_t2·dT²)·(1 + kappa_v1·dV + kappa_v2·dV²),
+* the sink current I = current_a·(gm/gm0)^m·(1 + current_t1·dT + current_t2·dT²)·(1 + current_v1·dV + current_v2·dV²),
+
+with dT and dV taken from the reference point (f0 = 20 MHz and the corner's
+temperature and supply), nu and m chosen below or above the reference, and
+gm0 = kappa·f0·Cs. Both outputs settle to these values with the time constant
+tau_s of the range, after a range change and after the supply rises above
+vdd_on_v. Every parameter is read from a calibration file of "name value"
+lines, and a missing or garbled file stops the simulation.
+
+The model bench (``benches/model.py``) writes that file at each corner from
+block simulations through the netlists under test: Cs of each range from an AC
+run of the array, κ and the sink current from operating points of the
+generator with each array replaced by its resistance at 10, 20 and 40 MHz,
+-40, 27 and 125 C and 1.62, 1.8 and 1.98 V, tau_s from the -3 dB frequency of
+the sink current's response to a current into src, and vdd_on_v from a supply
+sweep. It then runs the whole generator on transistors at 16 MHz, a clock that
+no calibration point uses, and compares gm. The model reads 0.36 to 1.64%
+below the transistors at every corner and range but one (ss_hot, high range,
+0.14% above), because the switched array of the running circuit moves a little
+more charge than fck·Cs, which an operating point cannot show.
+
+The model's start-up is the loop's small-signal settling from the moment the
+supply passes vdd_on_v, so it is faster than the transistors' start-up, which
+includes the start-up circuit's kick. It does not model the fallback ring, so
+with clk stopped its outputs hold their last values.
+
+.. image:: plots/gm_temperature.png
+   :alt: gm error against temperature, model and transistors
+
+The plot above is made by ``make gm_temperature`` from the calibrations of
+``make sweeps`` and the steady bench of CI e4787d7. The model curves at ss and
+ff, calibrated at the cold corner, pass near the transistor figure at the hot
+corner.
+
+Dynamic behaviour
+-----------------
+
+.. image:: plots/startup.png
+   :alt: start-up from a 5 us supply ramp, ss_hot, low range
+
+.. image:: plots/range_step.png
+   :alt: range step, ff_hot
+
+.. image:: plots/ripple.png
+   :alt: output ripple over five clock periods, ss_hot, high range
+
+.. image:: plots/mismatch.png
+   :alt: gm error under mismatch, make mc, ss_cold
+
+The first three plots show the transistor runs (extraction) of CI e4787d7 at
+the worst corner of their rows, and the last the 400 samples of ``make mc``
+(extraction). ``make plots`` remakes them; each plot names its run.
+
+Output noise
+------------
+
+The output noise is an estimate, because ngspice has no periodic noise
+analysis and its devices make no noise in a transient run. ``make noise`` runs
+``.noise`` on the whole generator with each switched array replaced by its
+equivalent resistance. From 1 kHz to 10 MHz a sink carries 8.6 to 43 nA rms,
+at most 950 ppm of its current (ff_cold, low range). Flicker noise of the cores'
+M1 devices leads at 1 kHz and the bias_dist filter resistor from 10 kHz to
+1 MHz. The sampled kT/C noise of the array has, by hand, the density of the
+resistor that replaces it, which makes under 1% of the total. The Output noise
+document has the figures at every corner and the run that made them.
+
+Against a resistor beta multiplier
+----------------------------------
+
+``make alternative`` runs the same core pair with each switched array replaced
+by a res_high_po resistor of 1/(20 MHz·Cs) at typical, at the five corners. The
+spread is the largest value over the smallest across the five corners.
+
+.. list-table:: Spread over the five corners
+   :header-rows: 1
+   :widths: 28 18 27 27
+
+   * - Figure
+     - Range
+     - Resistor core
+     - This generator
+   * - gm
+     - low
+     - 1.365 (-14.0 to +17.4%)
+     - 1.215 (-10.1 to +9.2%)
+   * - gm
+     - high
+     - 1.481 (-17.5 to +22.1%)
+     - 1.298 (-12.7 to +13.3%)
+   * - gm/C, MIM load
+     - low
+     - 1.736 (-23.5 to +32.9%)
+     - 1.069 (-2.4 to +4.4%)
+   * - gm/C, MIM load
+     - high
+     - 1.883 (-26.6 to +38.2%)
+     - 1.144 (-7.0 to +6.4%)
+
+The resistor core's figures come from ``signoff run
+benches/alternative/alternative.toml -j 2`` on 2026-12-24 (schematic pair,
+operating point and AC run), and this generator's from the steady bench of CI
+e4787d7 (extraction, gm/C as gm/Cs). The Resistor alternative document gives
+the figures at every corner.

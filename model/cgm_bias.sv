@@ -1,0 +1,189 @@
+// Constant-gm bias generator, real-number model
+`timescale 1ns / 1ps
+
+module cgm_bias (
+    input  logic clk,
+    input  logic range_high,
+    input  real  vdd,
+    input  real  temp,
+    output real  iout1,
+    output real  iout2,
+    output real  iout3,
+    output real  iout4,
+    output real  gm
+);
+
+    // Calibration file, one "name value" line each, in the order below: the
+    // reference point, then the entries of each range, low range first, each
+    // name prefixed with low_ or high_.
+    localparam int GLOBALS = 4;
+    localparam int PER_RANGE = 16;
+
+    function automatic string global_name(input int index);
+        case (index)
+            0: return "reference_hz";   // f0, clock of the reference point
+            1: return "reference_c";    // T0, its temperature
+            2: return "reference_v";    // V0, its supply
+            default: return "vdd_on_v"; // supply above which the loop holds its current
+        endcase
+    endfunction
+
+    function automatic string range_name(input int index);
+        case (index)
+            0: return "cs_f";           // Cs, switched capacitance of the range
+            1: return "kappa";          // gm*Rs at f0, T0 and V0
+            2: return "nu_below";       // kappa ~ (fck/f0)^-nu below f0
+            3: return "nu_above";       // and above f0
+            4: return "kappa_t1";       // kappa ~ 1 + t1*dT + t2*dT^2, per C and C^2
+            5: return "kappa_t2";
+            6: return "kappa_v1";       // kappa ~ 1 + v1*dV + v2*dV^2, per V and V^2
+            7: return "kappa_v2";
+            8: return "current_a";      // I0, each sink's current at f0, T0 and V0
+            9: return "m_below";        // I ~ (gm/gm0)^m below gm0
+            10: return "m_above";       // and above gm0
+            11: return "current_t1";    // residual of I against (gm/gm0)^m, per C and C^2
+            12: return "current_t2";
+            13: return "current_v1";    // and per V and V^2
+            14: return "current_v2";
+            default: return "tau_s";    // first-order settling time constant
+        endcase
+    endfunction
+
+    real reference_hz, reference_c, reference_v, vdd_on_v;
+    real cs_f [2], kappa [2], nu_below [2], nu_above [2];
+    real kappa_t1 [2], kappa_t2 [2], kappa_v1 [2], kappa_v2 [2];
+    real current_a [2], m_below [2], m_above [2];
+    real current_t1 [2], current_t2 [2], current_v1 [2], current_v2 [2];
+    real tau_s [2];
+
+    // Read the calibration
+    function automatic real entry(input int fd, input string path, input string expected);
+        string name;
+        real value;
+        int count;
+        count = $fscanf(fd, "%s %f\n", name, value);
+        if (count <= 0)
+            $fatal(1, "cgm_bias: calibration file %s ends before %s", path, expected);
+        if (count != 2 || name != expected)
+            $fatal(1, "cgm_bias: calibration file %s is garbled: expected a value of %s, read '%s'",
+                   path, expected, name);
+        return value;
+    endfunction
+
+    initial begin : load
+        string path;
+        int fd;
+        real values [GLOBALS + 2 * PER_RANGE];
+        string prefix;
+        if (!$value$plusargs("calibration=%s", path))
+            path = "calibration.txt";
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "cgm_bias: no calibration file %s (give it with +calibration=FILE)", path);
+        for (int index = 0; index < GLOBALS; index++)
+            values[index] = entry(fd, path, global_name(index));
+        for (int range = 0; range < 2; range++) begin
+            prefix = range ? "high_" : "low_";
+            for (int index = 0; index < PER_RANGE; index++)
+                values[GLOBALS + range * PER_RANGE + index] =
+                    entry(fd, path, {prefix, range_name(index)});
+        end
+        $fclose(fd);
+
+        reference_hz = values[0];
+        reference_c = values[1];
+        reference_v = values[2];
+        vdd_on_v = values[3];
+        for (int range = 0; range < 2; range++) begin
+            int base;
+            base = GLOBALS + range * PER_RANGE;
+            cs_f[range] = values[base];
+            kappa[range] = values[base + 1];
+            nu_below[range] = values[base + 2];
+            nu_above[range] = values[base + 3];
+            kappa_t1[range] = values[base + 4];
+            kappa_t2[range] = values[base + 5];
+            kappa_v1[range] = values[base + 6];
+            kappa_v2[range] = values[base + 7];
+            current_a[range] = values[base + 8];
+            m_below[range] = values[base + 9];
+            m_above[range] = values[base + 10];
+            current_t1[range] = values[base + 11];
+            current_t2[range] = values[base + 12];
+            current_v1[range] = values[base + 13];
+            current_v2[range] = values[base + 14];
+            tau_s[range] = values[base + 15];
+            if (cs_f[range] <= 0.0 || kappa[range] <= 0.0 || current_a[range] <= 0.0 ||
+                tau_s[range] <= 0.0)
+                $fatal(1, "cgm_bias: calibration file %s holds a capacitance, kappa, current or time constant that is not positive",
+                       path);
+        end
+        if (reference_hz <= 0.0)
+            $fatal(1, "cgm_bias: calibration file %s holds a reference clock that is not positive", path);
+    end
+
+    // Clock frequency from the last two rising edges
+    real last_edge_ns = -1.0;
+    real fck_hz = 0.0;
+    real period_s;
+
+    // Settled values at the present clock, range, supply and temperature
+    real rs_ohm, kappa_now, gm_final, gm_reference, current_final;
+
+    // Outputs, first order towards the settled values
+    real gm_state = 0.0;
+    real current_state = 0.0;
+
+    function automatic real polynomial(input real first, input real second, input real offset);
+        return 1.0 + first * offset + second * offset * offset;
+    endfunction
+
+    always @(posedge clk) begin : update
+        int range;
+        real ratio, dt, dv, exponent, step;
+        range = range_high ? 1 : 0;
+        if (last_edge_ns >= 0.0) begin
+            period_s = ($realtime - last_edge_ns) * 1e-9;
+            fck_hz = 1.0 / period_s;
+        end
+        last_edge_ns = $realtime;
+
+        if (fck_hz > 0.0) begin
+            // Rs = 1/(fck*Cs), gm = kappa/Rs
+            ratio = fck_hz / reference_hz;
+            dt = temp - reference_c;
+            dv = vdd - reference_v;
+            rs_ohm = 1.0 / (fck_hz * cs_f[range]);
+            exponent = ratio < 1.0 ? nu_below[range] : nu_above[range];
+            kappa_now = kappa[range] * ratio ** (-exponent) *
+                        polynomial(kappa_t1[range], kappa_t2[range], dt) *
+                        polynomial(kappa_v1[range], kappa_v2[range], dv);
+            gm_final = kappa_now / rs_ohm;
+
+            // I = I0*(gm/gm0)^m, with its residual supply and temperature terms
+            gm_reference = kappa[range] * reference_hz * cs_f[range];
+            exponent = gm_final < gm_reference ? m_below[range] : m_above[range];
+            current_final = current_a[range] * (gm_final / gm_reference) ** exponent *
+                            polynomial(current_t1[range], current_t2[range], dt) *
+                            polynomial(current_v1[range], current_v2[range], dv);
+
+            // A supply below vdd_on holds no current
+            if (vdd < vdd_on_v) begin
+                gm_final = 0.0;
+                current_final = 0.0;
+            end
+
+            // Settle over one clock period
+            step = 1.0 - $exp(-period_s / tau_s[range]);
+            gm_state = gm_state + (gm_final - gm_state) * step;
+            current_state = current_state + (current_final - current_state) * step;
+        end
+    end
+
+    assign gm = gm_state;
+    assign iout1 = current_state;
+    assign iout2 = current_state;
+    assign iout3 = current_state;
+    assign iout4 = current_state;
+
+endmodule

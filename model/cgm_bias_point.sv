@@ -1,0 +1,41 @@
+// Model at one operating point
+`timescale 1ns / 1ps
+
+module cgm_bias_point;
+
+    real frequency_hz = 20e6;
+    real vdd = 1.8;
+    real temp = 27.0;
+    integer range_high = 1;
+    integer cycles = 400;
+
+    logic clk = 1'b0;
+    real iout1, iout2, iout3, iout4, gm;
+
+    cgm_bias dut (
+        .clk(clk), .range_high(range_high[0]), .vdd(vdd), .temp(temp),
+        .iout1(iout1), .iout2(iout2), .iout3(iout3), .iout4(iout4), .gm(gm)
+    );
+
+    initial begin
+        real half_ns;
+        void'($value$plusargs("frequency=%f", frequency_hz));
+        void'($value$plusargs("vdd=%f", vdd));
+        void'($value$plusargs("temp=%f", temp));
+        void'($value$plusargs("range_high=%d", range_high));
+        void'($value$plusargs("cycles=%d", cycles));
+        if (frequency_hz <= 0.0 || cycles < 2)
+            $fatal(1, "cgm_bias_point: the clock frequency and cycle count must be positive");
+
+        // Run the clock until the outputs have settled
+        half_ns = 0.5e9 / frequency_hz;
+        repeat (cycles) begin
+            #(half_ns) clk = 1'b1;
+            #(half_ns) clk = 1'b0;
+        end
+        $display("gm_us = %.9g", gm * 1e6);
+        $display("iout_ua = %.9g", iout1 * 1e6);
+        $finish;
+    end
+
+endmodule

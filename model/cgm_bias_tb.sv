@@ -1,0 +1,93 @@
+// Self-checking testbench of the real-number model
+`timescale 1ns / 1ps
+
+// Run with +calibration=tests/cases/calibration_linear.txt, whose kappa is 1
+// in both ranges with no clock, temperature or supply terms, Cs 5 and 10 pF,
+// I0 13 and 50 uA with m = 2, vdd_on 1.2 V and tau 1 us.
+module cgm_bias_tb;
+
+    logic clk = 1'b0;
+    logic range_high = 1'b1;
+    real vdd = 1.8;
+    real temp = 27.0;
+    real period_ns = 50.0;
+    real iout1, iout2, iout3, iout4, gm;
+    int failures = 0;
+
+    cgm_bias dut (
+        .clk(clk), .range_high(range_high), .vdd(vdd), .temp(temp),
+        .iout1(iout1), .iout2(iout2), .iout3(iout3), .iout4(iout4), .gm(gm)
+    );
+
+    task automatic cycles(input int count);
+        repeat (count) begin
+            #(period_ns / 2.0) clk = 1'b1;
+            #(period_ns / 2.0) clk = 1'b0;
+        end
+    endtask
+
+    task automatic expect_near(input string what, input real value, input real expected,
+                               input real tolerance);
+        real error;
+        error = expected == 0.0 ? value : (value - expected) / expected;
+        if (error > tolerance || error < -tolerance) begin
+            $display("FAIL %s: %g, expected %g", what, value, expected);
+            failures++;
+        end else
+            $display("pass %s: %g", what, value);
+    endtask
+
+    initial begin : checks
+        real low_gm, settled_high;
+
+        // Settle in the high range at 20 MHz
+        $display("cgm_bias_tb: high range at 20 MHz");
+        cycles(800);
+        expect_near("gm = fck*Cs, high range", gm, 20e6 * 10e-12, 1e-6);
+        expect_near("sink current at the reference", iout1, 50e-6, 1e-6);
+        expect_near("four equal sinks", iout4, iout1, 1e-12);
+        settled_high = gm;
+
+        // Halve the clock
+        $display("cgm_bias_tb: high range at 10 MHz");
+        period_ns = 100.0;
+        cycles(400);
+        expect_near("gm proportional to fck", gm, settled_high / 2.0, 1e-6);
+        expect_near("current as gm squared", iout1, 50e-6 / 4.0, 1e-6);
+
+        // Switch to the low range, Cs halved
+        $display("cgm_bias_tb: low range at 10 MHz");
+        range_high = 1'b0;
+        cycles(400);
+        expect_near("gm proportional to Cs", gm, 10e6 * 5e-12, 1e-6);
+
+        // Range step at 20 MHz: 20 periods of 50 ns make one time constant
+        $display("cgm_bias_tb: range step at 20 MHz");
+        period_ns = 50.0;
+        cycles(800);
+        expect_near("range ratio", settled_high / gm, 2.0, 1e-6);
+        low_gm = gm;
+        range_high = 1'b1;
+        cycles(20);
+        expect_near("settled share after one time constant", (gm - low_gm) / (settled_high - low_gm),
+                    1.0 - $exp(-1.0), 1e-6);
+        cycles(800);
+        expect_near("settled after the step", gm, settled_high, 1e-6);
+
+        // Supply below vdd_on holds no current, and the start-up follows tau
+        $display("cgm_bias_tb: supply off and back on");
+        vdd = 1.0;
+        cycles(800);
+        expect_near("no gm below vdd_on", gm, 0.0, 1e-15);
+        vdd = 1.8;
+        cycles(20);
+        expect_near("start-up share after one time constant", gm / settled_high, 1.0 - $exp(-1.0), 1e-6);
+
+        if (failures == 0)
+            $display("cgm_bias_tb: PASS");
+        else
+            $fatal(1, "cgm_bias_tb: %0d checks failed", failures);
+        $finish;
+    end
+
+endmodule

@@ -1,0 +1,140 @@
+"""Tests of the datasheet plot scripts"""
+
+import runpy
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+PLOTS = Path(__file__).resolve().parent.parent / "scripts" / "plots"
+CASES = Path(__file__).parent / "cases"
+sys.path.insert(0, str(PLOTS))
+
+from benches import range_step, startup_post, steady    # noqa: E402
+
+REPLICAS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
+
+
+def run_script(name, monkeypatch, *arguments):
+    """Run one plot script in this process and return its exit code."""
+    monkeypatch.setattr(sys, "argv", [f"{name}.py", *map(str, arguments), "--run", "made-up run"])
+    print(f"running {name}.py {' '.join(map(str, arguments))}")
+    try:
+        runpy.run_path(str(PLOTS / f"{name}.py"), run_name="__main__")
+    except SystemExit as exit:
+        return exit.code
+    return 0
+
+
+def write_run(folder, wave_file, names, time, columns):
+    """A run folder with a deck naming the vectors, their wrdata file and the cells."""
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(f"* made-up deck\n.control\nwrdata {wave_file} {' '.join(names)}\n.endc\n")
+    shutil.copy(CASES / "plots_cells.spice", folder / "cells.spice")
+    data = np.empty((len(time), 2 * len(names)))
+    for index, name in enumerate(names):
+        data[:, 2 * index] = time
+        data[:, 2 * index + 1] = columns[name]
+    np.savetxt(folder / wave_file, data, fmt="%.9e")
+    return folder
+
+
+def startup_run(root):
+    time = np.arange(0, 25e-6 + 1e-12, 10e-9)
+    current = 24e-6 * np.where(time > 6e-6, 1 - np.exp(-(time - 6e-6) / 2e-6), 0)
+    columns = {name: current / 2 for name in REPLICAS}
+    columns[startup_post.GATE_N] = 0.7 * current / 24e-6
+    columns[startup_post.DETECT] = np.where(time < 5.5e-6, 1.6, 0.0)
+    columns["v(vdd)"] = np.minimum(time / 5e-6, 1) * 1.62
+    return write_run(root / "startup" / "ss_hot_range_high_0", "startup.txt",
+                     startup_post.VECTORS, time, columns)
+
+
+def range_step_run(root):
+    time = np.arange(1.9e-6, 18e-6 + 1e-12, 5e-9)
+    gm = np.where(time < range_step.TO_LOW, 186e-6,
+                  np.where(time < range_step.TO_HIGH,
+                           98e-6 + 88e-6 * np.exp(-(time - range_step.TO_LOW) / 0.8e-6),
+                           186e-6 - 88e-6 * np.exp(-(time - range_step.TO_HIGH) / 0.8e-6)))
+    sign = np.where(np.floor(time / range_step.HALF + 1e-6) % 2 == 0, 1.0, -1.0)
+    columns = {}
+    for k in range(1, 5):
+        columns[f"i(v.xreplica{k}.vdrain_p)"] = gm / 8 + gm * range_step.VID / 2 * sign
+        columns[f"i(v.xreplica{k}.vdrain_n)"] = gm / 8 - gm * range_step.VID / 2 * sign
+    columns["i(vsense_a)"] = columns["i(vsense_b)"] = gm / 6
+    return write_run(root / "range_step" / "ff_hot", "range_step.txt",
+                     range_step.VECTORS, time, columns)
+
+
+def steady_run(root, names=tuple(REPLICAS)):
+    time = np.arange(3.9e-6, 8e-6 + 1e-12, 1e-9)
+    tail = 100e-6 * (1 + 2e-4 * np.sin(2 * np.pi * 2 * steady.PERIOD ** -1 * time))
+    columns = {name: tail / 2 for name in names}
+    return write_run(root / "steady" / "ss_hot_range_high_1", "steady.txt",
+                     list(names), time, columns)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("startup", "no run folder"), ("range_step", "no run folder"),
+    ("ripple", "no run folder"), ("mismatch", "no values file"),
+])
+def test_missing_input_fails(name, message, tmp_path, monkeypatch, capsys):
+    output = tmp_path / "plot.png"
+    assert run_script(name, monkeypatch, tmp_path / "missing", output) == 1
+    assert message in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_missing_vector_fails(tmp_path, monkeypatch, capsys):
+    folder = steady_run(tmp_path, REPLICAS[:-1])
+    assert run_script("ripple", monkeypatch, folder, tmp_path / "ripple.png") == 1
+    assert "holds no i(v.xreplica4.vdrain_n)" in capsys.readouterr().err
+
+
+def test_missing_wave_file_fails(tmp_path, monkeypatch, capsys):
+    folder = startup_run(tmp_path)
+    (folder / "startup.txt").unlink()
+    assert run_script("startup", monkeypatch, folder, tmp_path / "startup.png") == 1
+    assert "no waveform file" in capsys.readouterr().err
+
+
+def test_missing_cells_fail(tmp_path, monkeypatch, capsys):
+    folder = range_step_run(tmp_path)
+    (folder / "cells.spice").unlink()
+    assert run_script("range_step", monkeypatch, folder, tmp_path / "range_step.png") == 1
+    assert "to tell the netlist" in capsys.readouterr().err
+
+
+def test_disagreeing_figure_fails(tmp_path, monkeypatch, capsys):
+    folder = startup_run(tmp_path)
+    (folder / "post.log").write_text("settle_us = 3.0\n")
+    assert run_script("startup", monkeypatch, folder, tmp_path / "startup.png") == 1
+    assert "settle_us reads" in capsys.readouterr().err
+
+
+def test_garbled_value_fails(tmp_path, monkeypatch, capsys):
+    shutil.copytree(CASES / "plots_mismatch", tmp_path / "mc")
+    values = tmp_path / "mc" / "values.csv"
+    values.write_text(values.read_text().replace("-3.1,", "minus,"))
+    assert run_script("mismatch", monkeypatch, values, tmp_path / "mismatch.png") == 1
+    assert "values.csv:4: value 'minus' is not a number" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, make", [
+    ("startup", startup_run), ("range_step", range_step_run), ("ripple", steady_run),
+])
+def test_made_up_run_plots(name, make, tmp_path, monkeypatch, capsys):
+    output = tmp_path / f"{name}.png"
+    assert run_script(name, monkeypatch, make(tmp_path), output) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert "wrote" in capsys.readouterr().out
+
+
+def test_made_up_mismatch_plots(tmp_path, monkeypatch, capsys):
+    output = tmp_path / "mismatch.png"
+    assert run_script("mismatch", monkeypatch, CASES / "plots_mismatch" / "values.csv", output) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    printed = capsys.readouterr().out
+    assert "range_high=1: 3 samples, 1.100 to 17.500%" in printed

@@ -35,7 +35,7 @@ The figures below come from the sign-off in the clean-clone `.ci/run` of commit 
 | loop_stability | 10% | 0.45% | ff_hot | 9.55 points | extracted pair |
 | startup_mismatch | ±15%, 20 seeds a range | -8.86% | ss_cold, low range, sample 2 | 6.14 points | extracted pair |
 | mismatch_stretch | 1% sigma | 0.57% | ss_cold, low range, 20 samples | 0.43 points | extracted pair |
-| model_agreement | 3% | not built | | | |
+| model_agreement | 3% | 1.64% | ff_hot, high range | 1.36 points | model against extracted pair |
 
 `signoff/cgm_corepair.toml` holds the drawn pair's own rows in the same run: gm_accuracy +7.31% at ff_cold and ripple 0.041% at ss_hot, both in the high range, with zero DRC errors in both decks and an LVS match (198 devices, 6 ports). It ends SIGNOFF PASS.
 
@@ -71,12 +71,13 @@ The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout
 | bias_dist | `xschem/bias_dist.sch` | cascoded input diode, res_high_po filter, four cascoded sinks |
 | cgm_corepair | `xschem/cgm_corepair.sch`, drawn by `layout/cgm_corepair.tcl` | both cores with their resistors and start-up circuits |
 | cgm_bias | `spice/cgm_bias.spice` | top level |
+| model | `model/cgm_bias.sv` | real-number SystemVerilog model of gm and the sink currents, calibrated at each corner by the model bench (`doc/datasheet.rst`, Model) |
 
 Each size is explained by the text beside its device in the schematic. The leaf cells are netlisted by `scripts/netlist.py`, which runs xschem with the kit's xschemrc and checks the port order against the symbol.
 
 ## Using it
 
-The project needs ngspice, xschem, Magic and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy and pytest. `signoff` is the sign-off tool of the project. It simulates the benches at every corner of `signoff/cgm_bias.limits.toml` and `signoff/cgm_corepair.limits.toml`, checks the drawn pair's DRC and LVS, and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items listed in `signoff/pending`.
+The project needs ngspice, xschem, Magic, Icarus Verilog (iverilog and vvp) and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib (for the plots). `signoff` is the sign-off tool of the project. It simulates the benches at every corner of `signoff/cgm_bias.limits.toml` and `signoff/cgm_corepair.limits.toml`, checks the drawn pair's DRC and LVS, and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items listed in `signoff/pending`.
 
 To run the whole circuit at typical in both ranges and print gm and ripple, type:
 
@@ -86,12 +87,18 @@ To run the tests of the measurement code, type:
 
     make test
 
+The datasheet, `doc/datasheet.rst`, gathers every row with its worst figure, the clock requirements, the model, the plots, the noise estimate and the comparison with a resistor beta multiplier.
+
 `make layout` draws the core pair into `build/layout/cgm_corepair.gds`, and `make extract` writes the netlist of the drawn pair that the benches simulate (`doc/layout.rst`). `make signoff` runs every configuration whole, and `.ci/run` does all of it from a clean build as CI does. The benches are described in `doc/benches.rst`, the design review in `doc/design_review.rst`, and the design failures met so far in `doc/failures/`.
 
-Three longer runs stay outside CI, and their results are recorded in `doc/`:
+Longer runs stay outside CI, and their results are recorded in `doc/`:
 
 | Target | What it runs | Record |
 | --- | --- | --- |
 | `make crossings` | the block testbenches and the whole circuit at supply, temperature and passive corners that cross the locked ones | `doc/crossings.rst` |
 | `make modes` | the clock held high and low, the range switched during the supply ramp, and a 50 us supply ramp | `doc/mode_changes.rst` |
 | `make mc` | the start-up under mismatch with 60 fixed seeds in each range at ss_cold (200 in the recorded run, `make mc MC_SAMPLES=200`) | `doc/mismatch.rst` |
+| `make sweeps` | the model bench at every corner, then the calibrated real-number model over clock (5 to 40 MHz), temperature and supply | `doc/model_sweeps.rst` (generated) |
+| `make alternative` | the same core pair on a res_high_po resistor in place of each switched array, at every corner | `doc/alternative.rst` |
+| `make noise` | the output current noise estimate, `.noise` with each array replaced by its resistance | `doc/noise.rst` |
+| `make plots` | the datasheet plots from a kept sign-off run, `make sweeps` and `make mc` | `doc/plots/` |
