@@ -151,24 +151,16 @@ def read_operating_point(raw_text):
     return voltages
 
 
-def operating_point(setup, sources, capacitance, folder, frequency=FCK):
-    """.ic lines for every node, from the operating point at the deck's sources.
-
-    Each core's src is loaded by 1/(fck*Cs), the resistance that its switched
-    array stands for, because a still clock moves no charge.
-    """
+def open_varactor_voltages(setup, harness_text, sources, folder, title):
+    """Node voltages of the operating point of a copy with every varactor open."""
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "operating_point_netlist.spice"
     netlist.write_text(without_varactors(setup["netlist"].read_text()) + "\n" + OPEN_VARACTOR)
-    resistance = 1 / (frequency * capacitance)
-    loads = "\n".join(f"rstart_{net} {probes.path(net)} 0 {resistance:.6g}"
-                      for net in ("src_a", "src_b"))
-    deck = f"""* operating point of cgm_bias with its varactors open
+    deck = f"""* {title}
 .include {setup['header']}
 .include {netlist}
-{without_varactors(inline_includes(harness(setup, nodesets=False)))}
+{without_varactors(inline_includes(harness_text))}
 {sources}
-{loads}
 .control
 set num_threads=1
 op
@@ -178,9 +170,24 @@ write operating_point.raw
 .end
 """
     run(deck, folder, "operating_point")
-    voltages = read_operating_point((folder / "operating_point.raw").read_text())
-    return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items()))
+    raw = folder / "operating_point.raw"
+    if not raw.is_file():
+        raise BenchError(f"missing {raw}")
+    return read_operating_point(raw.read_text())
 
+
+def operating_point(setup, sources, capacitance, folder, frequency=FCK):
+    """.ic lines for every node, from the operating point at the deck's sources.
+
+    Each core's src is loaded by 1/(fck*Cs), the resistance that its switched
+    array stands for, because a still clock moves no charge.
+    """
+    resistance = 1 / (frequency * capacitance)
+    loads = "\n".join(f"rstart_{net} {probes.path(net)} 0 {resistance:.6g}"
+                      for net in ("src_a", "src_b"))
+    voltages = open_varactor_voltages(setup, harness(setup, nodesets=False), f"{sources}\n{loads}",
+                                      folder, "operating point of cgm_bias with its varactors open")
+    return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items()))
 
 
 def transient_from_operating_point(setup, title, sources, initial, vectors, tran, name, options="",

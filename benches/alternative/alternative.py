@@ -146,27 +146,9 @@ def nodesets(setup, folder):
     Newton's search from zero drives the varactor model's cosh out of range, as in
     the steady bench, so the real deck starts its search from this solution.
     """
-    netlist = folder / "operating_point_netlist.spice"
-    netlist.write_text(bench.without_varactors(setup["netlist"].read_text()) + "\n" + bench.OPEN_VARACTOR)
     harness = still_harness(bench.harness(setup, nodesets=False))
-    deck = f"""* operating point of cgm_bias with rs_poly and its varactors open
-.include {setup['header']}
-.include {netlist}
-{bench.without_varactors(bench.inline_includes(harness))}
-{sources(setup)}
-.control
-set num_threads=1
-op
-set filetype=ascii
-write operating_point.raw
-.endc
-.end
-"""
-    bench.run(deck, folder, "operating_point")
-    raw = folder / "operating_point.raw"
-    if not raw.is_file():
-        raise bench.BenchError(f"missing {raw}")
-    voltages = bench.read_operating_point(raw.read_text())
+    voltages = bench.open_varactor_voltages(setup, harness, sources(setup), folder,
+                                            "operating point of cgm_bias with rs_poly and its varactors open")
     return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items()))
 
 
