@@ -268,6 +268,15 @@ time on 8 cores, and its longest run took 131 s. That of commit 1d912c1, the
 same benches before the clock generator gained its fallback ring, spent
 62.7 CPU-minutes and 9.7 minutes of wall time, its longest run 106 s.
 
+The clean-clone ``.ci/run`` of commit a0abf2b, which adds the model bench and
+the two circuit faults, spent 92.4 CPU-minutes of user time and 15.3 minutes
+of wall time on 8 cores. Its longest run was a start-up run of 106 s (from
+the span of its run folder, eight runs side by side). The model bench spans
+78 s a corner, most of it the two 2.5 us transients at 16 MHz. Its first
+calibration deck took 58 s alone at tt, for a supply sweep upwards from zero,
+which now runs downwards (see the failure note Model gm not proportional to
+the clock).
+
 Part of the difference is the clock generator and part is the host. Run side
 by side from two trees, the steady bench at tt in the high range took 66.3 s
 of CPU with the clock generator of commit 1d912c1 and 75.6 s with that of

@@ -79,14 +79,14 @@ low).
 Specification
 -------------
 
-Every row of the specification is in the table below. The transistor figures
-come from the sign-off of the clean-clone CI run of commit e4787d7 on
-2026-12-24 (``signoff run signoff/cgm_bias.toml``), in which the core pair is
-the drawn layout extracted with capacitance and the clock generator, bias_dist
-and top level are schematics, so "extraction" below means that mixture. The
-model row comes from ``make sweeps`` on 2026-12-24 (``signoff sim
-signoff/cgm_bias.toml model -j 5``), whose transistor runs use the same
-netlists. The margin is the distance from the worst figure to the nearest
+Every row of the specification is in the table below, from the sign-off of
+the clean-clone CI run of commit a0abf2b on 2026-12-24 (``signoff run
+signoff/cgm_bias.toml``), which ends SIGNOFF PASS. The core pair is the drawn
+layout extracted with capacitance and the clock generator, bias_dist and top
+level are schematics, so "extraction" below means that mixture. Every figure
+of that run equals, to the printed digit, the run of commit e4787d7 from which
+the plots below are drawn, and the model figures equal those of ``make
+sweeps``. The margin is the distance from the worst figure to the nearest
 limit, in the row's unit.
 
 .. list-table::
@@ -106,84 +106,84 @@ limit, in the row's unit.
      - tt, low range
      - 8.78 points
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - gm_accuracy
      - ±10%
      - +7.31%
      - ff_cold, high range
      - 2.69 points
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - ripple
      - 1% pk-pk
      - 0.041%
      - ss_hot, high range
      - 0.959 points
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - ripple_stretch
      - 0.3% pk-pk
      - 0.041%
      - ss_hot, high range
      - 0.259 points
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - power
      - 1.0 mW
      - 0.410 mW
      - tt, high range
      - 0.590 mW
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - supply
      - 2%
      - 1.71%
      - ss_hot, high range
      - 0.29 points
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - startup
      - 15 us
      - 10.95 us
      - ss_hot, low range
      - 4.05 us
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - range_settle
      - 10 us
      - 3.8 us
      - ff_hot
      - 6.2 us
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - loop_stability
      - 10%
      - 0.45%
      - ff_hot
      - 9.55 points
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - startup_mismatch
      - ±15%, 20 seeds a range
      - -8.86%
      - ss_cold, low range, sample 2
      - 6.14 points
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - mismatch_stretch
      - 1% sigma
      - 0.57%
      - ss_cold, low range
      - 0.43 points
      - extraction
-     - CI e4787d7
+     - CI a0abf2b
    * - model_agreement
      - 3%
      - 1.64%
      - ff_hot, high range
      - 1.36 points
      - model against extraction
-     - make sweeps
+     - CI a0abf2b
 
 The drawn pair's own configuration, ``signoff/cgm_corepair.toml``, holds
 gm_accuracy (+7.31%, ff_cold) and ripple (0.041%, ss_hot) in the high range on
@@ -195,7 +195,7 @@ the Mismatch document records.
 Typical figures
 ---------------
 
-.. list-table:: At tt, 1.8 V and 27 C (steady bench, CI e4787d7, extraction)
+.. list-table:: At tt, 1.8 V and 27 C (steady bench, CI a0abf2b, extraction)
    :header-rows: 1
    :widths: 40 30 30
 

@@ -20,7 +20,7 @@ Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a
 
 ## Results
 
-The figures below come from the sign-off in the clean-clone `.ci/run` of commit d94245e on 2026-12-24, whose logs are `build/signoff_cgm_bias.log` and `build/signoff_cgm_corepair.log`. The core pair (both cores, their arrays and start-up circuits) is simulated from its drawn layout, extracted with capacitance. The clock generator, bias_dist and the top level are simulated from their schematics, so signoff marks the rows of `signoff/cgm_bias.toml` as met on the schematic. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner on the netlist under test. The margin is the distance from the worst figure to the nearest limit, in the row's unit.
+The figures below come from the sign-off in the clean-clone `.ci/run` of commit a0abf2b on 2026-12-24, which ends SIGNOFF PASS on both configurations with nothing in `signoff/pending`, whose logs are `build/signoff_cgm_bias.log` and `build/signoff_cgm_corepair.log`. The core pair (both cores, their arrays and start-up circuits) is simulated from its drawn layout, extracted with capacitance. The clock generator, bias_dist and the top level are simulated from their schematics, so signoff marks the rows of `signoff/cgm_bias.toml` as met on the schematic. Each gm figure is the worst of the four replicas against fck·Cs, with Cs measured at the corner on the netlist under test. The margin is the distance from the worst figure to the nearest limit, in the row's unit.
 
 | Row | Limit | Worst figure | Corner | Margin | Source |
 | --- | --- | --- | --- | --- | --- |
@@ -35,7 +35,7 @@ The figures below come from the sign-off in the clean-clone `.ci/run` of commit 
 | loop_stability | 10% | 0.45% | ff_hot | 9.55 points | extracted pair |
 | startup_mismatch | ±15%, 20 seeds a range | -8.86% | ss_cold, low range, sample 2 | 6.14 points | extracted pair |
 | mismatch_stretch | 1% sigma | 0.57% | ss_cold, low range, 20 samples | 0.43 points | extracted pair |
-| model_agreement | 3% | 1.64% | ff_hot, high range | 1.36 points | model against extracted pair |
+| model_agreement | 3% | 1.64% (model below the transistors) | ff_hot, high range, at 16 MHz | 1.36 points | model against extracted pair |
 
 `signoff/cgm_corepair.toml` holds the drawn pair's own rows in the same run: gm_accuracy +7.31% at ff_cold and ripple 0.041% at ss_hot, both in the high range, with zero DRC errors in both decks and an LVS match (198 devices, 6 ports). It ends SIGNOFF PASS.
 
@@ -43,7 +43,7 @@ The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowe
 
 The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um and L = 4 um drawn as the core draws it, with its diffusion ending 0.29 um from each gate edge (sa = sb = 0.29 um), because the generator holds gm at fck·Cs for that device only.
 
-CI run time: the clean-clone `.ci/run` of commit d94245e spent 85.2 CPU-minutes of user time and 12.5 minutes of wall time on 8 cores, within the budget of 100 CPU-minutes; that of commit 1d912c1, before the clock generator's fallback ring, spent 62.7 CPU-minutes and 9.7 minutes. A later clean-clone `.ci/run` of commit e4787d7, whose changes since d94245e touch documents and a bench comment only, gave the same figures and spent 76.2 CPU-minutes and 11.4 minutes. The runs and the attempts behind the budget are in the Benches document, under Run time.
+CI run time: the clean-clone `.ci/run` of commit a0abf2b spent 92.4 CPU-minutes of user time and 15.3 minutes of wall time on 8 cores, within the budget of 100 CPU-minutes. Its transistor figures equal those of the clean-clone run of commit e4787d7, which had no model bench and no circuit fault and spent 76.2 CPU-minutes and 11.4 minutes. In the run of a0abf2b the five model bench runs spanned 388 s in all (from their run folders, under full load), and the two circuit faults (the model bench again at the five corners, and the steady bench at tt in both ranges) took 148 s of wall time. The largest share is still startup_mc, 40 runs of about 53 s. The margin of 7.6 CPU-minutes is less than the 12% by which the same run has varied between hosts here (85.2 and 76.2 CPU-minutes for commits d94245e and e4787d7, which have the same benches). The runs and the attempts behind the budget are in the Benches document, under Run time.
 
 ## Layout
 
