@@ -67,7 +67,7 @@ Operating conditions
    * - Clock
      - 20 MHz, 50% duty cycle, edges of about 0.5 ns
    * - Sink compliance
-     - tested with each sink's replica tail at 0.42 to 0.53 V (replica drains at 1.2 V, gates at 1.3 V)
+     - tested with each sink's replica tail at 0.32 to 0.55 V over the five corners (replica drains at 1.2 V, gates at 1.3 V; steady bench, CI a0abf2b)
    * - Client device
      - nfet_01v8, W = 14 um, L = 4 um, sa = sb = 0.29 um (see Unit device)
 
