@@ -1,7 +1,8 @@
 * bench harness around cgm_bias
 
 * Each deck sets vid (the replica input is +vid, then -vid) and half_period
-* (of that square wave), and drives supply and range_drive.
+* (of that square wave), and drives supply and range_drive. en is tied to the
+* supply; a deck that drives en itself drops ven_tie and drives en_drive.
 .param vcm=1.3
 
 * top level under test
@@ -11,7 +12,7 @@
 .include $ROOT/build/xschem/clk_nov.spice
 .include $ROOT/build/xschem/bias_dist.spice
 .include $ROOT/spice/cgm_bias.spice
-xdut vdd 0 clk range_pin iout1 iout2 iout3 iout4 cgm_bias
+xdut vdd 0 clk range_pin iout1 iout2 iout3 iout4 en_pin cgm_bias
 
 * supply source impedance
 rsupply supply vdd 0.5
@@ -23,6 +24,10 @@ xclock_buffer clock_in 0 0 clock_vdd clock_vdd clk sky130_fd_sc_hd__buf_2
 
 * static range pin through a pad resistance
 rrange range_drive range_pin 1k
+
+* enable pin through a pad resistance, high with the supply unless a deck drives it
+ren en_drive en_pin 1k
+ven_tie en_drive supply 0
 
 * replica differential drive, a square wave of +-vid/2 about vcm
 vgate_p gate_p_drive 0 pulse({vcm-vid/2} {vcm+vid/2} 0 1n 1n {half_period-1n} {2*half_period})

@@ -60,11 +60,12 @@ def clock_pulse(frequency):
             f"{period / 2 - 0.5e-9:.6g} {period:.6g})")
 
 
-def harness(setup, nodesets=True, frequency=FCK):
+def harness(setup, nodesets=True, frequency=FCK, en_driven=False):
     """The shared harness, without its own copy of each block that the netlist has.
 
     A deck that starts from the operating point gives every node by .ic, so it
-    drops the harness's zero-supply nodesets.
+    drops the harness's zero-supply nodesets. A deck that drives en itself
+    drops the tie of en to the supply and drives en_drive.
     """
     netlist = setup["netlist"].read_text()
     lines = []
@@ -74,12 +75,16 @@ def harness(setup, nodesets=True, frequency=FCK):
             continue
         if not nodesets and line.lower().startswith(".nodeset"):
             continue
+        if en_driven and line.lower().startswith("ven_tie "):
+            continue
         lines.append(line)
     text = "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
     if frequency != FCK:
         text, count = HARNESS_CLOCK.subn(clock_pulse(frequency), text)
         if count != 1:
             raise BenchError("the harness has no single vclock_in pulse line to replace")
+    if en_driven and "ven_tie" in text:
+        raise BenchError("the harness still ties en to the supply")
     return text
 
 
@@ -283,6 +288,22 @@ def pair_source(netlist_text, schematic=PAIR_SCHEMATIC):
     return schematic.read_text(), str(schematic)
 
 
+# nodes of the array deck for each port of the pair; the supply is at zero,
+# so the phases and the enable are too
+ARRAY_DECK_NODES = {"vdd": "vdd", "vss": "0", "ph1": "0", "ph2": "0", "range_high": "range",
+                    "out": "out", "en": "0", "en_n": "0"}
+
+
+def pair_pins(netlist_text):
+    """Nodes of the array deck in the order of the pair's ports."""
+    header = subcircuit(netlist_text, probes.PAIR_CELL)[0].split()
+    ports = [word for word in header[2:] if "=" not in word]
+    unknown = [port for port in ports if port not in ARRAY_DECK_NODES]
+    if unknown:
+        raise BenchError(f"the array deck has no node for {', '.join(unknown)} of {probes.PAIR_CELL}")
+    return " ".join(ARRAY_DECK_NODES[port] for port in ports)
+
+
 def array_deck(setup, range_high, schematic=PAIR_SCHEMATIC):
     """AC deck for the switched capacitance of core A's array, switches open."""
     source, origin = pair_source(setup["netlist"].read_text(), schematic)
@@ -292,6 +313,7 @@ def array_deck(setup, range_high, schematic=PAIR_SCHEMATIC):
                          f"{', '.join(missing)}; label it at the pair level")
     ports = [*probes.ARRAY_A, *probes.ARRAY_B, *probes.HELD]
     probe = probe_subcircuit(source, probes.PAIR_CELL, ports, "cgm_corepair_probe")
+    pins = pair_pins(source)
     top1, top2 = probes.ARRAY_A
     second = 1 if range_high else 0
     held = "\n".join(f"vhold_{net} {net} 0 0" for net in [*probes.ARRAY_B, *probes.HELD])
@@ -308,7 +330,7 @@ vout out 0 0
 {held}
 vplate1 {top1} 0 dc 0 ac 1
 vplate2 {top2} 0 dc 0 ac {second}
-xpair vdd 0 0 0 range out {" ".join(ports)} cgm_corepair_probe
+xpair {pins} {" ".join(ports)} cgm_corepair_probe
 .control
 set num_threads=1
 ac lin 1 1meg 1meg

@@ -64,23 +64,50 @@ out.append("C {iopin.sym} -400 -370 0 0 {name=p2 lab=vss}")
 out.append("C {iopin.sym} -400 -340 0 0 {name=p3 lab=clk}")
 out.append("C {iopin.sym} -340 -310 0 0 {name=p4 lab=ph1}")
 out.append("C {iopin.sym} -340 -280 0 0 {name=p5 lab=ph2}")
+out.append("C {ipin.sym} -340 -250 0 0 {name=p6 lab=en}")
+out.append("C {opin.sym} -340 -220 0 0 {name=p7 lab=en_buf}")
+out.append("C {opin.sym} -340 -190 0 0 {name=p8 lab=en_n}")
 text(-420, -480, "Non-overlapping two-phase clock, with a fallback ring while clk is stopped")
 text(-420, -450, "Written by scripts/clk_nov_schematic.py, edit that script and run it again")
-text(-420, -220, "Wide devices are repeated nf=1 units. Without ngbehavior=hsa, nf>1 bins by total W")
-text(-420, -195, "and pfet_01v8 at W=4, nf=4 gets a negative Vsat at ff_cold.")
+text(-420, -160, "Wide devices are repeated nf=1 units. Without ngbehavior=hsa, nf>1 bins by total W")
+text(-420, -135, "and pfet_01v8 at W=4, nf=4 gets a negative Vsat at ff_cold.")
+
+# enable input, buffered for the other leaves
+inverter("_en", -1400, 0, "en", "en_n")
+inverter("_en_buf", -1260, 0, "en_n", "en_buf")
+text(-1440, -80, "en input and buffer, x1: en_n drives the clamps and en_buf the pull-ups of every leaf")
+
+# clock gate: a latch open while clk is low, then an AND, so gclk has no runt pulse
+inverter("_gate_clk", -1400, 400, "clk", "clk_b", wn=0.42, wp=0.42)
+fet("p", "MP_latch_in_a", -1260, 400, "latch_in_p", "en_buf", "vdd", 1.0, 0.15)
+fet("p", "MP_latch_in_b", -1260, 500, "latch_x", "clk", "latch_in_p", 1.0, 0.15)
+fet("n", "MN_latch_in_b", -1260, 620, "latch_x", "clk_b", "latch_in_n", 0.65, 0.15)
+fet("n", "MN_latch_in_a", -1260, 720, "latch_in_n", "en_buf", "vss", 0.65, 0.15)
+inverter("_latch_q", -1120, 400, "latch_x", "latch_q")
+fet("p", "MP_latch_hold_a", -980, 400, "latch_hold_p", "latch_q", "vdd", 0.42, 0.15)
+fet("p", "MP_latch_hold_b", -980, 500, "latch_x", "clk_b", "latch_hold_p", 0.42, 0.15)
+fet("n", "MN_latch_hold_b", -980, 620, "latch_x", "clk", "latch_hold_n", 0.42, 0.15)
+fet("n", "MN_latch_hold_a", -980, 720, "latch_hold_n", "latch_q", "vss", 0.42, 0.15)
+nand("_gate", -840, 400, "latch_q", "clk", "gclk_n", "gate_stack")
+inverter("_gate_out", -560, 400, "gclk_n", "gclk")
+text(-1440, 320, "clock gate: the latch follows en_buf while clk is low and holds while it is high,")
+text(-1440, 345, "clk_b is the only node that the running clock moves in shutdown; its inverter is the")
+text(-1440, 370, "smallest device, because its switching charge is most of the shutdown current")
 
 inverter("_clk", -200, 0, "clock", "clk_n")
 text(-240, -80, "clock inverter, x1")
 
 # clock-loss timers, one for each level at which clk can stop
-inverter("_clk_in", -200, 1100, "clk", "clk_in_n")
-for column, (timer, reset) in enumerate((("low_timer", "clk"), ("high_timer", "clk_in_n"))):
+inverter("_clk_in", -200, 1100, "gclk", "clk_in_n")
+for column, (timer, reset) in enumerate((("low_timer", "gclk"), ("high_timer", "clk_in_n"))):
     x = 0 + 300 * column
-    fet("p", f"MP_{timer}", x, 1100, timer, "vss", "vdd", 0.6, TIMER_L)
+    fet("p", f"MP_{timer}", x, 1100, timer, "en_n", "vdd", 0.6, TIMER_L)
     fet("n", f"MN_{timer}_reset", x, 1220, timer, reset, "vss", 0.42, 0.15)
+    fet("n", f"MN_{timer}_off", x, 1320, timer, "en_n", "vss", 0.42, 0.15)
     fet("p", f"MC_{timer}", x + 140, 1100, "vdd", timer, "vdd", 8, 8)
-text(-240, 1020, f"clock-loss timers: 0.6/{TIMER_L} pull-up into an 8/8 pfet gate, reset by each level of clk")
+text(-240, 1020, f"clock-loss timers: 0.6/{TIMER_L} pull-up into an 8/8 pfet gate, reset by each level of gclk")
 text(-240, 995, "they trip 0.27 to 0.68 us after clk stops (clk_loss_tb), far beyond the 25 ns of a running half period")
+text(-240, 970, "in shutdown the pull-ups are off and each timer is held at vss, so the ring stays stopped")
 nor("_lost", 600, 1100, "low_timer", "high_timer", "clock_ok", "lost_stack")
 inverter("_lost", 740, 1100, "clock_ok", "clock_lost")
 text(560, 1020, "clock_ok falls when either timer trips, L = 1 for the slow timer edge")
@@ -96,10 +123,10 @@ text(-40, 1520, f"fallback ring, enabled by clock_lost: L = {RING_L} gives 5.7 M
 text(-40, 1545, "under fck at every corner, so the held current stays below its running value")
 
 # clock select
-nand("_pass_clk", 0, 2100, "clock_ok", "clk", "pass_clk", "pass_clk_stack")
+nand("_pass_clk", 0, 2100, "clock_ok", "gclk", "pass_clk", "pass_clk_stack")
 nand("_pass_backup", 340, 2100, "clock_lost", "backup", "pass_backup", "pass_backup_stack")
 nand("_select", 680, 2100, "pass_backup", "pass_clk", "clock", "select_stack")
-text(-40, 2020, "clock is clk while it runs and the ring while it is lost; a runt edge at the change")
+text(-40, 2020, "clock is gclk while it runs and the ring while it is lost; a runt edge at the change")
 text(-40, 2045, "cannot overlap the phases, because each phase waits for the other one's feedback")
 
 for row, (phase, other, clock) in enumerate((("ph1", "ph2", "clock"), ("ph2", "ph1", "clk_n"))):

@@ -1,19 +1,21 @@
 * cgm_bias top level
 
-.subckt cgm_bias vdd vss clk range_high iout1 iout2 iout3 iout4
+.subckt cgm_bias vdd vss clk range_high iout1 iout2 iout3 iout4 en
 
-* two-phase clock
-xclock vdd vss clk ph1 ph2 clk_nov
+* two-phase clock, gated by en, and the buffered enable
+xclock vdd vss clk ph1 ph2 en en_buf en_n clk_nov
 
 * cores with their resistors and start-up
-xpair vdd vss ph1 ph2 range_high core_sum cgm_corepair
+xpair vdd vss ph1 ph2 range_high core_sum en_buf en_n cgm_corepair
 
 * filtered distribution to the four sinks
-xdist vdd vss core_sum iout1 iout2 iout3 iout4 bias_dist
+xdist vdd vss core_sum iout1 iout2 iout3 iout4 en_buf en_n bias_dist
 
 * estimated wire loads between blocks
 cw_ph1 ph1 vss 40f
 cw_ph2 ph2 vss 40f
 cw_core_sum core_sum vss 60f
+cw_en_buf en_buf vss 60f
+cw_en_n en_n vss 60f
 
 .ends cgm_bias

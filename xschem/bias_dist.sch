@@ -18,6 +18,8 @@ C {iopin.sym} 40 100 0 0 {name=p4 lab=iout1}
 C {iopin.sym} 40 120 0 0 {name=p5 lab=iout2}
 C {iopin.sym} 40 140 0 0 {name=p6 lab=iout3}
 C {iopin.sym} 40 160 0 0 {name=p7 lab=iout4}
+C {ipin.sym} 40 180 0 0 {name=p8 lab=en}
+C {ipin.sym} 40 200 0 0 {name=p9 lab=en_n}
 
 T {unit of four 45/1.8 fingers (324 um2) for 1% sink matching,
 W/L 100 for Vdsat 0.12 V at 90 uA ss_hot} 120 640 0 0 0.2 0.2 {}
@@ -726,3 +728,23 @@ C {lab_pin.sym} 1300 750 0 1 {name=l155 lab=vss}
 C {capa.sym} 1440 720 0 0 {name=cw_gate m=1 value=100f}
 C {lab_pin.sym} 1440 690 0 1 {name=l156 lab=gate}
 C {lab_pin.sym} 1440 750 0 1 {name=l157 lab=vss}
+
+T {shutdown} 120 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MDI W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 220 1070 0 1 {name=le1_0 lab=in}
+C {lab_pin.sym} 180 1100 0 0 {name=le1_1 lab=en_n}
+C {lab_pin.sym} 220 1130 0 1 {name=le1_2 lab=vss}
+C {lab_pin.sym} 220 1100 0 1 {name=le1_3 lab=vss}
+T {in to vss in shutdown; the sink gate line follows through the filter, so no sink sees a step} 180 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1100 0 0 {name=MDC W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 620 1070 0 1 {name=le2_0 lab=cascode_bias}
+C {lab_pin.sym} 580 1100 0 0 {name=le2_1 lab=en_n}
+C {lab_pin.sym} 620 1130 0 1 {name=le2_2 lab=vss}
+C {lab_pin.sym} 620 1100 0 1 {name=le2_3 lab=vss}
+T {cascode bias to vss, sink cascodes off} 580 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1100 0 0 {name=MDP W=0.42 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 1020 1070 0 1 {name=le3_0 lab=vdd}
+C {lab_pin.sym} 980 1100 0 0 {name=le3_1 lab=en}
+C {lab_pin.sym} 1020 1130 0 1 {name=le3_2 lab=pbias}
+C {lab_pin.sym} 1020 1100 0 1 {name=le3_3 lab=vdd}
+T {pbias to vdd, cascode bias source off; L = 0.5 keeps its leak at 125 C in the picoamperes} 980 1150 0 0 0.2 0.2 {}

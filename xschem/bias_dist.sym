@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -80 80 -80 {}
-L 4 -80 80 80 80 {}
-L 4 -80 -80 -80 80 {}
-L 4 80 -80 80 80 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -80 -80 120 {}
+L 4 80 -80 80 120 {}
 L 7 -100 -60 -80 -60 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=vdd dir=inout}
 T {vdd} -75 -66 0 0 0.2 0.2 {}
@@ -32,5 +32,11 @@ T {iout3} -75 34 0 0 0.2 0.2 {}
 L 7 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=iout4 dir=inout}
 T {iout4} -75 54 0 0 0.2 0.2 {}
+L 7 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=en dir=in}
+T {en} -75 74 0 0 0.2 0.2 {}
+L 7 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=en_n dir=in}
+T {en_n} -75 94 0 0 0.2 0.2 {}
 T {@symname} -60 -100 0 0 0.25 0.25 {}
-T {@name} -60 85 0 0 0.2 0.2 {}
+T {@name} -60 125 0 0 0.2 0.2 {}

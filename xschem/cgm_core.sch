@@ -11,6 +11,8 @@ C {iopin.sym} -400 -710 0 0 {name=p4 lab=gate_n}
 C {iopin.sym} -400 -680 0 0 {name=p5 lab=gate_p}
 C {opin.sym} -400 -650 0 0 {name=p6 lab=out}
 C {ipin.sym} -400 -620 0 0 {name=p7 lab=range_high}
+C {ipin.sym} -400 -590 0 0 {name=p8 lab=en}
+C {ipin.sym} -400 -560 0 0 {name=p9 lab=en_n}
 T {K = 4 core} -400 -880 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M1 W=14 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0.29 sb=0.29 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 620 -30 0 1 {name=l1 lab=gate_n}
@@ -126,3 +128,34 @@ C {lab_pin.sym} 1380 0 0 0 {name=l110 lab=vcn}
 C {lab_pin.sym} 1420 30 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l112 lab=vss}
 T {cascode gate bias, a diode at I1/4 whose overdrive tracks M1's, so d2 follows gate_n and not vdd} 1380 50 0 0 0.2 0.2 {}
+T {shutdown: every branch off while en is low} 1700 -880 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -400 0 0 {name=MEP W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 1820 -430 0 1 {name=le1_0 lab=vdd}
+C {lab_pin.sym} 1780 -400 0 0 {name=le1_1 lab=en}
+C {lab_pin.sym} 1820 -370 0 1 {name=le1_2 lab=gate_p}
+C {lab_pin.sym} 1820 -400 0 1 {name=le1_3 lab=vdd}
+T {gate_p to vdd, mirror and output off; L = 0.5, because at L = 0.15 the off pull-up leaks 35 nA at ff_hot into gate_p, 0.7% of the smallest I1} 1780 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -400 0 0 {name=MEC W=1 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 2220 -430 0 1 {name=le2_0 lab=vdd}
+C {lab_pin.sym} 2180 -400 0 0 {name=le2_1 lab=en}
+C {lab_pin.sym} 2220 -370 0 1 {name=le2_2 lab=vcp}
+C {lab_pin.sym} 2220 -400 0 1 {name=le2_3 lab=vdd}
+T {vcp to vdd, cascodes off; L = 0.5 for the same leak} 2180 -350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MEN W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 1820 -30 0 1 {name=le3_0 lab=gate_n}
+C {lab_pin.sym} 1780 0 0 0 {name=le3_1 lab=en_n}
+C {lab_pin.sym} 1820 30 0 1 {name=le3_2 lab=vss}
+C {lab_pin.sym} 1820 0 0 1 {name=le3_3 lab=vss}
+T {gate_n to vss against 53 pF of CG in about 50 ns at ss_hot, inside a 100 ns en-low pulse, so the detector restarts the core; 0.4 nA off at ff_hot} 1780 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 0 0 0 {name=MES W=1 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 2220 -30 0 1 {name=le4_0 lab=src}
+C {lab_pin.sym} 2180 0 0 0 {name=le4_1 lab=en_n}
+C {lab_pin.sym} 2220 30 0 1 {name=le4_2 lab=vss}
+C {lab_pin.sym} 2220 0 0 1 {name=le4_3 lab=vss}
+T {src to vss: with ph2 on, core B's array is connected to its src, so this clamp grounds src and the plates of both cores} 2180 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=MEV W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 2620 -30 0 1 {name=le5_0 lab=vcn}
+C {lab_pin.sym} 2580 0 0 0 {name=le5_1 lab=en_n}
+C {lab_pin.sym} 2620 30 0 1 {name=le5_2 lab=vss}
+C {lab_pin.sym} 2620 0 0 1 {name=le5_3 lab=vss}
+T {vcn to vss, MC2 off} 2580 50 0 0 0.2 0.2 {}

@@ -10,6 +10,8 @@ C {ipin.sym} -600 -340 0 0 {name=p3 lab=ph1}
 C {ipin.sym} -600 -310 0 0 {name=p4 lab=ph2}
 C {ipin.sym} -600 -280 0 0 {name=p5 lab=range_high}
 C {opin.sym} -600 -250 0 0 {name=p6 lab=out}
+C {ipin.sym} -600 -220 0 0 {name=p7 lab=en}
+C {ipin.sym} -600 -190 0 0 {name=p8 lab=en_n}
 T {Core pair on anti-phase clocks} -600 -480 0 0 0.4 0.4 {}
 C {cgm_core.sym} 0 0 0 0 {name=xcore_a}
 C {lab_pin.sym} -100 -60 0 0 {name=l_xcore_a_0 lab=vdd}
@@ -19,6 +21,8 @@ C {lab_pin.sym} -100 0 0 0 {name=l_xcore_a_3 lab=gate_n_a}
 C {lab_pin.sym} -100 20 0 0 {name=l_xcore_a_4 lab=gate_p_a}
 C {lab_pin.sym} -100 40 0 0 {name=l_xcore_a_5 lab=out}
 C {lab_pin.sym} -100 60 0 0 {name=l_xcore_a_6 lab=range_high}
+C {lab_pin.sym} -100 80 0 0 {name=l_xcore_a_7 lab=en}
+C {lab_pin.sym} -100 100 0 0 {name=l_xcore_a_8 lab=en_n}
 C {sc_res.sym} 0 300 0 0 {name=xres_a}
 C {lab_pin.sym} -100 250 0 0 {name=l_xres_a_0 lab=vdd}
 C {lab_pin.sym} -100 270 0 0 {name=l_xres_a_1 lab=vss}
@@ -35,6 +39,7 @@ C {lab_pin.sym} -100 540 0 0 {name=l_xstart_a_1 lab=vss}
 C {lab_pin.sym} -100 560 0 0 {name=l_xstart_a_2 lab=gate_n_a}
 C {lab_pin.sym} -100 580 0 0 {name=l_xstart_a_3 lab=gate_p_a}
 C {lab_pin.sym} -100 600 0 0 {name=l_xstart_a_4 lab=detect_a}
+C {lab_pin.sym} -100 620 0 0 {name=l_xstart_a_5 lab=en_n}
 C {cgm_core.sym} 600 0 0 0 {name=xcore_b}
 C {lab_pin.sym} 500 -60 0 0 {name=l_xcore_b_0 lab=vdd}
 C {lab_pin.sym} 500 -40 0 0 {name=l_xcore_b_1 lab=vss}
@@ -43,6 +48,8 @@ C {lab_pin.sym} 500 0 0 0 {name=l_xcore_b_3 lab=gate_n_b}
 C {lab_pin.sym} 500 20 0 0 {name=l_xcore_b_4 lab=gate_p_b}
 C {lab_pin.sym} 500 40 0 0 {name=l_xcore_b_5 lab=out}
 C {lab_pin.sym} 500 60 0 0 {name=l_xcore_b_6 lab=range_high}
+C {lab_pin.sym} 500 80 0 0 {name=l_xcore_b_7 lab=en}
+C {lab_pin.sym} 500 100 0 0 {name=l_xcore_b_8 lab=en_n}
 C {sc_res.sym} 600 300 0 0 {name=xres_b}
 C {lab_pin.sym} 500 250 0 0 {name=l_xres_b_0 lab=vdd}
 C {lab_pin.sym} 500 270 0 0 {name=l_xres_b_1 lab=vss}
@@ -59,3 +66,4 @@ C {lab_pin.sym} 500 540 0 0 {name=l_xstart_b_1 lab=vss}
 C {lab_pin.sym} 500 560 0 0 {name=l_xstart_b_2 lab=gate_n_b}
 C {lab_pin.sym} 500 580 0 0 {name=l_xstart_b_3 lab=gate_p_b}
 C {lab_pin.sym} 500 600 0 0 {name=l_xstart_b_4 lab=detect_b}
+C {lab_pin.sym} 500 620 0 0 {name=l_xstart_b_5 lab=en_n}

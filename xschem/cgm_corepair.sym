@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -70 80 -70 {}
-L 4 -80 70 80 70 {}
-L 4 -80 -70 -80 70 {}
-L 4 80 -70 80 70 {}
+L 4 -80 110 80 110 {}
+L 4 -80 -70 -80 110 {}
+L 4 80 -70 80 110 {}
 L 7 -100 -50 -80 -50 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=vdd dir=inout}
 T {vdd} -75 -56 0 0 0.2 0.2 {}
@@ -29,5 +29,11 @@ T {range_high} -75 24 0 0 0.2 0.2 {}
 L 7 -100 50 -80 50 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=out dir=out}
 T {out} -75 44 0 0 0.2 0.2 {}
+L 7 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=en dir=in}
+T {en} -75 64 0 0 0.2 0.2 {}
+L 7 -100 90 -80 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=en_n dir=in}
+T {en_n} -75 84 0 0 0.2 0.2 {}
 T {@symname} -60 -90 0 0 0.25 0.25 {}
-T {@name} -60 75 0 0 0.2 0.2 {}
+T {@name} -60 115 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 -80 70 80 70 {}
-L 4 -80 -50 -80 70 {}
-L 4 80 -50 80 70 {}
+L 4 -80 90 80 90 {}
+L 4 -80 -50 -80 90 {}
+L 4 80 -50 80 90 {}
 L 7 -100 -30 -80 -30 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=vdd dir=inout}
 T {vdd} -75 -36 0 0 0.2 0.2 {}
@@ -27,4 +27,7 @@ T {@symname} -60 -70 0 0 0.25 0.25 {}
 L 7 -100 50 -80 50 {}
 B 5 -102.5 47.5 -97.5 52.5 {name=detect dir=out}
 T {detect} -75 44 0 0 0.2 0.2 {}
-T {@name} -60 75 0 0 0.2 0.2 {}
+L 7 -100 70 -80 70 {}
+B 5 -102.5 67.5 -97.5 72.5 {name=en_n dir=in}
+T {en_n} -75 64 0 0 0.2 0.2 {}
+T {@name} -60 95 0 0 0.2 0.2 {}

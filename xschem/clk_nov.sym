@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -60 80 -60 {}
-L 4 -80 60 80 60 {}
-L 4 -80 -60 -80 60 {}
-L 4 80 -60 80 60 {}
+L 4 -80 120 80 120 {}
+L 4 -80 -60 -80 120 {}
+L 4 80 -60 80 120 {}
 L 7 -100 -40 -80 -40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vdd dir=inout}
 T {vdd} -75 -46 0 0 0.2 0.2 {}
@@ -26,5 +26,14 @@ T {ph1} -75 14 0 0 0.2 0.2 {}
 L 7 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=ph2 dir=inout}
 T {ph2} -75 34 0 0 0.2 0.2 {}
+L 7 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=en dir=in}
+T {en} -75 54 0 0 0.2 0.2 {}
+L 7 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=en_buf dir=out}
+T {en_buf} -75 74 0 0 0.2 0.2 {}
+L 7 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=en_n dir=out}
+T {en_n} -75 94 0 0 0.2 0.2 {}
 T {@symname} -60 -80 0 0 0.25 0.25 {}
-T {@name} -60 65 0 0 0.2 0.2 {}
+T {@name} -60 125 0 0 0.2 0.2 {}
