@@ -83,7 +83,7 @@ def harness(setup, nodesets=True, frequency=FCK, en_driven=False):
         text, count = HARNESS_CLOCK.subn(clock_pulse(frequency), text)
         if count != 1:
             raise BenchError("the harness has no single vclock_in pulse line to replace")
-    if en_driven and "ven_tie" in text:
+    if en_driven and re.search(r"^ven_tie ", text, re.M | re.I):
         raise BenchError("the harness still ties en to the supply")
     return text
 
@@ -196,7 +196,7 @@ def operating_point(setup, sources, capacitance, folder, frequency=FCK):
 
 
 def transient_from_operating_point(setup, title, sources, initial, vectors, tran, name, options="",
-                                   frequency=FCK):
+                                   frequency=FCK, en_driven=False):
     """The whole circuit's transient deck, started from the .ic lines of operating_point.
 
     options holds any .option lines, each ending in a newline; the saved
@@ -206,7 +206,7 @@ def transient_from_operating_point(setup, title, sources, initial, vectors, tran
     return f"""* {title}
 .include {setup['header']}
 .include {setup['netlist']}
-{harness(setup, nodesets=False, frequency=frequency)}
+{harness(setup, nodesets=False, frequency=frequency, en_driven=en_driven)}
 {options}{sources}
 {initial}
 .control

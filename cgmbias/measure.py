@@ -34,6 +34,21 @@ def window_mean(time, value, period, start, stop):
     return float(np.mean(period_means(time, value, period, start, stop)))
 
 
+def sample_mean(time, value, start, stop):
+    """Mean over a window from the simulator's own time points.
+
+    A current of narrow spikes (a gate charged at each clock edge) falls
+    between the points of a fixed grid, so the window is integrated over the
+    record's own samples, with its ends interpolated.
+    """
+    _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, value)], value[inside],
+                             [np.interp(stop, time, value)]])
+    return float(np.trapezoid(values, points) / (stop - start))
+
+
 def peak_to_peak_pct(time, value, period, start, stop):
     """Largest peak-to-peak of any whole period, in percent of the window's mean."""
     _window(time, start, stop)

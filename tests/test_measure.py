@@ -124,3 +124,34 @@ def test_window_mean_needs_a_whole_period():
     time = np.linspace(0, PERIOD, 101)
     with pytest.raises(measure.MeasureError):
         measure.window_mean(time, time, PERIOD, 0, PERIOD / 2)
+
+
+def spike_train(base, charge, width, periods):
+    """A steady current with one narrow triangular spike of the given charge a period."""
+    points = [0.0]
+    for index in range(periods):
+        edge = index * PERIOD + PERIOD / 3
+        points += [edge, edge + width / 2, edge + width]
+    points.append(periods * PERIOD)
+    time = np.array(points)
+    current = np.full(time.shape, base)
+    current[2:-1:3] += 2 * charge / width
+    return time, current
+
+
+def test_sample_mean_counts_every_spike():
+    time, current = spike_train(10e-9, 5e-15, 0.1e-9, 20)
+    mean = measure.sample_mean(time, current, 0, 20 * PERIOD)
+    assert mean == pytest.approx(10e-9 + 5e-15 / PERIOD, rel=1e-6)
+
+
+def test_sample_mean_of_a_part_window():
+    time = np.linspace(0, 1e-6, 11)
+    mean = measure.sample_mean(time, 2 * time / 1e-6, 0.25e-6, 0.75e-6)
+    assert mean == pytest.approx(1.0, rel=1e-9)
+
+
+def test_sample_mean_rejects_window_outside_record():
+    time, current = spike_train(10e-9, 5e-15, 0.1e-9, 4)
+    with pytest.raises(measure.MeasureError):
+        measure.sample_mean(time, current, 0, 5 * PERIOD)

@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Shutdown current, wake and sleep of the whole generator"""
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cgmbias import bench, measure, probes              # noqa: E402
+from cgmbias.waveform import read_wrdata                # noqa: E402
+
+PERIOD = 1 / bench.FCK
+EDGE = 1e-9
+BAND = 0.01
+DRIFT_LIMIT_PCT = 0.3
+
+# supply ramp with en low, then en high, then en low again
+RAMP = 2e-6
+EN_RISE = 4e-6
+EN_FALL = EN_RISE + 20e-6
+END = EN_FALL + 2.5e-6
+SHUTDOWN = (EN_RISE - 1e-6, EN_RISE)
+SETTLED = (EN_FALL - 1e-6, EN_FALL)
+EARLIER = (EN_FALL - 2e-6, EN_FALL - 1e-6)
+
+# a short en-low pulse in operation, from the operating point
+PULSE_START = 4e-6
+PULSE_WIDTH = 100e-9
+PULSE_END = PULSE_START + PULSE_WIDTH
+PULSE_STOP = PULSE_END + 10e-6
+BEFORE = (PULSE_START - 1e-6, PULSE_START)
+AFTER = (PULSE_STOP - 1e-6, PULSE_STOP)
+
+REPLICA_VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
+GATE_N, DETECT = probes.voltage("gate_n_a"), probes.voltage("detect_a")
+
+# option lines of the transient decks, with their reason
+OPTIONS = """* Truncation tolerance 30 (kit default 7), as in the other settling benches
+* (see Tolerances in the Benches document).
+.option trtol=30
+"""
+
+TOP_INCLUDE = re.compile(r"^\.include\s+(\S*/spice/cgm_bias\.spice)\s*$", re.M)
+
+
+def tails(waves):
+    return [waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
+            for k in range(1, 5)]
+
+
+def ramp_sources(setup, en):
+    vdd, high = setup["vdd"], setup["range_high"]
+    return f""".param vid=0 half_period=1u
+vsupply supply 0 pwl(0 0 {RAMP} {vdd})
+vrange range_drive 0 pwl(0 0 {RAMP} {high * vdd})
+ven en_drive 0 {en}"""
+
+
+def metered_top(text):
+    """The top level with an ammeter in the supply of each leaf."""
+    lines, leaves = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            if words[1] != "vdd":
+                raise bench.BenchError(f"{words[0]} of the top level has no vdd as its first port")
+            leaves.append(words[0])
+            line = " ".join([words[0], f"vdd_{words[0]}", *words[2:]])
+        lines.append(line)
+    if not leaves:
+        raise bench.BenchError("the top level has no leaf to meter")
+    end = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    meters = [f"v{leaf}_supply vdd vdd_{leaf} 0" for leaf in leaves]
+    return "\n".join(lines[:end] + meters + lines[end:]), leaves
+
+
+def shutdown_deck(setup):
+    """The supply ramp with en low, each leaf's supply through its own ammeter."""
+    text = bench.harness(setup, en_driven=True)
+    include = TOP_INCLUDE.search(text)
+    if not include:
+        raise bench.BenchError("the harness does not include the top level")
+    top, leaves = metered_top(Path(include.group(1)).read_text())
+    text = text[:include.start()] + top + text[include.end():]
+    meters = [f"i(v.xdut.v{leaf}_supply)" for leaf in leaves]
+    vectors = ["i(vsupply)", *meters]
+    saved = " ".join(vectors)
+    deck = f"""* shutdown current of cgm_bias with the clock running
+.include {setup['header']}
+.include {setup['netlist']}
+{text}
+{OPTIONS}{ramp_sources(setup, 0)}
+.control
+set num_threads=1
+save {saved}
+tran 2n {EN_RISE} {SHUTDOWN[0] - 0.1e-6}
+wrdata shutdown.txt {saved}
+.endc
+.end
+"""
+    return deck, leaves, vectors
+
+
+def wake_deck(setup):
+    vdd = setup["vdd"]
+    en = f"pwl(0 0 {EN_RISE} 0 {EN_RISE + EDGE} {vdd} {EN_FALL} {vdd} {EN_FALL + EDGE} 0)"
+    vectors = REPLICA_VECTORS + ["i(vsupply)", GATE_N, DETECT]
+    saved = " ".join(vectors)
+    deck = f"""* wake and sleep of cgm_bias
+.include {setup['header']}
+.include {setup['netlist']}
+{bench.harness(setup, en_driven=True)}
+{OPTIONS}{ramp_sources(setup, en)}
+.control
+set num_threads=1
+save {saved}
+tran 2n {END} {SHUTDOWN[0] - 0.1e-6}
+wrdata enable.txt {saved}
+.endc
+.end
+"""
+    return deck, vectors
+
+
+def shutdown_current(time, supply_current):
+    return -measure.sample_mean(time, supply_current, *SHUTDOWN)
+
+
+def run_shutdown(setup):
+    folder = setup["folder"]
+    deck, leaves, vectors = shutdown_deck(setup)
+    bench.run(deck, folder, "shutdown")
+    waves = read_wrdata(folder / "shutdown.txt", vectors)
+    time = waves["time"]
+
+    # supply current with en low, the whole pin and each leaf
+    bench.emit("shutdown_ua", shutdown_current(time, waves["i(vsupply)"]) * 1e6)
+    for leaf, vector in zip(leaves, vectors[1:]):
+        bench.emit(f"shutdown_{leaf[1:]}_ua", measure.sample_mean(time, waves[vector], *SHUTDOWN) * 1e6)
+
+
+def sleep_time(time, value, settled):
+    """Time after en falls until value stays below 1% of its settled value."""
+    after = time >= EN_FALL
+    above = np.nonzero(after & (value > BAND * settled))[0]
+    if len(above) == 0:
+        return 0.0
+    if above[-1] == len(time) - 1:
+        raise measure.MeasureError("an output is still above 1% at the end of the record")
+    return float(time[above[-1] + 1] - EN_FALL)
+
+
+def run_wake(setup):
+    folder = setup["folder"]
+    deck, vectors = wake_deck(setup)
+    bench.run(deck, folder, "enable")
+    waves = read_wrdata(folder / "enable.txt", vectors)
+    time = waves["time"]
+    bench.emit("shutdown_ua", shutdown_current(time, waves["i(vsupply)"]) * 1e6)
+
+    # each output: settled value, wake, sleep and its highest value on the way down
+    awake = time <= EN_FALL
+    wakes, sleeps, peaks = [], [], []
+    for k, tail in enumerate(tails(waves), start=1):
+        settled = measure.window_mean(time, tail, PERIOD, *SETTLED)
+        drift = measure.error_pct(settled, measure.window_mean(time, tail, PERIOD, *EARLIER))
+        if abs(drift) > DRIFT_LIMIT_PCT:
+            raise bench.BenchError(f"output {k} moved {drift:.3g}% in the last 2 us before en "
+                                   "fell, so the wake has not settled")
+        centres, averaged = measure.moving_period_mean(time[awake], tail[awake], PERIOD, PERIOD / 4)
+        wakes.append(measure.settle_time(centres, averaged, settled, BAND, EN_RISE))
+        sleeps.append(sleep_time(time, tail, settled))
+        peaks.append(100.0 * float(np.max(tail[time >= EN_FALL])) / settled)
+        if k == 1:
+            bench.emit("iout1_ua", settled * 1e6)
+    bench.emit("wake_us", max(wakes) * 1e6)
+    bench.emit("sleep_us", max(sleeps) * 1e6)
+    bench.emit("sleep_peak_pct", max(peaks))
+
+
+def pulse_sources(setup):
+    vdd, high = setup["vdd"], setup["range_high"]
+    return f""".param vid=0 half_period=1u
+vsupply supply 0 dc {vdd}
+vrange range_drive 0 dc {high * vdd}"""
+
+
+def run_pulse(setup):
+    folder = setup["folder"]
+    vdd = setup["vdd"]
+
+    # operating point with en high, which the harness ties to the supply
+    cs = bench.array_capacitance(setup, setup["range_high"], folder)
+    initial = bench.operating_point(setup, pulse_sources(setup), cs, folder)
+
+    # en low for 100 ns once the outputs have settled
+    en = (f"ven en_drive 0 pwl(0 {vdd} {PULSE_START} {vdd} {PULSE_START + EDGE} 0 "
+          f"{PULSE_END} 0 {PULSE_END + EDGE} {vdd})")
+    vectors = REPLICA_VECTORS + [GATE_N, DETECT]
+    deck = bench.transient_from_operating_point(
+        setup, "100 ns en-low pulse of cgm_bias", f"{pulse_sources(setup)}\n{en}", initial, vectors,
+        f"tran 2n {PULSE_STOP} {BEFORE[0] - 0.1e-6}", "pulse", OPTIONS, en_driven=True)
+    bench.run(deck, folder, "pulse")
+    waves = read_wrdata(folder / "pulse.txt", vectors)
+    time = waves["time"]
+
+    # settled error and the time back within 1% of the value before the pulse
+    errors, recoveries = [], []
+    for tail in tails(waves):
+        before = measure.window_mean(time, tail, PERIOD, *BEFORE)
+        after = measure.window_mean(time, tail, PERIOD, *AFTER)
+        errors.append(measure.error_pct(after, before))
+        centres, averaged = measure.moving_period_mean(time, tail, PERIOD, PERIOD / 4)
+        recoveries.append(measure.settle_time(centres, averaged, before, BAND, PULSE_START))
+    bench.emit("settled_error_pct", measure.worst(errors))
+    bench.emit("recovery_us", max(recoveries) * 1e6)
+
+    # gate_n at the end of the pulse, and the kick that follows
+    bench.emit("gate_n_before_v", measure.window_mean(time, waves[GATE_N], PERIOD, *BEFORE))
+    bench.emit("gate_n_pulse_end_v", float(np.interp(PULSE_END, time, waves[GATE_N])))
+    bench.emit("detect_peak_v", float(np.max(waves[DETECT][time >= PULSE_START])))
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("part", nargs="?", default="wake", choices=("shutdown", "wake", "pulse"))
+    part = parser.parse_args().part
+    setup = bench.corner()
+    {"shutdown": run_shutdown, "wake": run_wake, "pulse": run_pulse}[part](setup)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, measure.MeasureError, RuntimeError) as error:
+        print(f"enable: {error}", file=sys.stderr)
+        sys.exit(1)
