@@ -14,7 +14,8 @@ every wire. It builds three cells and assembles them:
      - Content
    * - ``core``
      - 79.0 x 59.2
-     - one cgm_core and its cgm_startup, without CG
+     - one cgm_core and its cgm_startup, without CG, with their shutdown
+       devices
    * - ``switches``
      - 24.8 x 16.6
      - the switches and gating logic of one sc_res
@@ -22,7 +23,7 @@ every wire. It builds three cells and assembles them:
      - 260 x 206
      - CG, CB and Cs of both cores
    * - ``cgm_corepair``
-     - 260 x 289.4
+     - 260 x 294.4
      - the band of core A, switches A, switches B and core B over the passive
        field, mirrored about the centre line
 
@@ -38,6 +39,9 @@ picture above, type::
 
 ``make plot`` needs a Python with the klayout module (``$PYTHON_EXE`` here).
 
+The pair covers 76,544 um², the ``cgm_corepair.area_um2`` figure of
+``signoff run signoff/cgm_corepair.toml --only drc,lvs``.
+
 Floorplan
 ---------
 
@@ -52,9 +56,46 @@ shields its top plate from the varactor wiring beneath.
 
 The band of transistor cells sits above the field, with a channel of metal3
 tracks and metal2 risers between them for src, top1, top2, gate_n and vss,
-and a second channel above the band for out, range_high, ph1 and ph2. Core B
-and switches B are mirrored copies of core A and switches A, so both cores see
-the same wiring.
+and a second channel above the band for out, range_high, ph1, ph2, en and en_n,
+in that order upwards. Core B and switches B are mirrored copies of core A and
+switches A, so both cores see the same wiring.
+
+Shutdown devices
+----------------
+
+The shutdown devices sit in the right-hand part of the ``core`` cell, clear of
+the matched band and the mirror row. en and en_n enter the cell as metal2
+ports on its top edge, at x = 62.0 um and 63.5 um in the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Device
+     - Place
+     - Connections
+   * - MEC, MEP
+     - in the mirror row's n-well under MU2
+     - gates on one en bar, drains to vcp through MBP's lower gate contact
+       and to gate_p through the mirror gate bus
+   * - MEN, MEV, MED
+     - in the substrate between the channel buses and the mirror row, each
+       in its own p-tap ring at vss
+     - gates on one en_n bus, drains to the gate_n bus at the top of the band
+       and to the vcn and detect channel buses
+   * - MES
+     - at the right end of the same row
+     - gate on the en_n bus, drain on a metal2 riser from the src bus under
+       the band, which passes the cascode hole
+   * - MU1, MU2
+     - above MEC and MEP
+     - gates on one metal1 plate, which the en_n riser crosses with a via on
+       its way down
+
+The width of MEN is a variable (``men_width``) in the script. Its ring grows
+downwards, so it can be made wider by about 1.5 um before it reaches the
+channel buses. The sources of the four nfets are joined to their rings in li,
+because at L = 0.15 um the two contact columns are too close for a via each.
 
 Matching
 --------
@@ -98,8 +139,8 @@ that it still matches the schematic:
 - parallel transistor fingers of the same size on the same nets run as one
   instance of m=N, with the fingers' mean diffusion areas and perimeters, so
   the junctions are unchanged. mult=N scales the kit's mismatch as for N
-  fingers, the convention of the schematic netlists. The 180 transistor
-  instances become 100, and a run takes about 30% less CPU.
+  fingers, the convention of the schematic netlists. The 192 transistor
+  instances become 112, and a run takes about 30% less CPU.
 
 A planted fault, ``tests/faults/m2d_pocket_on_vss.patch``, taps M2D's p-well
 region to vss instead of src in a copy of the script. The LVS check of

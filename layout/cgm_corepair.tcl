@@ -316,7 +316,7 @@ proc draw_core {} {
 
     # Right-hand detect and vss columns
     core_strap 77.6 $detect_low_y $detect_y $detect_low_y $detect_y
-    core_strap 78.3 0.3 51.9 0.485 $vss_y 51.9
+    core_strap 78.3 0.3 $vss_y 0.485 $vss_y
     core_rect mcon 78.215 0.4 78.385 0.57
     core_via2 78.3 1.0
 
@@ -429,12 +429,11 @@ proc draw_core {} {
     core_tie [expr {$mbp_x + 2.145}] $tap_y
     core_via2 [expr {$mbp_x + 2.145}] $rail_y
 
-    # MU1 and MU2, gates joined by one vss plate
+    # MU1 and MU2, gates joined by one en_n plate
     set mu_x 66.77
     core_device mu1 pfet_01v8 $mu_x 53.5 w 0.6 l 20 nf 1 guard 0
     core_device mu2 pfet_01v8 $mu_x 50.5 w 0.6 l 20 nf 1 guard 0
     core_rect metal1 57.0 51.005 76.5 52.995
-    core_rect metal1 76.5 51.75 78.46 52.05
     set mu_left [expr {$mu_x - 10.145}]
     set mu_right [expr {$mu_x + 10.145}]
     core_strap $mu_right 50.5 53.5 50.5 53.5
@@ -442,6 +441,73 @@ proc draw_core {} {
     core_tie $mu_left $tap_y
     core_via2 $mu_left $rail_y
     core_strap $mu_left 50.5 $detect_y 50.5 $detect_y
+
+    # Shutdown pull-ups MEC and MEP under MU2, in the mirror row's n-well
+    # Both have only their top gate contact. core_device centres the bounding box,
+    # so the diffusion sits 0.095 um below y and the gate contact 0.725 um above it.
+    set pull_up_y 44.6
+    set mec_x 57.9
+    set mep_x 59.4
+    set en_x 62.0
+    set pull_up_diffusion [expr {$pull_up_y - 0.095}]
+    set en_y [expr {$pull_up_y + 0.725}]
+    core_device mec pfet_01v8 $mec_x $pull_up_y w 1 l 0.5 nf 1 guard 0 topc 1 botc 0
+    core_device mep pfet_01v8 $mep_x $pull_up_y w 1 l 0.5 nf 1 guard 0 topc 1 botc 0
+
+    # Join the MEC drain to the lower gate contact of MBP, which is vcp
+    core_rect metal1 [expr {$mbp_x + 1.5}] [expr {$mbp_y - 3.185}] \
+        [expr {$mec_x - 0.28}] [expr {$mbp_y - 2.955}]
+    core_rect metal1 [expr {$mec_x - 0.51}] [expr {$mbp_y - 3.185}] \
+        [expr {$mec_x - 0.28}] $pull_up_diffusion
+
+    # Drop the MEP drain onto the mirror gate bus, which is gate_p
+    core_bus $mirror_gate_y 48.6 [expr {$mep_x + 0.6}]
+    core_rect metal1 [expr {$mep_x + 0.28}] $mirror_gate_y [expr {$mep_x + 0.51}] $pull_up_diffusion
+
+    # Sources up to vdd
+    foreach x [list [expr {$mec_x + 0.395}] [expr {$mep_x - 0.395}]] {
+        core_strap $x $pull_up_diffusion $rail_y $pull_up_diffusion
+        core_tie $x $tap_y
+        core_via2 $x $rail_y
+    }
+
+    # en from the top edge to both gates
+    core_rect metal1 [expr {$mec_x - 0.23}] [expr {$en_y - 0.115}] [expr {$en_x + 0.16}] [expr {$en_y + 0.115}]
+    core_strap $en_x $en_y $height $en_y
+    core_port en metal2 [expr {$en_x - 0.5}] [expr {$height - 1.0}] [expr {$en_x + 0.5}] $height
+
+    # Shutdown pull-downs MEN, MEV, MED and MES in the substrate above the channel
+    # Each has only its top gate contact, so the diffusion sits 0.155 um below y and
+    # every gate contact lands on one en_n bus. At L = 0.15 the source and drain
+    # columns are too close for a via on each, so the source joins the vss ring in li.
+    set men_width 4
+    set en_n_x 63.5
+    set en_n_y 32.0
+    set src_x 76.3
+    set pull_downs [list \
+        men $men_width 61.0 $gate_n_y \
+        mev 0.42 65.0 $vcn_y \
+        med 0.42 68.0 $detect_y \
+        mes 1 [expr {$src_x - 0.22}] $src_y]
+    foreach {name width x target} $pull_downs {
+        set y [expr {$en_n_y - 0.12 - $width / 2.0}]
+        core_device $name nfet_01v8 $x $y w $width l 0.15 nf 1 guard 1 topc 1 botc 0
+        set diffusion [expr {$y - 0.155}]
+        set bottom [expr {$diffusion - $width / 2.0}]
+        core_rect li [expr {$x - 0.875}] $bottom [expr {$x - 0.135}] [expr {$bottom + $width}]
+        core_tie [expr {$x - 0.5}] [expr {$bottom - 0.475}]
+        core_strap [expr {$x - 0.5}] [expr {$bottom - 0.475}] $vss_y $vss_y
+        core_strap [expr {$x + 0.22}] $diffusion $target $diffusion $target
+    }
+    core_rect metal1 [expr {[lindex $pull_downs 2] - 0.145}] [expr {$en_n_y - 0.115}] \
+        [expr {[lindex $pull_downs end-1] + 0.145}] [expr {$en_n_y + 0.115}]
+
+    # Extend the src bus past the cascode hole to the MES drain riser
+    core_bus $src_y [expr {$cascode_hole + 0.6}] [expr {$src_x + 0.16}]
+
+    # en_n from the top edge through the MU plate to the pull-down gates
+    core_strap $en_n_x $en_n_y $height 52.0 $en_n_y
+    core_port en_n metal2 [expr {$en_n_x - 0.5}] [expr {$height - 1.0}] [expr {$en_n_x + 0.5}] $height
 
     # out from MPCO up to the top edge
     set out_x 55.6
@@ -1196,7 +1262,8 @@ proc draw_corepair {} {
     pair_place core core_b $core_b $band 1
 
     # Pin centres of the band cells, as drawn in each cell
-    set core_pin {src 15.395 detect 29.425 gate_n 39.165 gate_p 73.705 range_high 23.15 out 55.6}
+    set core_pin {src 15.395 detect 29.425 gate_n 39.165 gate_p 73.705 range_high 23.15 out 55.6 \
+        en 62.0 en_n 63.5}
     set switch_pin {top1 8.2 node 12.4 top2 16.6 con 6.1 range_high 13.1 dis 18.7}
     foreach side {a b} {
         foreach {pin x} $core_pin {
@@ -1244,7 +1311,7 @@ proc draw_corepair {} {
     pair_rect metal3 [expr {$switch_b + $switch_width - 1.5}] $switch_rail \
         [expr {$switch_b + $switch_width}] $top
 
-    # Upper channel: output, range and the two clock phases
+    # Upper channel: output, range, the two clock phases and the enables
     set core_top [expr {$top - 0.5}]
     set switch_top [expr {$band + $switch_height - 0.5}]
     pair_net [expr {$top + 2.3}] [list $core_x(out,a) $core_top $core_x(out,b) $core_top]
@@ -1252,6 +1319,8 @@ proc draw_corepair {} {
         $switch_x(range_high,a) $switch_top $switch_x(range_high,b) $switch_top]
     pair_net [expr {$top + 7.3}] [list $switch_x(con,a) $switch_top $switch_x(dis,b) $switch_top]
     pair_net [expr {$top + 9.8}] [list $switch_x(dis,a) $switch_top $switch_x(con,b) $switch_top]
+    pair_net [expr {$top + 12.3}] [list $core_x(en,a) $core_top $core_x(en,b) $core_top]
+    pair_net [expr {$top + 14.8}] [list $core_x(en_n,a) $core_top $core_x(en_n,b) $core_top]
 
     # Ports in the schematic's order
     pair_label vdd metal3 $core_a [expr {$top - 2.0}] [expr {$core_a + 2.0}] $top 1
@@ -1264,6 +1333,9 @@ proc draw_corepair {} {
     pair_label range_high metal3 $x [expr {$top + 4.4}] [expr {$x + 1.0}] [expr {$top + 5.2}] 5
     set x [expr {$core_x(out,a) + 1.0}]
     pair_label out metal3 $x [expr {$top + 1.9}] [expr {$x + 1.0}] [expr {$top + 2.7}] 6
+    set x [expr {$core_x(en_n,a) + 1.0}]
+    pair_label en metal3 $x [expr {$top + 11.9}] [expr {$x + 1.0}] [expr {$top + 12.7}] 7
+    pair_label en_n metal3 $x [expr {$top + 14.4}] [expr {$x + 1.0}] [expr {$top + 15.2}] 8
 
     # Probe nets, labelled so that they keep their names in the extraction
     foreach side {a b} {
