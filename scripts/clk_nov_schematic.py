@@ -14,14 +14,14 @@ def label(x, y, net, right):
     out.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{labels[0]} lab={net}}}")
 
 
-def fet(kind, name, x, y, d, g, s, w, l):
+def fet(kind, name, x, y, d, g, s, w, l, mult=1):
     if kind == "n":
         model, body = "nfet_01v8", "vss"
         top, bottom = d, s
     else:
         model, body = "pfet_01v8", "vdd"
         top, bottom = s, d
-    out.append(fet_instance(model, name, x, y, w, l))
+    out.append(fet_instance(model, name, x, y, w, l, mult))
     label(x + 20, y - 30, top, True)
     label(x - 20, y, g, False)
     label(x + 20, y + 30, bottom, True)
@@ -32,9 +32,9 @@ def text(x, y, words):
     out.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
 
 
-def inverter(prefix, x, y, a, z, wn=0.65, wp=1.0, l=0.15):
-    fet("p", "MP" + prefix, x, y, z, a, "vdd", wp, l)
-    fet("n", "MN" + prefix, x, y + 120, z, a, "vss", wn, l)
+def inverter(prefix, x, y, a, z, wn=0.65, wp=1.0, l=0.15, mult=1):
+    fet("p", "MP" + prefix, x, y, z, a, "vdd", wp, l, mult)
+    fet("n", "MN" + prefix, x, y + 120, z, a, "vss", wn, l, mult)
 
 
 def nor(prefix, x, y, a, b, z, stack, w=0.42, l=1.0):
@@ -69,7 +69,7 @@ out.append("C {opin.sym} -340 -220 0 0 {name=p7 lab=en_buf}")
 out.append("C {opin.sym} -340 -190 0 0 {name=p8 lab=en_n}")
 text(-420, -480, "Non-overlapping two-phase clock, with a fallback ring while clk is stopped")
 text(-420, -450, "Written by scripts/clk_nov_schematic.py, edit that script and run it again")
-text(-420, -160, "Wide devices are repeated nf=1 units. Without ngbehavior=hsa, nf>1 bins by total W")
+text(-420, -160, "Wide devices are nf=1 units, repeated by mult. Without ngbehavior=hsa, nf>1 bins by total W")
 text(-420, -135, "and pfet_01v8 at W=4, nf=4 gets a negative Vsat at ff_cold.")
 
 # enable input, buffered for the other leaves
@@ -134,9 +134,8 @@ for row, (phase, other, clock) in enumerate((("ph1", "ph2", "clock"), ("ph2", "p
     nand(f"_{phase}_set", 0, y, clock, f"{other}_off", f"{phase}_n", f"{phase}_stack")
     text(-40, y - 80, f"{phase} gate: NAND2 x1, enabled once {other} is off")
 
-    for unit in range(DRIVER_UNITS):
-        inverter(f"_{phase}_drv{unit}", 340 + 140 * unit, y, f"{phase}_n", phase)
-    text(300, y - 80, f"{phase} driver: four x1 units, edges under 0.45 ns into 80 fF")
+    inverter(f"_{phase}_drv", 340, y, f"{phase}_n", phase, mult=DRIVER_UNITS)
+    text(300, y - 80, f"{phase} driver: four x1 units (mult), edges under 0.45 ns into 80 fF")
 
     nets = [phase, f"{phase}_dly1", f"{phase}_dly2", f"{phase}_off"]
     for stage in range(3):

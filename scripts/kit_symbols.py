@@ -4,7 +4,7 @@ FET_ATTRIBUTES = """{{name={name}
 W={w}
 L={l}
 nf=1
-mult=1
+mult={mult}
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -16,7 +16,7 @@ spiceprefix=X
 }}"""
 
 
-def fet_instance(model, name, x, y, w, l):
+def fet_instance(model, name, x, y, w, l, mult=1):
     """One MOS instance with the symbol's junction-area expressions."""
     return (f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 "
-            + FET_ATTRIBUTES.format(name=name, w=w, l=l, model=model))
+            + FET_ATTRIBUTES.format(name=name, w=w, l=l, model=model, mult=mult))

@@ -2,14 +2,16 @@
 
 .subckt cgm_bias vdd vss clk range_high iout1 iout2 iout3 iout4 en
 
-* two-phase clock, gated by en, and the buffered enable
-xclock vdd vss clk ph1 ph2 en en_buf en_n clk_nov
-
 * cores with their resistors and start-up
 xpair vdd vss ph1 ph2 range_high core_sum en_buf en_n cgm_corepair
 
 * filtered distribution to the four sinks
 xdist vdd vss core_sum iout1 iout2 iout3 iout4 en_buf en_n bias_dist
+
+* two-phase clock, gated by en, and the buffered enable
+* ngspice draws mismatch in instance order, so the clock generator comes last:
+* a change in its device count then leaves the draws of the analog blocks alone.
+xclock vdd vss clk ph1 ph2 en en_buf en_n clk_nov
 
 * estimated wire loads between blocks
 cw_ph1 ph1 vss 40f

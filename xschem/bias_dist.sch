@@ -23,11 +23,11 @@ C {ipin.sym} 40 200 0 0 {name=p9 lab=en_n}
 
 T {unit of four 45/1.8 fingers (324 um2) for 1% sink matching,
 W/L 100 for Vdsat 0.12 V at 90 uA ss_hot} 120 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 560 0 0 {name=MIN1
+C {sky130_fd_pr/nfet_01v8.sym} 160 560 0 0 {name=MIN
 W=45
 L=1.8
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -42,70 +42,13 @@ C {lab_pin.sym} 140 560 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 180 590 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 180 560 0 1 {name=l4 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 260 560 0 0 {name=MIN2
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 280 530 0 1 {name=l5 lab=input_drain}
-C {lab_pin.sym} 240 560 0 0 {name=l6 lab=in}
-C {lab_pin.sym} 280 590 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 280 560 0 1 {name=l8 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 360 560 0 0 {name=MIN3
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 380 530 0 1 {name=l9 lab=input_drain}
-C {lab_pin.sym} 340 560 0 0 {name=l10 lab=in}
-C {lab_pin.sym} 380 590 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 380 560 0 1 {name=l12 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 460 560 0 0 {name=MIN4
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 480 530 0 1 {name=l13 lab=input_drain}
-C {lab_pin.sym} 440 560 0 0 {name=l14 lab=in}
-C {lab_pin.sym} 480 590 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 480 560 0 1 {name=l16 lab=vss}
-
 T {cascode of two 72/1.2 fingers, the same as each sink,
 so the input unit sees the sink units' Vds} 120 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 440 0 0 {name=MINC1
+C {sky130_fd_pr/nfet_01v8.sym} 160 440 0 0 {name=MINC
 W=72
 L=1.2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -119,25 +62,6 @@ C {lab_pin.sym} 180 410 0 1 {name=l17 lab=in}
 C {lab_pin.sym} 140 440 0 0 {name=l18 lab=cascode_bias}
 C {lab_pin.sym} 180 470 0 1 {name=l19 lab=input_drain}
 C {lab_pin.sym} 180 440 0 1 {name=l20 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 260 440 0 0 {name=MINC2
-W=72
-L=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 280 410 0 1 {name=l21 lab=in}
-C {lab_pin.sym} 240 440 0 0 {name=l22 lab=cascode_bias}
-C {lab_pin.sym} 280 470 0 1 {name=l23 lab=input_drain}
-C {lab_pin.sym} 280 440 0 1 {name=l24 lab=vss}
 
 T {1/8 of the unit, on the filtered
 line to keep ripple off the cascodes} 600 640 0 0 0.2 0.2 {}
@@ -260,12 +184,12 @@ C {lab_pin.sym} 1440 590 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1400 580 0 0 {name=l52 lab=vss}
 
 
-T {each sink copies the input diode 1:1, four unit fingers under two cascode fingers} 1780 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=MS1_1
+T {each sink copies the input diode 1:1: four units of 45/1.8 (mult = 4) under two cascode units (mult = 2); the kit scales each device's mismatch by its mult, as for separate units} 1780 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 560 0 0 {name=MS1
 W=45
 L=1.8
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -280,68 +204,11 @@ C {lab_pin.sym} 1780 560 0 0 {name=l57 lab=gate}
 C {lab_pin.sym} 1820 590 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1820 560 0 1 {name=l59 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1900 560 0 0 {name=MS1_2
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 530 0 1 {name=l60 lab=sink1}
-C {lab_pin.sym} 1880 560 0 0 {name=l61 lab=gate}
-C {lab_pin.sym} 1920 590 0 1 {name=l62 lab=vss}
-C {lab_pin.sym} 1920 560 0 1 {name=l63 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2000 560 0 0 {name=MS1_3
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 530 0 1 {name=l64 lab=sink1}
-C {lab_pin.sym} 1980 560 0 0 {name=l65 lab=gate}
-C {lab_pin.sym} 2020 590 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 2020 560 0 1 {name=l67 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2100 560 0 0 {name=MS1_4
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 530 0 1 {name=l68 lab=sink1}
-C {lab_pin.sym} 2080 560 0 0 {name=l69 lab=gate}
-C {lab_pin.sym} 2120 590 0 1 {name=l70 lab=vss}
-C {lab_pin.sym} 2120 560 0 1 {name=l71 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 1800 440 0 0 {name=MC1_1
+C {sky130_fd_pr/nfet_01v8.sym} 1800 440 0 0 {name=MC1
 W=72
 L=1.2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -356,30 +223,11 @@ C {lab_pin.sym} 1780 440 0 0 {name=l73 lab=cascode}
 C {lab_pin.sym} 1820 470 0 1 {name=l74 lab=sink1}
 C {lab_pin.sym} 1820 440 0 1 {name=l75 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 1900 440 0 0 {name=MC1_2
-W=72
-L=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 410 0 1 {name=l76 lab=iout1}
-C {lab_pin.sym} 1880 440 0 0 {name=l77 lab=cascode}
-C {lab_pin.sym} 1920 470 0 1 {name=l78 lab=sink1}
-C {lab_pin.sym} 1920 440 0 1 {name=l79 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2260 560 0 0 {name=MS2_1
+C {sky130_fd_pr/nfet_01v8.sym} 2260 560 0 0 {name=MS2
 W=45
 L=1.8
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -394,68 +242,11 @@ C {lab_pin.sym} 2240 560 0 0 {name=l81 lab=gate}
 C {lab_pin.sym} 2280 590 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 2280 560 0 1 {name=l83 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2360 560 0 0 {name=MS2_2
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2380 530 0 1 {name=l84 lab=sink2}
-C {lab_pin.sym} 2340 560 0 0 {name=l85 lab=gate}
-C {lab_pin.sym} 2380 590 0 1 {name=l86 lab=vss}
-C {lab_pin.sym} 2380 560 0 1 {name=l87 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2460 560 0 0 {name=MS2_3
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2480 530 0 1 {name=l88 lab=sink2}
-C {lab_pin.sym} 2440 560 0 0 {name=l89 lab=gate}
-C {lab_pin.sym} 2480 590 0 1 {name=l90 lab=vss}
-C {lab_pin.sym} 2480 560 0 1 {name=l91 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2560 560 0 0 {name=MS2_4
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2580 530 0 1 {name=l92 lab=sink2}
-C {lab_pin.sym} 2540 560 0 0 {name=l93 lab=gate}
-C {lab_pin.sym} 2580 590 0 1 {name=l94 lab=vss}
-C {lab_pin.sym} 2580 560 0 1 {name=l95 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2260 440 0 0 {name=MC2_1
+C {sky130_fd_pr/nfet_01v8.sym} 2260 440 0 0 {name=MC2
 W=72
 L=1.2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -470,30 +261,11 @@ C {lab_pin.sym} 2240 440 0 0 {name=l97 lab=cascode}
 C {lab_pin.sym} 2280 470 0 1 {name=l98 lab=sink2}
 C {lab_pin.sym} 2280 440 0 1 {name=l99 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2360 440 0 0 {name=MC2_2
-W=72
-L=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2380 410 0 1 {name=l100 lab=iout2}
-C {lab_pin.sym} 2340 440 0 0 {name=l101 lab=cascode}
-C {lab_pin.sym} 2380 470 0 1 {name=l102 lab=sink2}
-C {lab_pin.sym} 2380 440 0 1 {name=l103 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2720 560 0 0 {name=MS3_1
+C {sky130_fd_pr/nfet_01v8.sym} 2720 560 0 0 {name=MS3
 W=45
 L=1.8
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -508,68 +280,11 @@ C {lab_pin.sym} 2700 560 0 0 {name=l105 lab=gate}
 C {lab_pin.sym} 2740 590 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 2740 560 0 1 {name=l107 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2820 560 0 0 {name=MS3_2
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2840 530 0 1 {name=l108 lab=sink3}
-C {lab_pin.sym} 2800 560 0 0 {name=l109 lab=gate}
-C {lab_pin.sym} 2840 590 0 1 {name=l110 lab=vss}
-C {lab_pin.sym} 2840 560 0 1 {name=l111 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2920 560 0 0 {name=MS3_3
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2940 530 0 1 {name=l112 lab=sink3}
-C {lab_pin.sym} 2900 560 0 0 {name=l113 lab=gate}
-C {lab_pin.sym} 2940 590 0 1 {name=l114 lab=vss}
-C {lab_pin.sym} 2940 560 0 1 {name=l115 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 3020 560 0 0 {name=MS3_4
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3040 530 0 1 {name=l116 lab=sink3}
-C {lab_pin.sym} 3000 560 0 0 {name=l117 lab=gate}
-C {lab_pin.sym} 3040 590 0 1 {name=l118 lab=vss}
-C {lab_pin.sym} 3040 560 0 1 {name=l119 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 2720 440 0 0 {name=MC3_1
+C {sky130_fd_pr/nfet_01v8.sym} 2720 440 0 0 {name=MC3
 W=72
 L=1.2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -584,30 +299,11 @@ C {lab_pin.sym} 2700 440 0 0 {name=l121 lab=cascode}
 C {lab_pin.sym} 2740 470 0 1 {name=l122 lab=sink3}
 C {lab_pin.sym} 2740 440 0 1 {name=l123 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 2820 440 0 0 {name=MC3_2
-W=72
-L=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2840 410 0 1 {name=l124 lab=iout3}
-C {lab_pin.sym} 2800 440 0 0 {name=l125 lab=cascode}
-C {lab_pin.sym} 2840 470 0 1 {name=l126 lab=sink3}
-C {lab_pin.sym} 2840 440 0 1 {name=l127 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 3180 560 0 0 {name=MS4_1
+C {sky130_fd_pr/nfet_01v8.sym} 3180 560 0 0 {name=MS4
 W=45
 L=1.8
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -622,68 +318,11 @@ C {lab_pin.sym} 3160 560 0 0 {name=l129 lab=gate}
 C {lab_pin.sym} 3200 590 0 1 {name=l130 lab=vss}
 C {lab_pin.sym} 3200 560 0 1 {name=l131 lab=vss}
 
-C {sky130_fd_pr/nfet_01v8.sym} 3280 560 0 0 {name=MS4_2
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3300 530 0 1 {name=l132 lab=sink4}
-C {lab_pin.sym} 3260 560 0 0 {name=l133 lab=gate}
-C {lab_pin.sym} 3300 590 0 1 {name=l134 lab=vss}
-C {lab_pin.sym} 3300 560 0 1 {name=l135 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 3380 560 0 0 {name=MS4_3
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3400 530 0 1 {name=l136 lab=sink4}
-C {lab_pin.sym} 3360 560 0 0 {name=l137 lab=gate}
-C {lab_pin.sym} 3400 590 0 1 {name=l138 lab=vss}
-C {lab_pin.sym} 3400 560 0 1 {name=l139 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 3480 560 0 0 {name=MS4_4
-W=45
-L=1.8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3500 530 0 1 {name=l140 lab=sink4}
-C {lab_pin.sym} 3460 560 0 0 {name=l141 lab=gate}
-C {lab_pin.sym} 3500 590 0 1 {name=l142 lab=vss}
-C {lab_pin.sym} 3500 560 0 1 {name=l143 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 3180 440 0 0 {name=MC4_1
+C {sky130_fd_pr/nfet_01v8.sym} 3180 440 0 0 {name=MC4
 W=72
 L=1.2
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -697,25 +336,6 @@ C {lab_pin.sym} 3200 410 0 1 {name=l144 lab=iout4}
 C {lab_pin.sym} 3160 440 0 0 {name=l145 lab=cascode}
 C {lab_pin.sym} 3200 470 0 1 {name=l146 lab=sink4}
 C {lab_pin.sym} 3200 440 0 1 {name=l147 lab=vss}
-
-C {sky130_fd_pr/nfet_01v8.sym} 3280 440 0 0 {name=MC4_2
-W=72
-L=1.2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 3300 410 0 1 {name=l148 lab=iout4}
-C {lab_pin.sym} 3260 440 0 0 {name=l149 lab=cascode}
-C {lab_pin.sym} 3300 470 0 1 {name=l150 lab=sink4}
-C {lab_pin.sym} 3300 440 0 1 {name=l151 lab=vss}
 
 C {capa.sym} 1140 720 0 0 {name=cw_cascode m=1 value=100f}
 C {lab_pin.sym} 1140 690 0 1 {name=l152 lab=cascode}

@@ -14,7 +14,7 @@ C {opin.sym} -340 -220 0 0 {name=p7 lab=en_buf}
 C {opin.sym} -340 -190 0 0 {name=p8 lab=en_n}
 T {Non-overlapping two-phase clock, with a fallback ring while clk is stopped} -420 -480 0 0 0.2 0.2 {}
 T {Written by scripts/clk_nov_schematic.py, edit that script and run it again} -420 -450 0 0 0.2 0.2 {}
-T {Wide devices are repeated nf=1 units. Without ngbehavior=hsa, nf>1 bins by total W} -420 -160 0 0 0.2 0.2 {}
+T {Wide devices are nf=1 units, repeated by mult. Without ngbehavior=hsa, nf>1 bins by total W} -420 -160 0 0 0.2 0.2 {}
 T {and pfet_01v8 at W=4, nf=4 gets a negative Vsat at ff_cold.} -420 -135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1400 0 0 0 {name=MP_en
 W=1.0
@@ -1290,11 +1290,11 @@ C {lab_pin.sym} -20 220 0 0 {name=l278 lab=clock}
 C {lab_pin.sym} 20 250 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 20 220 0 1 {name=l280 lab=vss}
 T {ph1 gate: NAND2 x1, enabled once ph2 is off} -40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MP_ph1_drv0
+C {sky130_fd_pr/pfet_01v8.sym} 340 0 0 0 {name=MP_ph1_drv
 W=1.0
 L=0.15
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1308,11 +1308,11 @@ C {lab_pin.sym} 360 -30 0 1 {name=l281 lab=vdd}
 C {lab_pin.sym} 320 0 0 0 {name=l282 lab=ph1_n}
 C {lab_pin.sym} 360 30 0 1 {name=l283 lab=ph1}
 C {lab_pin.sym} 360 0 0 1 {name=l284 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 340 120 0 0 {name=MN_ph1_drv0
+C {sky130_fd_pr/nfet_01v8.sym} 340 120 0 0 {name=MN_ph1_drv
 W=0.65
 L=0.15
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1326,115 +1326,7 @@ C {lab_pin.sym} 360 90 0 1 {name=l285 lab=ph1}
 C {lab_pin.sym} 320 120 0 0 {name=l286 lab=ph1_n}
 C {lab_pin.sym} 360 150 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 360 120 0 1 {name=l288 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 480 0 0 0 {name=MP_ph1_drv1
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 500 -30 0 1 {name=l289 lab=vdd}
-C {lab_pin.sym} 460 0 0 0 {name=l290 lab=ph1_n}
-C {lab_pin.sym} 500 30 0 1 {name=l291 lab=ph1}
-C {lab_pin.sym} 500 0 0 1 {name=l292 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 480 120 0 0 {name=MN_ph1_drv1
-W=0.65
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 500 90 0 1 {name=l293 lab=ph1}
-C {lab_pin.sym} 460 120 0 0 {name=l294 lab=ph1_n}
-C {lab_pin.sym} 500 150 0 1 {name=l295 lab=vss}
-C {lab_pin.sym} 500 120 0 1 {name=l296 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 0 0 0 {name=MP_ph1_drv2
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 640 -30 0 1 {name=l297 lab=vdd}
-C {lab_pin.sym} 600 0 0 0 {name=l298 lab=ph1_n}
-C {lab_pin.sym} 640 30 0 1 {name=l299 lab=ph1}
-C {lab_pin.sym} 640 0 0 1 {name=l300 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 120 0 0 {name=MN_ph1_drv2
-W=0.65
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 640 90 0 1 {name=l301 lab=ph1}
-C {lab_pin.sym} 600 120 0 0 {name=l302 lab=ph1_n}
-C {lab_pin.sym} 640 150 0 1 {name=l303 lab=vss}
-C {lab_pin.sym} 640 120 0 1 {name=l304 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 760 0 0 0 {name=MP_ph1_drv3
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 780 -30 0 1 {name=l305 lab=vdd}
-C {lab_pin.sym} 740 0 0 0 {name=l306 lab=ph1_n}
-C {lab_pin.sym} 780 30 0 1 {name=l307 lab=ph1}
-C {lab_pin.sym} 780 0 0 1 {name=l308 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 760 120 0 0 {name=MN_ph1_drv3
-W=0.65
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 780 90 0 1 {name=l309 lab=ph1}
-C {lab_pin.sym} 740 120 0 0 {name=l310 lab=ph1_n}
-C {lab_pin.sym} 780 150 0 1 {name=l311 lab=vss}
-C {lab_pin.sym} 780 120 0 1 {name=l312 lab=vss}
-T {ph1 driver: four x1 units, edges under 0.45 ns into 80 fF} 300 -80 0 0 0.2 0.2 {}
+T {ph1 driver: four x1 units (mult), edges under 0.45 ns into 80 fF} 300 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=MP_ph1_dly1
 W=0.42
 L=0.7
@@ -1449,10 +1341,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 -30 0 1 {name=l313 lab=vdd}
-C {lab_pin.sym} 960 0 0 0 {name=l314 lab=ph1}
-C {lab_pin.sym} 1000 30 0 1 {name=l315 lab=ph1_dly1}
-C {lab_pin.sym} 1000 0 0 1 {name=l316 lab=vdd}
+C {lab_pin.sym} 1000 -30 0 1 {name=l289 lab=vdd}
+C {lab_pin.sym} 960 0 0 0 {name=l290 lab=ph1}
+C {lab_pin.sym} 1000 30 0 1 {name=l291 lab=ph1_dly1}
+C {lab_pin.sym} 1000 0 0 1 {name=l292 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 980 120 0 0 {name=MN_ph1_dly1
 W=0.42
 L=0.7
@@ -1467,10 +1359,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 90 0 1 {name=l317 lab=ph1_dly1}
-C {lab_pin.sym} 960 120 0 0 {name=l318 lab=ph1}
-C {lab_pin.sym} 1000 150 0 1 {name=l319 lab=vss}
-C {lab_pin.sym} 1000 120 0 1 {name=l320 lab=vss}
+C {lab_pin.sym} 1000 90 0 1 {name=l293 lab=ph1_dly1}
+C {lab_pin.sym} 960 120 0 0 {name=l294 lab=ph1}
+C {lab_pin.sym} 1000 150 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 1000 120 0 1 {name=l296 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 0 0 0 {name=MP_ph1_dly2
 W=0.42
 L=0.7
@@ -1485,10 +1377,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 -30 0 1 {name=l321 lab=vdd}
-C {lab_pin.sym} 1100 0 0 0 {name=l322 lab=ph1_dly1}
-C {lab_pin.sym} 1140 30 0 1 {name=l323 lab=ph1_dly2}
-C {lab_pin.sym} 1140 0 0 1 {name=l324 lab=vdd}
+C {lab_pin.sym} 1140 -30 0 1 {name=l297 lab=vdd}
+C {lab_pin.sym} 1100 0 0 0 {name=l298 lab=ph1_dly1}
+C {lab_pin.sym} 1140 30 0 1 {name=l299 lab=ph1_dly2}
+C {lab_pin.sym} 1140 0 0 1 {name=l300 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 120 0 0 {name=MN_ph1_dly2
 W=0.42
 L=0.7
@@ -1503,10 +1395,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 90 0 1 {name=l325 lab=ph1_dly2}
-C {lab_pin.sym} 1100 120 0 0 {name=l326 lab=ph1_dly1}
-C {lab_pin.sym} 1140 150 0 1 {name=l327 lab=vss}
-C {lab_pin.sym} 1140 120 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 1140 90 0 1 {name=l301 lab=ph1_dly2}
+C {lab_pin.sym} 1100 120 0 0 {name=l302 lab=ph1_dly1}
+C {lab_pin.sym} 1140 150 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 1140 120 0 1 {name=l304 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP_ph1_dly3
 W=0.42
 L=0.7
@@ -1521,10 +1413,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 -30 0 1 {name=l329 lab=vdd}
-C {lab_pin.sym} 1240 0 0 0 {name=l330 lab=ph1_dly2}
-C {lab_pin.sym} 1280 30 0 1 {name=l331 lab=ph1_off}
-C {lab_pin.sym} 1280 0 0 1 {name=l332 lab=vdd}
+C {lab_pin.sym} 1280 -30 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} 1240 0 0 0 {name=l306 lab=ph1_dly2}
+C {lab_pin.sym} 1280 30 0 1 {name=l307 lab=ph1_off}
+C {lab_pin.sym} 1280 0 0 1 {name=l308 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 120 0 0 {name=MN_ph1_dly3
 W=0.42
 L=0.7
@@ -1539,10 +1431,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 90 0 1 {name=l333 lab=ph1_off}
-C {lab_pin.sym} 1240 120 0 0 {name=l334 lab=ph1_dly2}
-C {lab_pin.sym} 1280 150 0 1 {name=l335 lab=vss}
-C {lab_pin.sym} 1280 120 0 1 {name=l336 lab=vss}
+C {lab_pin.sym} 1280 90 0 1 {name=l309 lab=ph1_off}
+C {lab_pin.sym} 1240 120 0 0 {name=l310 lab=ph1_dly2}
+C {lab_pin.sym} 1280 150 0 1 {name=l311 lab=vss}
+C {lab_pin.sym} 1280 120 0 1 {name=l312 lab=vss}
 T {feedback from the ph1 pin, L = 0.7 sets the gap} 940 -80 0 0 0.2 0.2 {}
 T {gap 0.85 ns at ff_cold, 1.85 ns at ss_cold} 940 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MP_ph2_set_late
@@ -1559,10 +1451,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 470 0 1 {name=l337 lab=vdd}
-C {lab_pin.sym} -20 500 0 0 {name=l338 lab=ph1_off}
-C {lab_pin.sym} 20 530 0 1 {name=l339 lab=ph2_n}
-C {lab_pin.sym} 20 500 0 1 {name=l340 lab=vdd}
+C {lab_pin.sym} 20 470 0 1 {name=l313 lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l314 lab=ph1_off}
+C {lab_pin.sym} 20 530 0 1 {name=l315 lab=ph2_n}
+C {lab_pin.sym} 20 500 0 1 {name=l316 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 140 500 0 0 {name=MP_ph2_set_early
 W=1.0
 L=0.15
@@ -1577,10 +1469,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 160 470 0 1 {name=l341 lab=vdd}
-C {lab_pin.sym} 120 500 0 0 {name=l342 lab=clk_n}
-C {lab_pin.sym} 160 530 0 1 {name=l343 lab=ph2_n}
-C {lab_pin.sym} 160 500 0 1 {name=l344 lab=vdd}
+C {lab_pin.sym} 160 470 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 120 500 0 0 {name=l318 lab=clk_n}
+C {lab_pin.sym} 160 530 0 1 {name=l319 lab=ph2_n}
+C {lab_pin.sym} 160 500 0 1 {name=l320 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 620 0 0 {name=MN_ph2_set_late
 W=0.65
 L=0.15
@@ -1595,10 +1487,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 590 0 1 {name=l345 lab=ph2_n}
-C {lab_pin.sym} -20 620 0 0 {name=l346 lab=ph1_off}
-C {lab_pin.sym} 20 650 0 1 {name=l347 lab=ph2_stack}
-C {lab_pin.sym} 20 620 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 20 590 0 1 {name=l321 lab=ph2_n}
+C {lab_pin.sym} -20 620 0 0 {name=l322 lab=ph1_off}
+C {lab_pin.sym} 20 650 0 1 {name=l323 lab=ph2_stack}
+C {lab_pin.sym} 20 620 0 1 {name=l324 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 720 0 0 {name=MN_ph2_set_early
 W=0.65
 L=0.15
@@ -1613,16 +1505,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 20 690 0 1 {name=l349 lab=ph2_stack}
-C {lab_pin.sym} -20 720 0 0 {name=l350 lab=clk_n}
-C {lab_pin.sym} 20 750 0 1 {name=l351 lab=vss}
-C {lab_pin.sym} 20 720 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 20 690 0 1 {name=l325 lab=ph2_stack}
+C {lab_pin.sym} -20 720 0 0 {name=l326 lab=clk_n}
+C {lab_pin.sym} 20 750 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 20 720 0 1 {name=l328 lab=vss}
 T {ph2 gate: NAND2 x1, enabled once ph1 is off} -40 420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 340 500 0 0 {name=MP_ph2_drv0
+C {sky130_fd_pr/pfet_01v8.sym} 340 500 0 0 {name=MP_ph2_drv
 W=1.0
 L=0.15
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1632,15 +1524,15 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 360 470 0 1 {name=l353 lab=vdd}
-C {lab_pin.sym} 320 500 0 0 {name=l354 lab=ph2_n}
-C {lab_pin.sym} 360 530 0 1 {name=l355 lab=ph2}
-C {lab_pin.sym} 360 500 0 1 {name=l356 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 340 620 0 0 {name=MN_ph2_drv0
+C {lab_pin.sym} 360 470 0 1 {name=l329 lab=vdd}
+C {lab_pin.sym} 320 500 0 0 {name=l330 lab=ph2_n}
+C {lab_pin.sym} 360 530 0 1 {name=l331 lab=ph2}
+C {lab_pin.sym} 360 500 0 1 {name=l332 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 620 0 0 {name=MN_ph2_drv
 W=0.65
 L=0.15
 nf=1
-mult=1
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1650,119 +1542,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 360 590 0 1 {name=l357 lab=ph2}
-C {lab_pin.sym} 320 620 0 0 {name=l358 lab=ph2_n}
-C {lab_pin.sym} 360 650 0 1 {name=l359 lab=vss}
-C {lab_pin.sym} 360 620 0 1 {name=l360 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 480 500 0 0 {name=MP_ph2_drv1
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 500 470 0 1 {name=l361 lab=vdd}
-C {lab_pin.sym} 460 500 0 0 {name=l362 lab=ph2_n}
-C {lab_pin.sym} 500 530 0 1 {name=l363 lab=ph2}
-C {lab_pin.sym} 500 500 0 1 {name=l364 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 480 620 0 0 {name=MN_ph2_drv1
-W=0.65
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 500 590 0 1 {name=l365 lab=ph2}
-C {lab_pin.sym} 460 620 0 0 {name=l366 lab=ph2_n}
-C {lab_pin.sym} 500 650 0 1 {name=l367 lab=vss}
-C {lab_pin.sym} 500 620 0 1 {name=l368 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 620 500 0 0 {name=MP_ph2_drv2
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 640 470 0 1 {name=l369 lab=vdd}
-C {lab_pin.sym} 600 500 0 0 {name=l370 lab=ph2_n}
-C {lab_pin.sym} 640 530 0 1 {name=l371 lab=ph2}
-C {lab_pin.sym} 640 500 0 1 {name=l372 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 620 620 0 0 {name=MN_ph2_drv2
-W=0.65
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 640 590 0 1 {name=l373 lab=ph2}
-C {lab_pin.sym} 600 620 0 0 {name=l374 lab=ph2_n}
-C {lab_pin.sym} 640 650 0 1 {name=l375 lab=vss}
-C {lab_pin.sym} 640 620 0 1 {name=l376 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 760 500 0 0 {name=MP_ph2_drv3
-W=1.0
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 780 470 0 1 {name=l377 lab=vdd}
-C {lab_pin.sym} 740 500 0 0 {name=l378 lab=ph2_n}
-C {lab_pin.sym} 780 530 0 1 {name=l379 lab=ph2}
-C {lab_pin.sym} 780 500 0 1 {name=l380 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 760 620 0 0 {name=MN_ph2_drv3
-W=0.65
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 780 590 0 1 {name=l381 lab=ph2}
-C {lab_pin.sym} 740 620 0 0 {name=l382 lab=ph2_n}
-C {lab_pin.sym} 780 650 0 1 {name=l383 lab=vss}
-C {lab_pin.sym} 780 620 0 1 {name=l384 lab=vss}
-T {ph2 driver: four x1 units, edges under 0.45 ns into 80 fF} 300 420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 360 590 0 1 {name=l333 lab=ph2}
+C {lab_pin.sym} 320 620 0 0 {name=l334 lab=ph2_n}
+C {lab_pin.sym} 360 650 0 1 {name=l335 lab=vss}
+C {lab_pin.sym} 360 620 0 1 {name=l336 lab=vss}
+T {ph2 driver: four x1 units (mult), edges under 0.45 ns into 80 fF} 300 420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 500 0 0 {name=MP_ph2_dly1
 W=0.42
 L=0.7
@@ -1777,10 +1561,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 470 0 1 {name=l385 lab=vdd}
-C {lab_pin.sym} 960 500 0 0 {name=l386 lab=ph2}
-C {lab_pin.sym} 1000 530 0 1 {name=l387 lab=ph2_dly1}
-C {lab_pin.sym} 1000 500 0 1 {name=l388 lab=vdd}
+C {lab_pin.sym} 1000 470 0 1 {name=l337 lab=vdd}
+C {lab_pin.sym} 960 500 0 0 {name=l338 lab=ph2}
+C {lab_pin.sym} 1000 530 0 1 {name=l339 lab=ph2_dly1}
+C {lab_pin.sym} 1000 500 0 1 {name=l340 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 980 620 0 0 {name=MN_ph2_dly1
 W=0.42
 L=0.7
@@ -1795,10 +1579,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 590 0 1 {name=l389 lab=ph2_dly1}
-C {lab_pin.sym} 960 620 0 0 {name=l390 lab=ph2}
-C {lab_pin.sym} 1000 650 0 1 {name=l391 lab=vss}
-C {lab_pin.sym} 1000 620 0 1 {name=l392 lab=vss}
+C {lab_pin.sym} 1000 590 0 1 {name=l341 lab=ph2_dly1}
+C {lab_pin.sym} 960 620 0 0 {name=l342 lab=ph2}
+C {lab_pin.sym} 1000 650 0 1 {name=l343 lab=vss}
+C {lab_pin.sym} 1000 620 0 1 {name=l344 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1120 500 0 0 {name=MP_ph2_dly2
 W=0.42
 L=0.7
@@ -1813,10 +1597,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 470 0 1 {name=l393 lab=vdd}
-C {lab_pin.sym} 1100 500 0 0 {name=l394 lab=ph2_dly1}
-C {lab_pin.sym} 1140 530 0 1 {name=l395 lab=ph2_dly2}
-C {lab_pin.sym} 1140 500 0 1 {name=l396 lab=vdd}
+C {lab_pin.sym} 1140 470 0 1 {name=l345 lab=vdd}
+C {lab_pin.sym} 1100 500 0 0 {name=l346 lab=ph2_dly1}
+C {lab_pin.sym} 1140 530 0 1 {name=l347 lab=ph2_dly2}
+C {lab_pin.sym} 1140 500 0 1 {name=l348 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 620 0 0 {name=MN_ph2_dly2
 W=0.42
 L=0.7
@@ -1831,10 +1615,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1140 590 0 1 {name=l397 lab=ph2_dly2}
-C {lab_pin.sym} 1100 620 0 0 {name=l398 lab=ph2_dly1}
-C {lab_pin.sym} 1140 650 0 1 {name=l399 lab=vss}
-C {lab_pin.sym} 1140 620 0 1 {name=l400 lab=vss}
+C {lab_pin.sym} 1140 590 0 1 {name=l349 lab=ph2_dly2}
+C {lab_pin.sym} 1100 620 0 0 {name=l350 lab=ph2_dly1}
+C {lab_pin.sym} 1140 650 0 1 {name=l351 lab=vss}
+C {lab_pin.sym} 1140 620 0 1 {name=l352 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 500 0 0 {name=MP_ph2_dly3
 W=0.42
 L=0.7
@@ -1849,10 +1633,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 470 0 1 {name=l401 lab=vdd}
-C {lab_pin.sym} 1240 500 0 0 {name=l402 lab=ph2_dly2}
-C {lab_pin.sym} 1280 530 0 1 {name=l403 lab=ph2_off}
-C {lab_pin.sym} 1280 500 0 1 {name=l404 lab=vdd}
+C {lab_pin.sym} 1280 470 0 1 {name=l353 lab=vdd}
+C {lab_pin.sym} 1240 500 0 0 {name=l354 lab=ph2_dly2}
+C {lab_pin.sym} 1280 530 0 1 {name=l355 lab=ph2_off}
+C {lab_pin.sym} 1280 500 0 1 {name=l356 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 620 0 0 {name=MN_ph2_dly3
 W=0.42
 L=0.7
@@ -1867,9 +1651,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1280 590 0 1 {name=l405 lab=ph2_off}
-C {lab_pin.sym} 1240 620 0 0 {name=l406 lab=ph2_dly2}
-C {lab_pin.sym} 1280 650 0 1 {name=l407 lab=vss}
-C {lab_pin.sym} 1280 620 0 1 {name=l408 lab=vss}
+C {lab_pin.sym} 1280 590 0 1 {name=l357 lab=ph2_off}
+C {lab_pin.sym} 1240 620 0 0 {name=l358 lab=ph2_dly2}
+C {lab_pin.sym} 1280 650 0 1 {name=l359 lab=vss}
+C {lab_pin.sym} 1280 620 0 1 {name=l360 lab=vss}
 T {feedback from the ph2 pin, L = 0.7 sets the gap} 940 420 0 0 0.2 0.2 {}
 T {gap 0.85 ns at ff_cold, 1.85 ns at ss_cold} 940 445 0 0 0.2 0.2 {}
