@@ -18,6 +18,10 @@ netlists: $(NETLISTS) $(NETLIST_DIR)/cgm_corepair_hier.spice
 $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py
 	$(PYTHON) scripts/netlist.py $(NETLIST_DIR) $*
 
+# the clock generator's schematic is written by its script
+xschem/clk_nov.sch: scripts/clk_nov_schematic.py scripts/kit_symbols.py
+	$(PYTHON) scripts/clk_nov_schematic.py $@
+
 # the pair's netlist names its children's ports
 $(NETLIST_DIR)/cgm_corepair.spice: xschem/cgm_core.sym xschem/sc_res.sym xschem/cgm_startup.sym
 

@@ -24,8 +24,8 @@ EN_RISE = 3e-6
 EN_FALL = EN_RISE + 20e-6
 END = EN_FALL + 2.5e-6
 SHUTDOWN = (EN_RISE - 1e-6, EN_RISE)
-SETTLED = (EN_FALL - 1e-6, EN_FALL)
-EARLIER = (EN_FALL - 2e-6, EN_FALL - 1e-6)
+SETTLED = (EN_FALL - 1.1e-6, EN_FALL - 0.1e-6)
+EARLIER = (EN_FALL - 2.1e-6, EN_FALL - 1.1e-6)
 
 # a short en-low pulse in operation, from the operating point
 PULSE_START = 4e-6
@@ -162,22 +162,26 @@ def run_wake(setup):
     time = waves["time"]
     bench.emit("shutdown_ua", shutdown_current(time, waves["i(vsupply)"]) * 1e6)
 
-    # each output: settled value, wake, sleep and its highest value on the way down
-    awake = time <= EN_FALL
-    wakes, sleeps, peaks = [], [], []
-    for k, tail in enumerate(tails(waves), start=1):
+    # each output settled before en falls
+    outputs = tails(waves)
+    for k, tail in enumerate(outputs, start=1):
         settled = measure.window_mean(time, tail, PERIOD, *SETTLED)
         drift = measure.error_pct(settled, measure.window_mean(time, tail, PERIOD, *EARLIER))
         if abs(drift) > DRIFT_LIMIT_PCT:
             raise bench.BenchError(f"output {k} moved {drift:.3g}% in the last 2 us before en "
                                    "fell, so the wake has not settled")
-        centres, averaged = measure.moving_period_mean(time[awake], tail[awake], PERIOD, PERIOD / 4)
-        wakes.append(measure.settle_time(centres, averaged, settled, BAND, EN_RISE))
-        sleeps.append(sleep_time(time, tail, settled))
-        peaks.append(100.0 * float(np.max(tail[time >= EN_FALL])) / settled)
-        if k == 1:
-            bench.emit("iout1_ua", settled * 1e6)
-    bench.emit("wake_us", max(wakes) * 1e6)
+
+    # wake: en rising to every output within 1%
+    awake = time <= EN_FALL
+    wake, settled = measure.outputs_settle(time[awake], [tail[awake] for tail in outputs], PERIOD,
+                                           SETTLED, EN_RISE)
+    bench.emit("iout1_ua", settled[0] * 1e6)
+    bench.emit("wake_us", wake * 1e6)
+
+    # sleep: en falling to every output below 1%, and the highest on the way
+    asleep = time >= EN_FALL
+    sleeps = [sleep_time(time, tail, final) for tail, final in zip(outputs, settled)]
+    peaks = [100.0 * float(np.max(tail[asleep])) / final for tail, final in zip(outputs, settled)]
     bench.emit("sleep_us", max(sleeps) * 1e6)
     bench.emit("sleep_peak_pct", max(peaks))
 
@@ -208,16 +212,13 @@ def run_pulse(setup):
     waves = read_wrdata(folder / "pulse.txt", vectors)
     time = waves["time"]
 
-    # settled error and the time back within 1% of the value before the pulse
-    errors, recoveries = [], []
-    for tail in tails(waves):
-        before = measure.window_mean(time, tail, PERIOD, *BEFORE)
-        after = measure.window_mean(time, tail, PERIOD, *AFTER)
-        errors.append(measure.error_pct(after, before))
-        centres, averaged = measure.moving_period_mean(time, tail, PERIOD, PERIOD / 4)
-        recoveries.append(measure.settle_time(centres, averaged, before, BAND, PULSE_START))
+    # settled error against the value before the pulse, then the time back within 1%
+    outputs = tails(waves)
+    errors = [measure.error_pct(measure.window_mean(time, tail, PERIOD, *AFTER),
+                                measure.window_mean(time, tail, PERIOD, *BEFORE)) for tail in outputs]
     bench.emit("settled_error_pct", measure.worst(errors))
-    bench.emit("recovery_us", max(recoveries) * 1e6)
+    recovery, _ = measure.outputs_settle(time, outputs, PERIOD, BEFORE, PULSE_START)
+    bench.emit("recovery_us", recovery * 1e6)
 
     # gate_n at the end of the pulse, and the kick that follows
     bench.emit("gate_n_before_v", measure.window_mean(time, waves[GATE_N], PERIOD, *BEFORE))

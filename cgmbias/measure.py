@@ -137,6 +137,24 @@ def moving_period_mean(time, value, period, step):
     return centres, (upper - lower) / period
 
 
+def outputs_settle(time, outputs, period, window, start, tolerance=0.01):
+    """Settling of several outputs against their means over one window.
+
+    Each output is averaged over one period, and the time is taken from start
+    until the last of them stays within tolerance of its own mean over the
+    window. Returns that time and the means.
+    """
+    if not outputs:
+        raise MeasureError("no outputs to settle")
+    means, times = [], []
+    for value in outputs:
+        mean = window_mean(time, value, period, *window)
+        centres, averaged = moving_period_mean(time, value, period, period / 4)
+        times.append(settle_time(centres, averaged, mean, tolerance, start))
+        means.append(mean)
+    return max(times), means
+
+
 def overshoot_pct(time, value, step_time, before, after):
     """Overshoot beyond the final value after a step, in percent of the step."""
     change = after - before

@@ -155,3 +155,27 @@ def test_sample_mean_rejects_window_outside_record():
     time, current = spike_train(10e-9, 5e-15, 0.1e-9, 4)
     with pytest.raises(measure.MeasureError):
         measure.sample_mean(time, current, 0, 5 * PERIOD)
+
+
+def settling_outputs(taus, final=20e-6, stop=10e-6):
+    time = np.linspace(0, stop, 20001)
+    return time, [final * (1 - np.exp(-time / tau)) for tau in taus]
+
+
+def test_outputs_settle_takes_the_slowest():
+    time, outputs = settling_outputs([0.5e-6, 1e-6])
+    settle, means = measure.outputs_settle(time, outputs, PERIOD, (8e-6, 9e-6), 0)
+    assert settle == pytest.approx(1e-6 * np.log(100), abs=0.05e-6)
+    assert means[1] == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_outputs_settle_in_either_order():
+    time, outputs = settling_outputs([1e-6, 0.5e-6])
+    settle, _ = measure.outputs_settle(time, outputs, PERIOD, (8e-6, 9e-6), 0)
+    assert settle == pytest.approx(1e-6 * np.log(100), abs=0.05e-6)
+
+
+def test_outputs_settle_fails_on_an_unsettled_output():
+    time, outputs = settling_outputs([0.5e-6, 5e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.outputs_settle(time, outputs, PERIOD, (9e-6, 9.9e-6), 0)
