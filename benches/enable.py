@@ -21,7 +21,7 @@ DRIFT_LIMIT_PCT = 0.3
 # supply ramp with en low, then en high, then en low again
 RAMP = 1e-6
 EN_RISE = 3e-6
-EN_FALL = EN_RISE + 20e-6
+EN_FALL = EN_RISE + 15e-6
 END = EN_FALL + 2.5e-6
 SHUTDOWN = (EN_RISE - 1e-6, EN_RISE)
 SETTLED = (EN_FALL - 1.1e-6, EN_FALL - 0.1e-6)
