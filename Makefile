@@ -9,7 +9,7 @@ CONFIGS = signoff/cgm_corepair.toml signoff/cgm_bias.toml
 PAIR_GDS = build/layout/cgm_corepair.gds
 PAIR_EXTRACTED = build/extracted/cgm_corepair_drawn.spice
 
-.PHONY: all netlists layout extract plot plots gm_temperature test typical signoff modes crossings mc sweeps alternative noise clean
+.PHONY: all netlists layout extract plot plots gm_temperature test typical signoff modes crossings mc sweeps alternative noise sink clean
 
 all: netlists layout
 
@@ -119,6 +119,19 @@ alternative: netlists
 # output current noise estimate at every corner, outside CI
 noise: netlists
 	signoff run benches/noise/noise.toml -j 2 --out build/signoff/noise
+
+# output characteristic of sink iout1 at three corners, outside CI, on the drawn
+# pair's extraction; the record names the commit that the run started from
+SINK_RUN ?= build/signoff/sink
+SINK_TREE = $(shell test -z "$$(git status --porcelain)" && echo commit || \
+  echo the uncommitted working tree of commit) $(shell git rev-parse --short HEAD)
+SINK_RUN_NAME ?= make sink of $(shell date +%F) on $(SINK_TREE)
+sink: netlists extract
+	@mkdir -p build/sink
+	signoff run benches/sink/sink.toml -j 2 --out $(SINK_RUN) > build/sink/signoff.log 2>&1; \
+	  status=$$?; cat build/sink/signoff.log; exit $$status
+	$(PYTHON) scripts/sink_record.py $(SINK_RUN) doc/sink.rst --run "$(SINK_RUN_NAME)"
+	$(PYTHON) scripts/plots/sink.py $(SINK_RUN)/spec/sink doc/plots/sink.png --run "$(SINK_RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -76,9 +76,23 @@ def steady_run(root, names=tuple(REPLICAS)):
                      list(names), time, columns)
 
 
+def sink_runs(root, knee=0.2):
+    """A sink bench folder at the three corners in both ranges, one made-up curve in each."""
+    voltage = np.round(np.arange(0, 1.8 + 1e-9, 0.005), 4)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        for range_high, size in ((0, 14e-6), (1, 50e-6)):
+            current = size * np.minimum(voltage / knee, 1) + voltage / 10e6
+            folder = write_run(root / "sink" / f"{corner}_range_high_{range_high}", "sink_sweep.txt",
+                               ["sink_current", "iout2_current"], voltage,
+                               {"sink_current": current, "iout2_current": np.full_like(voltage, size)})
+            expected = 0.99 * (size + 0.09e-6) / (size / knee + 1e-7)
+            (folder / "command.log").write_text(f"compliance_v = {expected:.4g}\nreplica_v = 0.45\n")
+    return root / "sink"
+
+
 @pytest.mark.parametrize("name, message", [
     ("startup", "no run folder"), ("range_step", "no run folder"),
-    ("ripple", "no run folder"), ("mismatch", "no values file"),
+    ("ripple", "no run folder"), ("mismatch", "no values file"), ("sink", "no run folder"),
 ])
 def test_missing_input_fails(name, message, tmp_path, monkeypatch, capsys):
     output = tmp_path / "plot.png"
@@ -138,3 +152,31 @@ def test_made_up_mismatch_plots(tmp_path, monkeypatch, capsys):
     assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     printed = capsys.readouterr().out
     assert "range_high=1: 3 samples, 1.100 to 17.500%" in printed
+
+
+def test_made_up_sink_runs_plot(tmp_path, monkeypatch, capsys):
+    output = tmp_path / "sink.png"
+    assert run_script("sink", monkeypatch, sink_runs(tmp_path), output) == 0
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    printed = capsys.readouterr().out
+    assert printed.count("as the bench printed") == 6
+
+
+def test_sink_corner_missing_fails(tmp_path, monkeypatch, capsys):
+    source = sink_runs(tmp_path)
+    shutil.rmtree(source / "ff_cold_range_high_0")
+    assert run_script("sink", monkeypatch, source, tmp_path / "sink.png") == 1
+    assert "ff_cold_range_high_0" in capsys.readouterr().err
+
+
+def test_sink_compliance_disagreeing_with_the_bench_fails(tmp_path, monkeypatch, capsys):
+    source = sink_runs(tmp_path)
+    (source / "tt_range_high_1" / "command.log").write_text("compliance_v = 0.25\nreplica_v = 0.45\n")
+    assert run_script("sink", monkeypatch, source, tmp_path / "sink.png") == 1
+    assert "compliance_v reads" in capsys.readouterr().err
+
+
+def test_sink_curve_that_never_settles_fails(tmp_path, monkeypatch, capsys):
+    source = sink_runs(tmp_path, knee=2.5)
+    assert run_script("sink", monkeypatch, source, tmp_path / "sink.png") == 1
+    assert "never settles" in capsys.readouterr().err
