@@ -62,8 +62,8 @@ def main():
         raise common.PlotError(f"the runs in {source} simulated different netlists")
 
     title = "Sink output characteristic, 1% compliance (dots) and replica voltage (triangles)"
-    caption = (f"{notes.pop()}, arrays as 1/(fck·Cs). Reference at {sink.REFERENCE_V:g} V (dotted). "
-               f"{args.run}.")
+    caption = (f"{notes.pop()}, arrays as 1/(fck·Cs).\n"
+               f"Reference at {sink.REFERENCE_V:g} V (dotted). {args.run}.")
     common.finish(fig, title, caption, args.output)
 
 
