@@ -306,6 +306,73 @@ The first three plots show the transistor runs (extraction) of CI e4787d7 at
 the worst corner of their rows, and the last the 400 samples of ``make mc``
 (extraction). ``make plots`` remakes them; each plot names its run.
 
+Output characteristic
+---------------------
+
+Each output holds its current within 1% of its value at 0.9 V from its
+compliance voltage up to 1.8 V. ``make sink`` sweeps iout1 from 0 to 1.8 V on
+the whole generator at DC, with each switched array replaced by its resistance
+1/(fck·Cs), the other three outputs on their replicas and the core pair from
+its extraction. The replica voltage is the voltage of iout1 with its own
+replica in place (gates at 1.3 V).
+
+.. list-table:: Output characteristic of iout1 (make sink of 2026-12-24 on commit 34d38ae)
+   :header-rows: 1
+   :widths: 14 12 18 18 18 20
+
+   * - Corner
+     - Range
+     - At 0.9 V (uA)
+     - Compliance (V)
+     - Rout (MOhm)
+     - Replica voltage (V)
+   * - tt
+     - low
+     - 14.75
+     - 0.147
+     - 25.5
+     - 0.521
+   * - tt
+     - high
+     - 53.85
+     - 0.185
+     - 11.9
+     - 0.419
+   * - ss_hot
+     - low
+     - 23.62
+     - 0.187
+     - 22.2
+     - 0.505
+   * - ss_hot
+     - high
+     - 101.82
+     - 0.266
+     - 9.9
+     - 0.319
+   * - ff_cold
+     - low
+     - 9.85
+     - 0.124
+     - 28.9
+     - 0.526
+   * - ff_cold
+     - high
+     - 32.93
+     - 0.145
+     - 12.8
+     - 0.460
+
+The compliance voltage is highest at ss_hot in the high range, where the sink
+carries the most current. There the replica's tail sits only 53 mV above it,
+and its current is 0.37% below the current at 0.9 V. If your client holds its
+tail below the compliance voltage, its current falls more than 1% below these
+figures. The Sink output characteristic document gives the definitions and the
+run, and the plot below is made from the same run.
+
+.. image:: plots/sink.png
+   :alt: current of iout1 against its voltage, tt, ss_hot and ff_cold, both ranges
+
 Output noise
 ------------
 

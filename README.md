@@ -87,7 +87,7 @@ To run the tests of the measurement code, type:
 
     make test
 
-The datasheet, `doc/datasheet.rst`, gathers every row with its worst figure, the clock requirements, the model, the plots, the noise estimate and the comparison with a resistor beta multiplier.
+The datasheet, `doc/datasheet.rst`, gathers every row with its worst figure, the clock requirements, the model, the plots, the noise estimate, the sinks' output characteristic and the comparison with a resistor beta multiplier.
 
 `make layout` draws the core pair into `build/layout/cgm_corepair.gds`, and `make extract` writes the netlist of the drawn pair that the benches simulate (`doc/layout.rst`). `make signoff` runs every configuration whole, and `.ci/run` does all of it from a clean build as CI does. The benches are described in `doc/benches.rst`, the design review in `doc/design_review.rst`, and the design failures met so far in `doc/failures/`.
 
@@ -101,4 +101,5 @@ Longer runs stay outside CI, and their results are recorded in `doc/`:
 | `make sweeps` | the model bench at every corner, then the calibrated real-number model over clock (5 to 40 MHz), temperature and supply | `doc/model_sweeps.rst` (generated) |
 | `make alternative` | the same core pair on a res_high_po resistor in place of each switched array, at every corner | `doc/alternative.rst` |
 | `make noise` | the output current noise estimate, `.noise` with each array replaced by its resistance | `doc/noise.rst` |
+| `make sink` | the current of iout1 against its voltage from 0 to 1.8 V at tt, ss_hot and ff_cold, DC with each array replaced by its resistance, and the 1% compliance voltage | `doc/sink.rst` and `doc/plots/sink.png` (generated) |
 | `make plots` | the datasheet plots from a kept sign-off run, `make sweeps` and `make mc` | `doc/plots/` |
