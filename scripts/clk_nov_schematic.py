@@ -44,6 +44,17 @@ def nor(prefix, x, y, a, b, z, stack, w=0.42, l=1.0):
     fet("n", "MN" + prefix + "_b", x + 140, y + 220, z, b, "vss", w, l)
 
 
+def gate_nor(prefix, x, y, inputs, z):
+    """x1 NOR, series pull-ups from vdd in the order given"""
+    above = "vdd"
+    for index, net in enumerate(inputs):
+        below = z if index == len(inputs) - 1 else f"{z}_stack{index + 1}"
+        fet("p", f"MP{prefix}_{index + 1}", x, y + 100 * index, below, net, above, 1.0, 0.15)
+        above = below
+    for index, net in enumerate(inputs):
+        fet("n", f"MN{prefix}_{index + 1}", x, y + 100 * len(inputs) + 120 * index, z, net, "vss", 0.65, 0.15)
+
+
 def nand(prefix, x, y, early, late, z, stack):
     # late input on the device next to the output
     fet("p", "MP" + prefix + "_late", x, y, z, late, "vdd", 1.0, 0.15)
@@ -78,21 +89,15 @@ inverter("_en_buf", -1260, 0, "en_n", "en_buf")
 text(-1440, -80, "en input and buffer, x1: en_n drives the clamps and en_buf the pull-ups of every leaf")
 
 # clock gate: a latch open while clk is low, then an AND, so gclk has no runt pulse
-inverter("_gate_clk", -1400, 400, "clk", "clk_b", wn=0.42, wp=0.42)
-fet("p", "MP_latch_in_a", -1260, 400, "latch_in_p", "en_buf", "vdd", 1.0, 0.15)
-fet("p", "MP_latch_in_b", -1260, 500, "latch_x", "clk", "latch_in_p", 1.0, 0.15)
-fet("n", "MN_latch_in_b", -1260, 620, "latch_x", "clk_b", "latch_in_n", 0.65, 0.15)
-fet("n", "MN_latch_in_a", -1260, 720, "latch_in_n", "en_buf", "vss", 0.65, 0.15)
-inverter("_latch_q", -1120, 400, "latch_x", "latch_q")
-fet("p", "MP_latch_hold_a", -980, 400, "latch_hold_p", "latch_q", "vdd", 0.42, 0.15)
-fet("p", "MP_latch_hold_b", -980, 500, "latch_x", "clk_b", "latch_hold_p", 0.42, 0.15)
-fet("n", "MN_latch_hold_b", -980, 620, "latch_x", "clk", "latch_hold_n", 0.42, 0.15)
-fet("n", "MN_latch_hold_a", -980, 720, "latch_hold_n", "latch_q", "vss", 0.42, 0.15)
+gate_nor("_latch_set", -1400, 400, ["en_n", "clk", "latch_q"], "latch_set")
+gate_nor("_latch_reset", -1260, 400, ["en_buf", "clk", "latch_q_n"], "latch_reset")
+gate_nor("_latch_q", -1120, 400, ["latch_reset", "latch_q_n"], "latch_q")
+gate_nor("_latch_q_n", -980, 400, ["latch_set", "latch_q"], "latch_q_n")
 nand("_gate", -840, 400, "latch_q", "clk", "gclk_n", "gate_stack")
 inverter("_gate_out", -560, 400, "gclk_n", "gclk")
-text(-1440, 320, "clock gate: the latch follows en_buf while clk is low and holds while it is high,")
-text(-1440, 345, "clk_b is the only node that the running clock moves in shutdown; its inverter is the")
-text(-1440, 370, "smallest device, because its switching charge is most of the shutdown current")
+text(-1440, 320, "clock gate: a set-reset latch, set by en_buf and reset by en_n while clk is low,")
+text(-1440, 345, "each only while latch_q differs, so that no node follows the running clock in shutdown")
+text(-1440, 370, "or in operation, and the clock adds no supply current with en low")
 
 inverter("_clk", -200, 0, "clock", "clk_n")
 text(-240, -80, "clock inverter, x1")

@@ -25,7 +25,7 @@ vhold hold 0 0.6
 iin feed in dc {iin} ac 1 pwl(0 {ilow} 1u {ilow} 1.01u {ihigh} 9u {ihigh} 9.01u {ilow})
 iripple feed in dc 0 sin(0 {ripple} 20e6)
 
-xdut vdd 0 in iout1 iout2 iout3 iout4 bias_dist
+xdut vdd 0 in iout1 iout2 iout3 iout4 vdd 0 bias_dist
 
 * load each sink with its client pair replica
 vdrain1 drain1 0 1.2
@@ -43,7 +43,7 @@ xb4 drain4 cm iout4 0 sky130_fd_pr__nfet_01v8 w=14 l=4 nf=1 ad=4.06 as=4.06 pd=2
 
 * sweep the output of a second copy with its other outputs at 0.6 V
 isweep feed in_sweep dc {iin}
-xsweep vdd_sweep 0 in_sweep sweep hold hold hold bias_dist
+xsweep vdd_sweep 0 in_sweep sweep hold hold hold vdd_sweep 0 bias_dist
 vsweep sweep 0 1.2
 
 .control

@@ -25,7 +25,8 @@ bclock clock_mixed 0 v = {vsup} * max(v(run) * v(train), v(hold))
 xclock clock_mixed vss vss vdd_clock vdd_clock clk sky130_fd_sc_hd__buf_2
 
 * block under test and switch loads
-xdut vdd vss clk ph1 ph2 clk_nov
+ven en 0 {vsup}
+xdut vdd vss clk ph1 ph2 en en_buf en_n clk_nov
 cload1 ph1 vss 80f
 cload2 ph2 vss 80f
 

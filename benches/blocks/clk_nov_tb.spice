@@ -19,7 +19,8 @@ vclock clock_source 0 pulse(0 {vsup} 5n 0.5n 0.5n 24.5n 50n)
 xclock clock_source vss vss vdd_clock vdd_clock clk sky130_fd_sc_hd__buf_2
 
 * block under test and switch loads
-xdut vdd vss clk ph1 ph2 clk_nov
+ven en 0 {vsup}
+xdut vdd vss clk ph1 ph2 en en_buf en_n clk_nov
 cload1 ph1 vss 80f
 cload2 ph2 vss 80f
 

@@ -65,8 +65,8 @@ def deck(corner, high, vdd):
 .include {ROOT}/build/xschem/cgm_startup.spice
 vdd vdd 0 {vdd}
 vrange range 0 {vdd if high else 0}
-xcore vdd 0 src gate_n gate_p out range cgm_core
-xstart vdd 0 gate_n gate_p detect cgm_startup
+xcore vdd 0 src gate_n gate_p out range vdd 0 cgm_core
+xstart vdd 0 gate_n gate_p detect 0 cgm_startup
 rs src 0 {resistance}
 vout out held 0
 vheld held 0 0.6
