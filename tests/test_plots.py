@@ -12,7 +12,8 @@ PLOTS = Path(__file__).resolve().parent.parent / "scripts" / "plots"
 CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(PLOTS))
 
-from benches import range_step, startup_post, steady    # noqa: E402
+from benches import enable, range_step, startup_post, steady    # noqa: E402
+from cgmbias import measure                                       # noqa: E402
 
 REPLICAS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 
@@ -76,6 +77,31 @@ def steady_run(root, names=tuple(REPLICAS)):
                      list(names), time, columns)
 
 
+def enable_run(root):
+    """Outputs that rise with a 1 us time constant 0.5 us after en and fall 0.2 us after it drops."""
+    time = np.arange(enable.SHUTDOWN[0] - 0.1e-6, enable.END + 1e-12, 5e-9)
+    rise = np.where(time > enable.EN_RISE + 0.5e-6,
+                    1 - np.exp(-(time - enable.EN_RISE - 0.5e-6) / 1e-6), 0)
+    current = 20e-6 * np.where(time < enable.EN_FALL, rise,
+                               np.exp(-(time - enable.EN_FALL) / 0.05e-6))
+    columns = {name: current / 2 for name in REPLICAS}
+    columns["i(vsupply)"] = np.full_like(time, -0.05e-6)
+    columns[enable.GATE_N] = 0.7 * current / 20e-6
+    columns[enable.DETECT] = np.zeros_like(time)
+    vectors = REPLICAS + ["i(vsupply)", enable.GATE_N, enable.DETECT]
+    folder = write_run(root / "enable" / "ss_hot_range_high_0", "enable.txt", vectors, time, columns)
+
+    # the bench's figures, as the bench reads them from these outputs
+    awake = time <= enable.EN_FALL
+    wake, settled = measure.outputs_settle(time[awake], [current[awake]], enable.PERIOD,
+                                           enable.SETTLED, enable.EN_RISE)
+    sleep = enable.sleep_time(time, current, settled[0])
+    assert wake == pytest.approx(0.5e-6 + 1e-6 * np.log(100), abs=0.05e-6)
+    assert sleep == pytest.approx(0.05e-6 * np.log(100), abs=0.01e-6)
+    (folder / "command.log").write_text(f"wake_us = {wake * 1e6:.4f}\nsleep_us = {sleep * 1e6:.4f}\n")
+    return folder
+
+
 def sink_runs(root, knee=0.2):
     """A sink bench folder at the three corners in both ranges, one made-up curve in each."""
     voltage = np.round(np.arange(0, 1.8 + 1e-9, 0.005), 4)
@@ -93,6 +119,7 @@ def sink_runs(root, knee=0.2):
 @pytest.mark.parametrize("name, message", [
     ("startup", "no run folder"), ("range_step", "no run folder"),
     ("ripple", "no run folder"), ("mismatch", "no values file"), ("sink", "no run folder"),
+    ("enable", "no run folder"),
 ])
 def test_missing_input_fails(name, message, tmp_path, monkeypatch, capsys):
     output = tmp_path / "plot.png"
@@ -138,6 +165,7 @@ def test_garbled_value_fails(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("name, make", [
     ("startup", startup_run), ("range_step", range_step_run), ("ripple", steady_run),
+    ("enable", enable_run),
 ])
 def test_made_up_run_plots(name, make, tmp_path, monkeypatch, capsys):
     output = tmp_path / f"{name}.png"
@@ -180,3 +208,10 @@ def test_sink_curve_that_never_settles_fails(tmp_path, monkeypatch, capsys):
     source = sink_runs(tmp_path, knee=2.5)
     assert run_script("sink", monkeypatch, source, tmp_path / "sink.png") == 1
     assert "never settles" in capsys.readouterr().err
+
+
+def test_wake_disagreeing_with_the_bench_fails(tmp_path, monkeypatch, capsys):
+    folder = enable_run(tmp_path)
+    (folder / "command.log").write_text("wake_us = 9.0\nsleep_us = 0.23\n")
+    assert run_script("enable", monkeypatch, folder, tmp_path / "enable.png") == 1
+    assert "wake_us reads" in capsys.readouterr().err
