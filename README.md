@@ -2,18 +2,18 @@
 
 ludlow-bias is a constant-transconductance bias generator for SKY130 (sky130A). It holds the gm of matched nfet_01v8 devices at fck·Cs, 200 uS with Cs = 10 pF or 100 uS with Cs = 5 pF, where fck is the 20 MHz system clock. Its clients are gm-C filters and error-amplifier input pairs, whose poles then stay put over process, supply and temperature. The generator runs from 1.62 to 1.98 V and -40 to 125 C.
 
-Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a switched cap_mim_m3_1 capacitor with a shunt capacitor CB, and the two cores run on anti-phase clocks so that their switching ripple cancels in the summed current. A static pin switches Cs and the core mirror ratio between the two ranges. A cascoded mirror behind an RC filter copies the sum to four sink outputs, each the tail current of a client pair.
+Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a switched cap_mim_m3_1 capacitor with a shunt capacitor CB, and the two cores run on anti-phase clocks so that their switching ripple cancels in the summed current. A static pin switches Cs and the core mirror ratio between the two ranges. A cascoded mirror behind an RC filter copies the sum to four sink outputs, each the tail current of a client pair. The en pin shuts the generator down: the clock is gated off at the input of clk_nov, and every branch is pulled to its off rail.
 
 ```
  clk ─▶ clk_nov ─ ph1, ph2 ─┬──────────────────────────────┐
-                            ▼                              ▼
-                     sc_res A (con=ph1, dis=ph2)    sc_res B (con=ph2, dis=ph1)
- range_high ──────────▶  │ src                          │ src        ◀── range_high
-                     cgm_core A ◀─ cgm_startup A    cgm_core B ◀─ cgm_startup B
-                         │ out (I1)                     │ out (I1)
-                         └──────────────┬───────────────┘
-                                        ▼ 2·I1
-                           bias_dist (RC bias-line filter)
+ en ──▶ (clock gate,        ▼                              ▼
+         en buffer)  sc_res A (con=ph1, dis=ph2)    sc_res B (con=ph2, dis=ph1)
+           │             │ src                          │ src
+           │         cgm_core A ◀─ cgm_startup A    cgm_core B ◀─ cgm_startup B
+           │ en_buf,     │ out (I1)                     │ out (I1)
+           │ en_n to     └──────────────┬───────────────┘       range_high to both
+           │ every leaf                 ▼ 2·I1                  cores and arrays
+           └─────────────▶ bias_dist (RC bias-line filter)
                                         ▼
                        iout1  iout2  iout3  iout4   (sinks, 2·I1 each)
 ```
@@ -58,6 +58,7 @@ The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 20 MHz system clock, CMOS levels. If it stops, clk_nov drives the phases from its own ring at 5.7 to 14.5 MHz within 0.7 us: the outputs fall to between 4.6% and 66% of their value and come back within 1% in at most 5.8 us once clk returns (Mode changes document) |
 | range_high | input | static. 1 selects Cs = 10 pF (200 uS), 0 selects Cs = 5 pF (100 uS) |
+| en | input | 1 runs the generator, 0 shuts it down with clk still running (Shutdown, below). It drives one inverter, so it draws no current at either level |
 | iout1 to iout4 | output | sinks of 2·I1 each, about 50 uA in the high range and 13 uA in the low range at typical |
 
 ## Blocks
