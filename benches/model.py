@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Real-number model, calibrated at the corner and compared with the transistors"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +26,15 @@ VID = 0.01
 REPLICA = ["i(v.xreplica1.vdrain_p)", "i(v.xreplica1.vdrain_n)"]
 LOADS = ("src_a", "src_b")
 SUPPLY_SWEEP = (0.3, 0.05)
+
+# wake from shutdown, en rising at EN_RISE
+EN_RISE = 0.1e-6
+EN_EDGE = 1e-9
+WAKE_STOP = 15e-6
+WAKE_STEP = 20e-9
+SETTLE_BAND = 0.01
+NODESET = re.compile(r"^\.nodeset ", re.M)
+TOP_INCLUDE = re.compile(r"^\.include\s+(\S*/spice/cgm_bias\.spice)\s*$", re.M)
 
 
 def sources(setup, range_high, vid):
@@ -134,6 +144,98 @@ def time_constant(setup, range_high, capacitance, folder):
     return 1 / (2 * np.pi * calibration.corner_frequency(frequencies, magnitudes))
 
 
+def open_array_top(text, pair_ports):
+    """The top level with the pair's phases on vss, which holds every switch of both arrays open."""
+    lines, tied = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] == probes.PAIR_CELL:
+            nodes = words[1:-1]
+            if len(nodes) != len(pair_ports) or "vss" not in pair_ports:
+                raise bench.BenchError(f"{words[0]} does not match the ports of {probes.PAIR_CELL}")
+            ground = nodes[pair_ports.index("vss")]
+            nodes = [ground if port in ("ph1", "ph2") else node for node, port in zip(nodes, pair_ports)]
+            line = " ".join([words[0], *nodes, words[-1]])
+            tied += 1
+        lines.append(line)
+    if tied != 1:
+        raise bench.BenchError(f"the top level holds {tied} instances of {probes.PAIR_CELL}, expected one")
+    return "\n".join(lines) + "\n"
+
+
+def wake_deck(setup, capacitances):
+    """en rising after shutdown in each range, with each array replaced by its resistance.
+
+    The pair's phases are tied to vss, which holds every switch of both arrays
+    open, and a resistor of 1/(f0*Cs) loads each src. The clock is held still,
+    because clk_nov's fallback ring, which then drives only the wire loads of
+    ph1 and ph2, costs fewer time steps than a running clock.
+    """
+    netlist_text = setup["netlist"].read_text()
+    header = bench.subcircuit(netlist_text, probes.PAIR_CELL)[0].split()
+    pair_ports = [word for word in header[2:] if "=" not in word]
+    text = bench.harness(setup, en_driven=True)
+    text, count = bench.HARNESS_CLOCK.subn("vclock_in clock_in 0 0", text)
+    if count != 1:
+        raise bench.BenchError("the harness has no single vclock_in pulse line to replace")
+
+    # Hold the varactor nets at zero in each run's operating point. They sit
+    # there in shutdown, and the second run's Newton, starting from the end of
+    # the first, can otherwise reach the varactor model's cosh limit.
+    text, count = NODESET.subn(".ic ", text)
+    if count == 0:
+        raise bench.BenchError("the harness has no nodeset to hold")
+    include = TOP_INCLUDE.search(text)
+    if not include:
+        raise bench.BenchError("the harness does not include the top level")
+    top = open_array_top(Path(include.group(1)).read_text(), pair_ports)
+    text = text[:include.start()] + top + text[include.end():]
+
+    vdd = setup["vdd"]
+    resistances = [1 / (calibration.REFERENCE_HZ * capacitance) for capacitance in capacitances]
+    en = f"ven en_drive 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + EN_EDGE} {vdd})"
+    saved = " ".join(REPLICA)
+    runs = []
+    for range_high, label in enumerate(calibration.RANGES):
+        runs += [f"alter vrange dc={range_high * vdd:g}"]
+        runs += [f"alter rload_{net}={resistances[range_high]:.6g}" for net in LOADS]
+        runs += [f"tran {WAKE_STEP:g} {WAKE_STOP:g}",
+                 f"wrdata wake_{label}.txt {saved}"]
+    body = "\n".join(runs)
+    return f"""* wake of cgm_bias from shutdown with each array as its resistance
+.include {setup['header']}
+.include {setup['netlist']}
+{text}
+* Truncation tolerance 30 (kit default 7), as in the enable bench
+.option trtol=30
+{sources(setup, 0, 0)}
+{en}
+{loads(resistances[0])}
+.control
+set num_threads=1
+save {saved}
+{body}
+.endc
+.end
+"""
+
+
+def wake_times(setup, folder, capacitances, values):
+    """Time from en rising until each range's sink current stays within 1% of its settled value.
+
+    The settled value is the reference point's current of the calibration
+    deck, the operating point of this same circuit.
+    """
+    bench.run(wake_deck(setup, capacitances), folder, "wake")
+    times = {}
+    for label in calibration.RANGES:
+        waves = read_wrdata(folder / f"wake_{label}.txt", REPLICA)
+        tail = waves[REPLICA[0]] + waves[REPLICA[1]]
+        times[label] = measure.settle_time(waves["time"], tail, values[f"{label}_current_a"],
+                                           SETTLE_BAND, EN_RISE)
+    return times
+
+
 def calibrate(setup, folder):
     """Calibration file of the model at this corner, from block simulations."""
     temperature = float(bench.environment("SIGNOFF_TEMP"))
@@ -156,9 +258,15 @@ def calibrate(setup, folder):
         supplies, currents = calibration.read_sweep(folder / f"supply_{label}.txt")
         lowest.append(calibration.lowest_supply(supplies, currents))
     values["vdd_on_v"] = max(lowest)
+
+    # start-up delay from the wake after en
+    wakes = wake_times(setup, folder, capacitances, values)
+    for label in calibration.RANGES:
+        values[f"{label}_delay_s"] = calibration.start_delay(wakes[label], values[f"{label}_tau_s"],
+                                                             SETTLE_BAND)
     path = folder / "calibration.txt"
     path.write_text(calibration.write_calibration(values))
-    return values, path
+    return values, wakes, path
 
 
 def run_model(folder, calibration_path, range_high, frequency, vdd, temperature):
@@ -201,12 +309,14 @@ def main():
     temperature = float(bench.environment("SIGNOFF_TEMP"))
 
     # calibrate from block simulations
-    values, path = calibrate(setup, folder)
+    values, wakes, path = calibrate(setup, folder)
     bench.emit("vdd_on_v", values["vdd_on_v"])
     for label in calibration.RANGES:
         bench.emit(f"cs_{label}_pf", values[f"{label}_cs_f"] * 1e12)
         bench.emit(f"kappa_{label}", values[f"{label}_kappa"])
         bench.emit(f"tau_{label}_us", values[f"{label}_tau_s"] * 1e6)
+        bench.emit(f"wake_{label}_us", wakes[label] * 1e6)
+        bench.emit(f"delay_{label}_us", values[f"{label}_delay_s"] * 1e6)
 
     # model against transistors at the comparison clock
     pairs = []

@@ -16,7 +16,7 @@ RANGES = ("low", "high")
 GLOBAL_NAMES = ("reference_hz", "reference_c", "reference_v", "vdd_on_v")
 RANGE_NAMES = ("cs_f", "kappa", "nu_below", "nu_above", "kappa_t1", "kappa_t2",
                "kappa_v1", "kappa_v2", "current_a", "m_below", "m_above",
-               "current_t1", "current_t2", "current_v1", "current_v2", "tau_s")
+               "current_t1", "current_t2", "current_v1", "current_v2", "tau_s", "delay_s")
 
 
 class CalibrationError(RuntimeError):
@@ -125,6 +125,19 @@ def corner_frequency(frequencies, magnitudes):
     low_m, high_m = np.log(magnitudes[index - 1]), np.log(magnitudes[index])
     share = (np.log(level) - low_m) / (high_m - low_m)
     return float(np.exp(low_f + share * (high_f - low_f)))
+
+
+def start_delay(settle_time, tau, band):
+    """Delay after which a first-order output, starting from zero, enters band when the circuit does.
+
+    That output enters band at delay + tau*ln(1/band). A circuit that settles
+    sooner than tau*ln(1/band) gets no delay, the nearest the model can come.
+    """
+    if tau <= 0 or not 0 < band < 1:
+        raise CalibrationError("the time constant must be positive and the band between 0 and 1")
+    if settle_time < 0:
+        raise CalibrationError("the settling time is negative")
+    return max(0.0, settle_time - tau * math.log(1 / band))
 
 
 def lowest_supply(supplies, currents, share=0.9):

@@ -3,6 +3,7 @@
 
 module cgm_bias (
     input  logic clk,
+    input  logic en,
     input  logic range_high,
     input  real  vdd,
     input  real  temp,
@@ -17,7 +18,7 @@ module cgm_bias (
     // reference point, then the entries of each range, low range first, each
     // name prefixed with low_ or high_.
     localparam int GLOBALS = 4;
-    localparam int PER_RANGE = 16;
+    localparam int PER_RANGE = 17;
 
     function automatic string global_name(input int index);
         case (index)
@@ -45,7 +46,8 @@ module cgm_bias (
             12: return "current_t2";
             13: return "current_v1";    // and per V and V^2
             14: return "current_v2";
-            default: return "tau_s";    // first-order settling time constant
+            15: return "tau_s";         // first-order settling time constant
+            default: return "delay_s";  // outputs held at zero this long after en rises
         endcase
     endfunction
 
@@ -54,7 +56,7 @@ module cgm_bias (
     real kappa_t1 [2], kappa_t2 [2], kappa_v1 [2], kappa_v2 [2];
     real current_a [2], m_below [2], m_above [2];
     real current_t1 [2], current_t2 [2], current_v1 [2], current_v2 [2];
-    real tau_s [2];
+    real tau_s [2], delay_s [2];
 
     // Read the calibration
     function automatic real entry(input int fd, input string path, input string expected);
@@ -113,10 +115,13 @@ module cgm_bias (
             current_v1[range] = values[base + 13];
             current_v2[range] = values[base + 14];
             tau_s[range] = values[base + 15];
+            delay_s[range] = values[base + 16];
             if (cs_f[range] <= 0.0 || kappa[range] <= 0.0 || current_a[range] <= 0.0 ||
                 tau_s[range] <= 0.0)
                 $fatal(1, "cgm_bias: calibration file %s holds a capacitance, kappa, current or time constant that is not positive",
                        path);
+            if (delay_s[range] < 0.0)
+                $fatal(1, "cgm_bias: calibration file %s holds a negative start-up delay", path);
         end
         if (reference_hz <= 0.0)
             $fatal(1, "cgm_bias: calibration file %s holds a reference clock that is not positive", path);
@@ -126,6 +131,9 @@ module cgm_bias (
     real last_edge_ns = -1.0;
     real fck_hz = 0.0;
     real period_s;
+
+    // Time en rose, negative while en is low
+    real enabled_ns = -1.0;
 
     // Settled values at the present clock, range, supply and temperature
     real rs_ohm, kappa_now, gm_final, gm_reference, current_final;
@@ -138,17 +146,38 @@ module cgm_bias (
         return 1.0 + first * offset + second * offset * offset;
     endfunction
 
+    // Drop the outputs to zero as soon as en falls. The clock process also
+    // records a rising en, because an en edge and a clock edge of the same
+    // time step may reach the two processes in either order.
+    always @(en) begin : enable
+        if (en === 1'b1) begin
+            if (enabled_ns < 0.0)
+                enabled_ns = $realtime;
+        end else begin
+            enabled_ns = -1.0;
+            gm_state = 0.0;
+            current_state = 0.0;
+        end
+    end
+
     always @(posedge clk) begin : update
         int range;
-        real ratio, dt, dv, exponent, step;
+        real ratio, dt, dv, exponent, step, previous_ns, started_ns, settling_s;
         range = range_high ? 1 : 0;
-        if (last_edge_ns >= 0.0) begin
-            period_s = ($realtime - last_edge_ns) * 1e-9;
+        previous_ns = last_edge_ns;
+        if (previous_ns >= 0.0) begin
+            period_s = ($realtime - previous_ns) * 1e-9;
             fck_hz = 1.0 / period_s;
         end
         last_edge_ns = $realtime;
 
-        if (fck_hz > 0.0) begin
+        if (en !== 1'b1) begin
+            gm_state = 0.0;
+            current_state = 0.0;
+        end else if (fck_hz > 0.0) begin
+            if (enabled_ns < 0.0)
+                enabled_ns = $realtime;
+
             // Rs = 1/(fck*Cs), gm = kappa/Rs
             ratio = fck_hz / reference_hz;
             dt = temp - reference_c;
@@ -173,10 +202,15 @@ module cgm_bias (
                 current_final = 0.0;
             end
 
-            // Settle over one clock period
-            step = 1.0 - $exp(-period_s / tau_s[range]);
-            gm_state = gm_state + (gm_final - gm_state) * step;
-            current_state = current_state + (current_final - current_state) * step;
+            // Hold zero for the start-up delay after en, then settle over the
+            // time since the later of the last edge and the end of the delay
+            started_ns = enabled_ns + delay_s[range] * 1e9;
+            if ($realtime > started_ns) begin
+                settling_s = ($realtime - (previous_ns > started_ns ? previous_ns : started_ns)) * 1e-9;
+                step = 1.0 - $exp(-settling_s / tau_s[range]);
+                gm_state = gm_state + (gm_final - gm_state) * step;
+                current_state = current_state + (current_final - current_state) * step;
+            end
         end
     end
 

@@ -3,10 +3,12 @@
 
 // Run with +calibration=tests/cases/calibration_linear.txt, whose kappa is 1
 // in both ranges with no clock, temperature or supply terms, Cs 5 and 10 pF,
-// I0 13 and 50 uA with m = 2, vdd_on 1.2 V and tau 1 us.
+// I0 13 and 50 uA with m = 2, vdd_on 1.2 V, tau 1 us and start-up delays of
+// 3 us (low range) and 2 us (high range).
 module cgm_bias_tb;
 
     logic clk = 1'b0;
+    logic en = 1'b1;
     logic range_high = 1'b1;
     real vdd = 1.8;
     real temp = 27.0;
@@ -15,7 +17,7 @@ module cgm_bias_tb;
     int failures = 0;
 
     cgm_bias dut (
-        .clk(clk), .range_high(range_high), .vdd(vdd), .temp(temp),
+        .clk(clk), .en(en), .range_high(range_high), .vdd(vdd), .temp(temp),
         .iout1(iout1), .iout2(iout2), .iout3(iout3), .iout4(iout4), .gm(gm)
     );
 
@@ -37,8 +39,16 @@ module cgm_bias_tb;
             $display("pass %s: %g", what, value);
     endtask
 
+    task automatic expect_zero(input string what);
+        if (gm != 0.0 || iout1 != 0.0 || iout2 != 0.0 || iout3 != 0.0 || iout4 != 0.0) begin
+            $display("FAIL %s: gm %g, sinks %g %g %g %g", what, gm, iout1, iout2, iout3, iout4);
+            failures++;
+        end else
+            $display("pass %s", what);
+    endtask
+
     initial begin : checks
-        real low_gm, settled_high;
+        real low_gm, settled_high, settled_current;
 
         // Settle in the high range at 20 MHz
         $display("cgm_bias_tb: high range at 20 MHz");
@@ -82,6 +92,42 @@ module cgm_bias_tb;
         vdd = 1.8;
         cycles(20);
         expect_near("start-up share after one time constant", gm / settled_high, 1.0 - $exp(-1.0), 1e-6);
+
+        // en low, then high with a rising clock edge: 40 periods of delay, then 20 per time constant
+        $display("cgm_bias_tb: en low and high again");
+        cycles(800);
+        settled_current = iout1;
+        en = 1'b0;
+        #1 expect_zero("zero as soon as en falls");
+        cycles(200);
+        expect_zero("zero while en is low");
+        #(period_ns / 2.0) clk = 1'b1;
+        en = 1'b1;
+        #(period_ns / 2.0) clk = 1'b0;
+        cycles(39);
+        expect_zero("zero until the start-up delay has passed");
+        cycles(1);
+        expect_zero("zero at the end of the start-up delay");
+        cycles(20);
+        expect_near("gm one time constant after the delay", gm / settled_high, 1.0 - $exp(-1.0), 1e-6);
+        expect_near("sink current one time constant after the delay", iout1 / settled_current,
+                    1.0 - $exp(-1.0), 1e-6);
+        cycles(800);
+        expect_near("settled again after en", gm, settled_high, 1e-6);
+        en = 1'b0;
+        #1 expect_zero("zero again after en falls");
+
+        // The low range waits for its own, longer delay
+        $display("cgm_bias_tb: en high in the low range");
+        range_high = 1'b0;
+        #(period_ns / 2.0) clk = 1'b1;
+        en = 1'b1;
+        #(period_ns / 2.0) clk = 1'b0;
+        cycles(59);
+        expect_zero("zero until the low range's delay has passed");
+        cycles(21);
+        expect_near("low range one time constant after its delay", gm, (1.0 - $exp(-1.0)) * 20e6 * 5e-12,
+                    1e-6);
 
         if (failures == 0)
             $display("cgm_bias_tb: PASS");

@@ -90,6 +90,22 @@ def test_corner_frequency_needs_a_fall():
         calibration.corner_frequency(frequencies, np.ones_like(frequencies))
 
 
+def test_start_delay_matches_the_settling_time():
+    print("placing a first-order output's 1% point on the circuit's")
+    tau = 0.9e-6
+    delay = calibration.start_delay(9.0e-6, tau, 0.01)
+    assert delay == pytest.approx(9.0e-6 - tau * math.log(100))
+    assert 1 - math.exp(-(9.0e-6 - delay) / tau) == pytest.approx(0.99)
+
+
+def test_start_delay_of_a_fast_circuit_is_zero():
+    assert calibration.start_delay(2e-6, 0.9e-6, 0.01) == 0.0
+    with pytest.raises(CalibrationError):
+        calibration.start_delay(9e-6, 0.0, 0.01)
+    with pytest.raises(CalibrationError):
+        calibration.start_delay(-1e-6, 0.9e-6, 0.01)
+
+
 def test_lowest_supply():
     supplies = np.arange(0.3, 1.81, 0.05)
     currents = np.clip((supplies - 0.5) / 0.52, 0, 1) * 14e-6

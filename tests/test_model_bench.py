@@ -1,0 +1,61 @@
+"""Tests of the model bench's wake deck"""
+
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model                                    # noqa: E402
+from cgmbias.bench import BenchError            # noqa: E402
+
+PAIR_PORTS = ["vdd", "vss", "ph1", "ph2", "range_high", "out", "en", "en_n"]
+TOP = """.subckt cgm_bias vdd vss clk range_high iout1 iout2 iout3 iout4 en
+xpair vdd vss ph1 ph2 range_high core_sum en_buf en_n cgm_corepair
+xdist vdd vss core_sum iout1 iout2 iout3 iout4 en_buf en_n bias_dist
+xclock vdd vss clk ph1 ph2 en en_buf en_n clk_nov
+.ends cgm_bias
+"""
+
+
+@pytest.fixture
+def setup(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cgm_corepair vdd vss ph1 ph2 range_high out en en_n\n"
+                       "r1 out vss 1k\n.ends cgm_corepair\n")
+    return {"header": tmp_path / "header.spice", "netlist": netlist, "vdd": 1.8,
+            "folder": tmp_path}
+
+
+def test_phases_of_the_pair_go_to_vss():
+    print("tying the pair's phases to vss")
+    top = model.open_array_top(TOP, PAIR_PORTS)
+    assert "xpair vdd vss vss vss range_high core_sum en_buf en_n cgm_corepair" in top
+    assert "xclock vdd vss clk ph1 ph2 en en_buf en_n clk_nov" in top
+
+
+def test_top_without_one_pair_fails():
+    with pytest.raises(BenchError, match="0 instances"):
+        model.open_array_top(TOP.replace("cgm_corepair", "other_pair"), PAIR_PORTS)
+    with pytest.raises(BenchError, match="does not match"):
+        model.open_array_top(TOP, PAIR_PORTS[:-1])
+
+
+def test_wake_deck_runs_both_ranges_from_shutdown(setup):
+    print("writing the wake deck")
+    deck = model.wake_deck(setup, [5e-12, 10e-12])
+    assert "xpair vdd vss vss vss range_high" in deck
+    assert re.search(r"^vclock_in clock_in 0 0$", deck, re.M)
+    assert not re.search(r"^vclock_in .*pulse", deck, re.M)
+    assert not re.search(r"^\.nodeset", deck, re.M)
+    assert re.search(r"^\.ic v\(xdut\.xpair\.src_a\)=0", deck, re.M)
+    assert not re.search(r"^ven_tie ", deck, re.M)
+    assert f"pwl(0 0 {model.EN_RISE} 0" in deck
+    runs = re.findall(r"^tran .*$", deck, re.M)
+    assert len(runs) == 2
+    assert "alter rload_src_a=10000" in deck
+    assert "alter rload_src_b=5000" in deck
+    assert "wrdata wake_low.txt" in deck and "wrdata wake_high.txt" in deck
+    assert deck.index("wake_low.txt") < deck.index("alter vrange dc=1.8")
