@@ -28,10 +28,13 @@ LOADS = ("src_a", "src_b")
 SUPPLY_SWEEP = (0.3, 0.05)
 
 # wake from shutdown, en rising at EN_RISE
+# Keep the wake run's steps at 10 ns. At 20 ns the fallback ring's edges set
+# the trapezoidal integration ringing, and at tt a step with src at -3 V was
+# accepted before the run stopped on a time step too small.
 EN_RISE = 0.1e-6
 EN_EDGE = 1e-9
 WAKE_STOP = 15e-6
-WAKE_STEP = 20e-9
+WAKE_STEP = 10e-9
 SETTLE_BAND = 0.01
 NODESET = re.compile(r"^\.nodeset ", re.M)
 TOP_INCLUDE = re.compile(r"^\.include\s+(\S*/spice/cgm_bias\.spice)\s*$", re.M)
