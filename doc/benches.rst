@@ -65,15 +65,19 @@ Operating-point start below). No bench reuses the result of another.
        ngspice run of operating points with each array replaced by its
        resistance 1/(fck·Cs) and the varactors open, at 10, 20 and 40 MHz,
        -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, each with a 1 kHz AC run
-       of the replica, a supply sweep down from the corner's supply, and an
-       AC run of the sink current's response to a current into src.
+       of the replica, a supply sweep down from the corner's supply, an
+       AC run of the sink current's response to a current into src, and a
+       wake run (see Model start-up delay below).
        Comparison: the calibrated model in Icarus, and the whole circuit at
        a 16 MHz clock for 2.5 us from its operating point, with 0.5 us halves
        of the replica square wave
      - ``gm_agreement_pct`` (largest \|model - transistors\| / transistors
        of both ranges, gm from the halves between 1.5 and 2.5 us), and the
        calibration figures ``kappa_<range>``, ``tau_<range>_us``,
-       ``cs_<range>_pf``, ``vdd_on_v``, with each range's gm of both
+       ``cs_<range>_pf``, ``vdd_on_v``, ``wake_<range>_us`` (from en
+       rising until the sink current of the wake run stays within 1% of
+       the reference point's current) and ``delay_<range>_us``
+       (``wake_<range>_us`` less tau·ln 100), with each range's gm of both
        sides and its signed agreement
 
 The nets of the pair that a bench reaches are named only in
@@ -161,6 +165,31 @@ the bench now reads them. gm moved by at most 0.004% and the ripple by at most
 figures at tt, ss_cold and ff_hot (settling 3.4 to 3.8 us, overshoot at most
 0.46%) match those of the clean-clone run of commit 8f7c304 (3.8 us and 0.45%
 worst, at ff_hot).
+
+Model start-up delay
+--------------------
+
+The wake run of the model bench is one ngspice run of the whole generator
+from shutdown at the corner's supply, first in the low range and then in the
+high range, each 15 us long with en rising at 0.1 us. The pair's phases are
+tied to vss, which holds every switch of both arrays open, and each src is
+loaded by 1/(fck·Cs), so each array is replaced by its resistance. The clock is
+held still and clk_nov's fallback ring drives only the wire loads of ph1 and
+ph2. The harness's zero nodesets are given as ``.ic`` lines, because every
+one of those nets sits at zero in shutdown and the second range's operating
+point would otherwise start from the end of the first. The run uses trtol 30
+as the enable bench does, with 10 ns steps.
+
+Each array is replaced by its resistance because the delay needs the whole
+regeneration of the cores, about 9 us after en at tt, and the enable bench,
+which runs the switched generator through the same wake, takes about
+2 minutes of CPU a range at tt (``signoff sim signoff/cgm_bias.toml enable
+--corner tt --at range_high=0,1``, commit a013b48). A run only until the
+start-up detector releases, 1.3 us after en at tt in that run, is cheaper but
+cannot give the delay, because the cores leave the kick far below their
+current and regenerate for several microseconds more. The clock generator
+stays in the run, although its ring takes most of the run's time, because an
+ideal source may not stand in for its enable buffer.
 
 Block benches
 -------------
@@ -276,6 +305,13 @@ the span of its run folder, eight runs side by side). The model bench spans
 calibration deck took 58 s alone at tt, for a supply sweep upwards from zero,
 which now runs downwards (see the failure note Model gm not proportional to
 the clock).
+
+The wake run that gives the model's start-up delay took 32.6 s of CPU alone
+at tt for both ranges, on a loaded host, with the run folder and settings of
+``signoff sim signoff/cgm_bias.toml model --corner tt -j 1`` on commit
+a013b48. Most of it goes to clk_nov's fallback ring, whose edges need the
+10 ns steps. That is about a quarter of the whole model bench, which took
+119 s of user time at tt in that run.
 
 Part of the difference is the clock generator and part is the host. Run side
 by side from two trees, the steady bench at tt in the high range took 66.3 s

@@ -260,24 +260,130 @@ temperature and supply), nu and m chosen below or above the reference, and
 gm0 = kappa·f0·Cs. Both outputs settle to these values with the time constant
 tau_s of the range, after a range change and after the supply rises above
 vdd_on_v. Every parameter is read from a calibration file of "name value"
-lines, and a missing or garbled file stops the simulation.
+lines, and a missing, garbled or short file stops the simulation.
 
-The model bench (``benches/model.py``) writes that file at each corner from
-block simulations through the netlists under test: Cs of each range from an AC
-run of the array, κ and the sink current from operating points of the
-generator with each array replaced by its resistance at 10, 20 and 40 MHz,
--40, 27 and 125 C and 1.62, 1.8 and 1.98 V, tau_s from the -3 dB frequency of
-the sink current's response to a current into src, and vdd_on_v from a supply
-sweep. It then runs the whole generator on transistors at 16 MHz, a clock that
-no calibration point uses, and compares gm. The model reads 0.36 to 1.64%
-below the transistors at every corner and range but one (ss_hot, high range,
-0.14% above), because the switched array of the running circuit moves a little
-more charge than fck·Cs, which an operating point cannot show.
+.. list-table:: Ports of the model
+   :header-rows: 1
+   :widths: 18 16 66
 
-The model's start-up is the loop's small-signal settling from the moment the
-supply passes vdd_on_v, so it is faster than the transistors' start-up, which
-includes the start-up circuit's kick. It does not model the fallback ring, so
-with clk stopped its outputs hold their last values.
+   * - Port
+     - Type
+     - Function
+   * - clk
+     - logic input
+     - system clock; fck is taken from its last two rising edges
+   * - en
+     - logic input
+     - 1 runs the generator; 0, X or Z holds gm and every sink at zero
+   * - range_high
+     - logic input
+     - 1 selects the high range
+   * - vdd
+     - real input
+     - supply in V
+   * - temp
+     - real input
+     - temperature in C
+   * - iout1 to iout4
+     - real output
+     - sink current in A, equal in all four
+   * - gm
+     - real output
+     - gm of a client device in S
+
+While en is low, gm and every sink are exactly zero. When en rises they stay
+at zero for the start-up delay delay_s of the selected range and then settle
+with tau_s, so one tau_s after the delay they are 1 - 1/e of the way to their
+values. When en falls they return to zero at once. A supply that rises above
+vdd_on_v while en is high starts the outputs without a delay.
+
+delay_s is chosen so that the model's sink current enters the band of 1%
+around its settled value at the same time as the transistors' after en rises.
+A first-order output that starts after delay_s enters that band at
+delay_s + tau_s·ln 100, so delay_s = t_wake - tau_s·ln 100, where t_wake is
+the time from en rising until the sink current of the wake run (below) stays
+within 1% of its settled value. A circuit faster than tau_s·ln 100 would get a
+delay of zero, which no corner needs. Only that point is matched. The
+transistors' sink current rises to 4 (high range) and 16 (low range) times its
+final value while the start-up detector kicks the cores, until 1.3 us after en
+at tt, then falls back and climbs to its value as the cores regenerate. The
+model's output stays at zero and then rises smoothly. These shapes are from
+the enable bench run named below.
+
+.. list-table:: Start-up after en, from the model bench at each corner (``signoff sim signoff/cgm_bias.toml model -j 2``, commit a013b48)
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Corner
+     - tau_s low
+     - t_wake low
+     - delay_s low
+     - tau_s high
+     - t_wake high
+     - delay_s high
+   * - tt
+     - 0.949 us
+     - 9.31 us
+     - 4.94 us
+     - 0.725 us
+     - 7.79 us
+     - 4.45 us
+   * - ss_cold
+     - 0.945 us
+     - 9.99 us
+     - 5.64 us
+     - 0.757 us
+     - 8.72 us
+     - 5.24 us
+   * - ss_hot
+     - 0.941 us
+     - 12.00 us
+     - 7.67 us
+     - 0.832 us
+     - 10.72 us
+     - 6.89 us
+   * - ff_cold
+     - 0.962 us
+     - 6.83 us
+     - 2.40 us
+     - 0.658 us
+     - 5.65 us
+     - 2.62 us
+   * - ff_hot
+     - 0.905 us
+     - 9.55 us
+     - 5.38 us
+     - 0.638 us
+     - 8.14 us
+     - 5.20 us
+
+The delay differs between the ranges by 0.2 to 0.8 us, more than the wake
+run's own error, so each range has its own. The wake run replaces each
+switched array by its resistance (see the Benches document). On the switched
+generator, the enable bench gives a wake of 9.18 us (low range) and 7.66 us
+(high range) at tt, and 9.35 and 7.90 us at ff_hot, so the model enters the
+1% band 0.13 to 0.24 us after the transistors (``signoff sim
+signoff/cgm_bias.toml enable --at range_high=0,1`` at tt and ff_hot, commit
+a013b48).
+
+The model bench (``benches/model.py``) writes the calibration file at each
+corner from block simulations through the netlists under test: Cs of each
+range from an AC run of the array, κ and the sink current from operating
+points of the generator with each array replaced by its resistance at 10, 20
+and 40 MHz, -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, tau_s from the -3 dB
+frequency of the sink current's response to a current into src, vdd_on_v
+from a supply sweep, and delay_s from the wake run. It then runs the whole
+generator on transistors at 16 MHz, a clock that no calibration point uses,
+and compares gm. The model reads 0.37 to 1.65% below the transistors at every
+corner and range but one (ss_hot, high range, 0.14% above), in the run named
+under the table above, because the switched array of the running circuit
+moves a little more charge than fck·Cs, which an operating point cannot show.
+
+With en high, the model's start-up from the supply is the loop's small-signal
+settling from the moment the supply passes vdd_on_v, so it is faster than the
+transistors' start-up, which includes the start-up circuit's kick. The
+fallback ring is not modelled, so with clk stopped the outputs hold their
+last values.
 
 .. image:: plots/gm_temperature.png
    :alt: gm error against temperature, model and transistors

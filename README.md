@@ -71,7 +71,7 @@ The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout
 | bias_dist | `xschem/bias_dist.sch` | cascoded input diode, res_high_po filter, four cascoded sinks |
 | cgm_corepair | `xschem/cgm_corepair.sch`, drawn by `layout/cgm_corepair.tcl` | both cores with their resistors and start-up circuits |
 | cgm_bias | `spice/cgm_bias.spice` | top level |
-| model | `model/cgm_bias.sv` | real-number SystemVerilog model of gm and the sink currents, calibrated at each corner by the model bench (`doc/datasheet.rst`, Model) |
+| model | `model/cgm_bias.sv` | real-number SystemVerilog model of gm and the sink currents with their start-up after en, calibrated at each corner by the model bench (`doc/datasheet.rst`, Model) |
 
 Each size is explained by the text beside its device in the schematic. The leaf cells are netlisted by `scripts/netlist.py`, which runs xschem with the kit's xschemrc and checks the port order against the symbol.
 
