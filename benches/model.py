@@ -36,7 +36,6 @@ EN_EDGE = 1e-9
 WAKE_STOP = 15e-6
 WAKE_STEP = 10e-9
 SETTLE_BAND = 0.01
-NODESET = re.compile(r"^\.nodeset ", re.M)
 TOP_INCLUDE = re.compile(r"^\.include\s+(\S*/spice/cgm_bias\.spice)\s*$", re.M)
 
 
@@ -181,13 +180,6 @@ def wake_deck(setup, capacitances):
     text, count = bench.HARNESS_CLOCK.subn("vclock_in clock_in 0 0", text)
     if count != 1:
         raise bench.BenchError("the harness has no single vclock_in pulse line to replace")
-
-    # Hold the varactor nets at zero in each run's operating point. They sit
-    # there in shutdown, and the second run's Newton, starting from the end of
-    # the first, can otherwise reach the varactor model's cosh limit.
-    text, count = NODESET.subn(".ic ", text)
-    if count == 0:
-        raise bench.BenchError("the harness has no nodeset to hold")
     include = TOP_INCLUDE.search(text)
     if not include:
         raise bench.BenchError("the harness does not include the top level")

@@ -175,10 +175,10 @@ high range, each 15 us long with en rising at 0.1 us. The pair's phases are
 tied to vss, which holds every switch of both arrays open, and each src is
 loaded by 1/(fck·Cs), so each array is replaced by its resistance. The clock is
 held still and clk_nov's fallback ring drives only the wire loads of ph1 and
-ph2. The harness's zero nodesets are given as ``.ic`` lines, because every
-one of those nets sits at zero in shutdown and the second range's operating
-point would otherwise start from the end of the first. The run uses trtol 30
-as the enable bench does, with 10 ns steps.
+ph2. The run uses trtol 30 as the enable bench does, with 10 ns steps. At
+20 ns the ring's edges set the trapezoidal integration ringing, and at tt a
+step with src at -3 V was accepted before the run stopped on a time step too
+small.
 
 Each array is replaced by its resistance because the delay needs the whole
 regeneration of the cores, about 9 us after en at tt, and the enable bench,

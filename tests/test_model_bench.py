@@ -49,8 +49,7 @@ def test_wake_deck_runs_both_ranges_from_shutdown(setup):
     assert "xpair vdd vss vss vss range_high" in deck
     assert re.search(r"^vclock_in clock_in 0 0$", deck, re.M)
     assert not re.search(r"^vclock_in .*pulse", deck, re.M)
-    assert not re.search(r"^\.nodeset", deck, re.M)
-    assert re.search(r"^\.ic v\(xdut\.xpair\.src_a\)=0", deck, re.M)
+    assert re.search(r"^\.nodeset v\(xdut\.xpair\.src_a\)=0", deck, re.M)
     assert not re.search(r"^ven_tie ", deck, re.M)
     assert f"pwl(0 0 {model.EN_RISE} 0" in deck
     runs = re.findall(r"^tran .*$", deck, re.M)
