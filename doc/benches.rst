@@ -306,12 +306,12 @@ calibration deck took 58 s alone at tt, for a supply sweep upwards from zero,
 which now runs downwards (see the failure note Model gm not proportional to
 the clock).
 
-The wake run that gives the model's start-up delay took 32.6 s of CPU alone
+The wake run that gives the model's start-up delay took 28.7 s of CPU alone
 at tt for both ranges, on a loaded host, with the run folder and settings of
 ``signoff sim signoff/cgm_bias.toml model --corner tt -j 1`` on commit
-a013b48. Most of it goes to clk_nov's fallback ring, whose edges need the
+9951369. Most of it goes to clk_nov's fallback ring, whose edges need the
 10 ns steps. That is about a quarter of the whole model bench, which took
-119 s of user time at tt in that run.
+115 s of user time at tt in that run.
 
 Part of the difference is the clock generator and part is the host. Run side
 by side from two trees, the steady bench at tt in the high range took 66.3 s

@@ -310,7 +310,7 @@ at tt, then falls back and climbs to its value as the cores regenerate. The
 model's output stays at zero and then rises smoothly. These shapes are from
 the enable bench run named below.
 
-.. list-table:: Start-up after en, from the model bench at each corner (``signoff sim signoff/cgm_bias.toml model -j 2``, commit a013b48)
+.. list-table:: Start-up after en, from the model bench at each corner (``signoff sim signoff/cgm_bias.toml model -j 2``, commit 9951369)
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -326,7 +326,7 @@ the enable bench run named below.
      - 9.31 us
      - 4.94 us
      - 0.725 us
-     - 7.79 us
+     - 7.78 us
      - 4.45 us
    * - ss_cold
      - 0.945 us
@@ -334,7 +334,7 @@ the enable bench run named below.
      - 5.64 us
      - 0.757 us
      - 8.72 us
-     - 5.24 us
+     - 5.23 us
    * - ss_hot
      - 0.941 us
      - 12.00 us
@@ -347,14 +347,14 @@ the enable bench run named below.
      - 6.83 us
      - 2.40 us
      - 0.658 us
-     - 5.65 us
-     - 2.62 us
+     - 5.64 us
+     - 2.61 us
    * - ff_hot
      - 0.905 us
      - 9.55 us
      - 5.38 us
      - 0.638 us
-     - 8.14 us
+     - 8.13 us
      - 5.20 us
 
 The delay differs between the ranges by 0.2 to 0.8 us, more than the wake
@@ -362,7 +362,7 @@ run's own error, so each range has its own. The wake run replaces each
 switched array by its resistance (see the Benches document). On the switched
 generator, the enable bench gives a wake of 9.18 us (low range) and 7.66 us
 (high range) at tt, and 9.35 and 7.90 us at ff_hot, so the model enters the
-1% band 0.13 to 0.24 us after the transistors (``signoff sim
+1% band 0.12 to 0.23 us after the transistors (``signoff sim
 signoff/cgm_bias.toml enable --at range_high=0,1`` at tt and ff_hot, commit
 a013b48).
 
