@@ -28,9 +28,6 @@ LOADS = ("src_a", "src_b")
 SUPPLY_SWEEP = (0.3, 0.05)
 
 # wake from shutdown, en rising at EN_RISE
-# Keep the wake run's steps at 10 ns. At 20 ns the fallback ring's edges set
-# the trapezoidal integration ringing, and at tt a step with src at -3 V was
-# accepted before the run stopped on a time step too small.
 EN_RISE = 0.1e-6
 EN_EDGE = 1e-9
 WAKE_STOP = 15e-6
@@ -165,13 +162,50 @@ def open_array_top(text, pair_ports):
     return "\n".join(lines) + "\n"
 
 
+CLOCK_CELL = "clk_nov"
+ENABLE_BUFFER = ("xmp_en", "xmn_en", "xmp_en_buf", "xmn_en_buf")
+
+
+def enable_buffer(clock_text):
+    """clk_nov's own en input and buffer, with the phases held at vss.
+
+    With the arrays replaced by resistances the clock moves no charge, and a
+    still clk_nov would only run its fallback ring, which set the step size
+    of the whole run.
+    """
+    body = bench.subcircuit(clock_text, CLOCK_CELL)
+    header = body[0].split()
+    ports = [word for word in header[2:] if "=" not in word]
+    if any(port not in ports for port in ("vss", "ph1", "ph2", "en", "en_buf", "en_n")):
+        raise bench.BenchError(f"{CLOCK_CELL} has not the ports of a clock generator with an en buffer")
+    devices = [line for line in body[1:-1] if line.split() and line.split()[0].lower() in ENABLE_BUFFER]
+    if len(devices) != len(ENABLE_BUFFER):
+        raise bench.BenchError(f"{CLOCK_CELL} holds {len(devices)} of the {len(ENABLE_BUFFER)} "
+                               "devices of its en buffer")
+    return "\n".join([f".subckt enable_buffer {' '.join(ports)}", *devices,
+                      "vhold_ph1 ph1 vss 0", "vhold_ph2 ph2 vss 0", ".ends enable_buffer"]) + "\n"
+
+
+def without_clock(text):
+    """The top level with the clock generator's instance replaced by its en buffer."""
+    lines, replaced = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1] == CLOCK_CELL:
+            line = " ".join([*words[:-1], "enable_buffer"])
+            replaced += 1
+        lines.append(line)
+    if replaced != 1:
+        raise bench.BenchError(f"the top level holds {replaced} instances of {CLOCK_CELL}, expected one")
+    return "\n".join(lines) + "\n"
+
+
 def wake_deck(setup, capacitances):
     """en rising after shutdown in each range, with each array replaced by its resistance.
 
     The pair's phases are tied to vss, which holds every switch of both arrays
-    open, and a resistor of 1/(f0*Cs) loads each src. The clock is held still,
-    because clk_nov's fallback ring, which then drives only the wire loads of
-    ph1 and ph2, costs fewer time steps than a running clock.
+    open, and a resistor of 1/(f0*Cs) loads each src. clk_nov is replaced by
+    its own en input and buffer, the same devices, and the clock is held still.
     """
     netlist_text = setup["netlist"].read_text()
     header = bench.subcircuit(netlist_text, probes.PAIR_CELL)[0].split()
@@ -183,8 +217,9 @@ def wake_deck(setup, capacitances):
     include = TOP_INCLUDE.search(text)
     if not include:
         raise bench.BenchError("the harness does not include the top level")
-    top = open_array_top(Path(include.group(1)).read_text(), pair_ports)
-    text = text[:include.start()] + top + text[include.end():]
+    top = without_clock(open_array_top(Path(include.group(1)).read_text(), pair_ports))
+    clock = enable_buffer(setup["netlist"].read_text() + bench.inline_includes(text))
+    text = text[:include.start()] + top + clock + text[include.end():]
 
     vdd = setup["vdd"]
     resistances = [1 / (calibration.REFERENCE_HZ * capacitance) for capacitance in capacitances]

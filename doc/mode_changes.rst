@@ -2,22 +2,22 @@ Mode changes
 ============
 
 The generator expects a running clock and a static range pin. These runs show
-what it does when either assumption is broken, and how it comes up from a slow
-supply. ``make modes`` runs them at every corner of the locked configuration,
+what it does when either assumption is broken, how it comes up when en moves
+during the supply ramp, and how it comes up from a slow supply. ``make modes`` runs them at every corner of the locked configuration,
 outside CI, with ``signoff run benches/modes/modes.toml``. The benches are
-``benches/modes/clk_hold.py``, ``range_during_ramp.spice`` and
-``slow_ramp.spice``, on the schematic netlists. The two ramp benches run at a
-truncation tolerance of 30, as the start-up benches do; the clock-hold bench
-runs at ngspice's default tolerances.
+``benches/modes/clk_hold.py``, ``range_during_ramp.spice``,
+``en_during_ramp.py`` and ``slow_ramp.spice``, on the schematic netlists. The
+three ramp benches run at a truncation tolerance of 30, as the start-up
+benches do; the clock-hold bench runs at ngspice's default tolerances.
 
-Every figure below comes from one run of 2026-12-24,
-``signoff run benches/modes/modes.toml -j 8`` (the command of ``make modes``
-with eight runs at a time), on the tree that holds this document, after the
-clock generator gained its fallback ring. It ended SIGNOFF PASS with all 32
-runs measured. The runs of the first clock generator, without the fallback,
-and the first run after the change, in which one clock-hold run stopped on a
-solver error, are described in the failure note Slow recovery after a held
-clock.
+Every figure below comes from one run of 2026-12-24, ``make modes`` (that is
+``signoff run benches/modes/modes.toml -j 3``) on commit b73a754, the first
+with the en input and its clock gate. It ended SIGNOFF PASS with all 42 runs
+measured. The clock-hold, range and slow-ramp figures equal those of the run
+before the en input, which had the same benches, within 0.1 us and 0.1 points.
+The runs of the first clock generator, without the fallback, and the first run
+after the change, in which one clock-hold run stopped on a solver error, are
+described in the failure note Slow recovery after a held clock.
 
 Held clock
 ----------
@@ -45,9 +45,9 @@ and the cores climb back from that current.
    * - tt
      - low
      - 100.0% / 100.0%
-     - 36.3% / 35.5%
-     - 5.2 us
+     - 36.2% / 35.5%
      - 5.3 us
+     - 5.2 us
    * - tt
      - high
      - 100.0% / 100.0%
@@ -57,7 +57,7 @@ and the cores climb back from that current.
    * - ss_cold
      - low
      - 100.0% / 100.0%
-     - 22.3% / 21.3%
+     - 22.3% / 21.2%
      - 5.7 us
      - 5.8 us
    * - ss_cold
@@ -81,25 +81,25 @@ and the cores climb back from that current.
    * - ff_cold
      - low
      - 100.0% / 100.0%
-     - 65.7% / 64.1%
+     - 65.8% / 64.0%
      - 4.2 us
      - 4.1 us
    * - ff_cold
      - high
      - 100.0% / 100.0%
-     - 52.3% / 49.1%
-     - 2.7 us
-     - 2.7 us
+     - 52.2% / 48.9%
+     - 2.8 us
+     - 2.8 us
    * - ff_hot
      - low
      - 100.0% / 100.0%
-     - 45.1% / 44.6%
+     - 45.0% / 44.6%
      - 4.5 us
      - 4.5 us
    * - ff_hot
      - high
      - 100.0% / 100.0%
-     - 30.9% / 28.5%
+     - 30.8% / 28.5%
      - 3.3 us
      - 3.3 us
 
@@ -141,10 +141,47 @@ ramp, until every output stays within 1% of its final value.
      - 8.5 us
 
 Every case settles within the 15 us of the start-up row. The slowest is the
-low range at ss_hot, 11.4 us, the corner at which the start-up bench in CI also
-settles slowest (10.95 us on the extracted pair, ss_hot, low range, from
-``signoff sim signoff/cgm_bias.toml startup --corner ss_hot`` on the same
-tree).
+low range at ss_hot, 11.4 us, the corner at which the start-up bench also
+settles slowest (10.91 us on the extracted pair, ss_hot, low range, from
+``signoff sim signoff/cgm_bias.toml startup --corner ss_hot`` on commit
+b73a754's circuit).
+
+en pulsed low during the supply ramp
+------------------------------------
+
+en follows the supply, falls to zero 1.5 us into a 5 us ramp, and rises
+again at 3 us, with the supply at 0.3 and 0.6 of its final value
+(``benches/modes/en_during_ramp.py``). Settling is timed from the end of the
+ramp, until every output stays within 1% of its final value.
+
+.. list-table:: en low from 1.5 to 3 us of a 5 us ramp
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner
+     - Low range
+     - High range
+   * - tt
+     - 8.9 us
+     - 7.1 us
+   * - ss_cold
+     - 9.7 us
+     - 8.2 us
+   * - ss_hot
+     - 11.5 us
+     - 10.0 us
+   * - ff_cold
+     - 6.9 us
+     - 5.1 us
+   * - ff_hot
+     - 10.0 us
+     - 8.2 us
+
+Every case settles within 15 us of the ramp's end, to the final currents of
+the range-switch runs above (21.846 uA at ss_hot in the low range and
+30.356 uA at ff_cold in the high range in both). The times equal those of the
+range switch within 0.1 us, since both runs start their cores from the
+same zero-current state.
 
 Slow supply ramp
 ----------------
