@@ -173,12 +173,10 @@ The wake run of the model bench is one ngspice run of the whole generator
 from shutdown at the corner's supply, first in the low range and then in the
 high range, each 15 us long with en rising at 0.1 us. The pair's phases are
 tied to vss, which holds every switch of both arrays open, and each src is
-loaded by 1/(fck·Cs), so each array is replaced by its resistance. The clock is
-held still and clk_nov's fallback ring drives only the wire loads of ph1 and
-ph2. The run uses trtol 30 as the enable bench does, with 10 ns steps. At
-20 ns the ring's edges set the trapezoidal integration ringing, and at tt a
-step with src at -3 V was accepted before the run stopped on a time step too
-small.
+loaded by 1/(fck·Cs), so each array is replaced by its resistance. The clock
+then moves no charge, so clk_nov is replaced by its own en input inverter and
+buffer, the same four devices copied from its netlist, with ph1 and ph2 held
+at vss. The run uses trtol 30 as the enable bench does, with 10 ns steps.
 
 Each array is replaced by its resistance because the delay needs the whole
 regeneration of the cores, about 9 us after en at tt, and the enable bench,
@@ -187,9 +185,10 @@ which runs the switched generator through the same wake, takes about
 --corner tt --at range_high=0,1``, commit a013b48). A run only until the
 start-up detector releases, 1.3 us after en at tt in that run, is cheaper but
 cannot give the delay, because the cores leave the kick far below their
-current and regenerate for several microseconds more. The clock generator
-stays in the run, although its ring takes most of the run's time, because an
-ideal source may not stand in for its enable buffer.
+current and regenerate for several microseconds more. A first form of the
+run kept the whole of clk_nov with the clock held still. Its fallback ring
+then ran, needed the 10 ns steps against ringing of the trapezoidal
+integration, and took most of the run's 28.7 s at tt (commit 9951369).
 
 Block benches
 -------------
@@ -306,12 +305,11 @@ calibration deck took 58 s alone at tt, for a supply sweep upwards from zero,
 which now runs downwards (see the failure note Model gm not proportional to
 the clock).
 
-The wake run that gives the model's start-up delay took 28.7 s of CPU alone
-at tt for both ranges, on a loaded host, with the run folder and settings of
-``signoff sim signoff/cgm_bias.toml model --corner tt -j 1`` on commit
-9951369. Most of it goes to clk_nov's fallback ring, whose edges need the
-10 ns steps. That is about a quarter of the whole model bench, which took
-115 s of user time at tt in that run.
+The wake run that gives the model's start-up delay takes 5.5 s of CPU alone
+at tt for both ranges (the deck of ``signoff sim signoff/cgm_bias.toml model
+--corner tt -j 1`` run again alone, commit b0d1a95), and gives the
+delays of the first form, which ran the whole clk_nov with its ring, within
+0.01 us (4.93 and 4.45 us against 4.94 and 4.45 us).
 
 Part of the difference is the clock generator and part is the host. Run side
 by side from two trees, the steady bench at tt in the high range took 66.3 s
