@@ -59,11 +59,20 @@ def calibration_deck(setup, folder, capacitances):
     """Operating points of both ranges, with each array replaced by its resistance.
 
     The varactors are open, as in the benches' operating point; at 1 kHz their
-    capacitance plays no part in gm.
+    capacitance plays no part in gm. Both phases are held low, so every switch
+    of the arrays is open and the resistance alone loads src.
     """
+    # Hold the phases in place of clk_nov. With the clock still, its fallback
+    # ring has only an unstable equilibrium at mid-supply, where Newton fails at
+    # every step of the supply sweeps and falls back to gmin stepping.
+    text, in_netlist = bench.held_phases(bench.without_varactors(setup["netlist"].read_text()))
+    harness, in_harness = bench.held_phases(
+        bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False))))
+    if in_netlist + in_harness != 1:
+        raise bench.BenchError(f"found {in_netlist + in_harness} definitions of "
+                               f"{bench.CLOCK_CELL} for the calibration deck, expected one")
     netlist = folder / "calibration_netlist.spice"
-    netlist.write_text(bench.without_varactors(setup["netlist"].read_text()) + "\n" + bench.OPEN_VARACTOR)
-    harness = bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False)))
+    netlist.write_text(text + "\n" + bench.OPEN_VARACTOR)
     temperature = float(bench.environment("SIGNOFF_TEMP"))
     control = ["set num_threads=1",
                "alter @vgate_p[acmag]=0.5",

@@ -103,6 +103,46 @@ def without_varactors(text):
     return VARACTOR.sub("open_varactor", text)
 
 
+CLOCK_CELL = "clk_nov"
+PHASES = ("ph1", "ph2")
+
+
+def held_phases(text):
+    """Text with the body of clk_nov replaced by both phases held at vss.
+
+    Returns the text and the number of clk_nov definitions replaced.
+    """
+    lines = text.splitlines()
+    kept, replaced, index = [], 0, 0
+    while index < len(lines):
+        words = lines[index].split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != CLOCK_CELL:
+            kept.append(lines[index])
+            index += 1
+            continue
+
+        # header with its continuation lines
+        header = [lines[index]]
+        index += 1
+        while index < len(lines) and lines[index].startswith("+"):
+            header.append(lines[index])
+            index += 1
+        ports = " ".join(line.lstrip("+") for line in header).split()[2:]
+        if "vss" not in ports or any(phase not in ports for phase in PHASES):
+            raise BenchError(f"{CLOCK_CELL} has no ports vss, {', '.join(PHASES)}")
+
+        # skip the body
+        while index < len(lines) and not lines[index].lower().startswith(".ends"):
+            index += 1
+        if index == len(lines):
+            raise BenchError(f"the subcircuit {CLOCK_CELL} has no .ends")
+        index += 1
+        kept += header + [f"vhold_{phase} {phase} vss 0" for phase in PHASES]
+        kept.append(f".ends {CLOCK_CELL}")
+        replaced += 1
+    return "\n".join(kept) + "\n", replaced
+
+
 def inline_includes(text):
     """Harness text with each included file written out in place."""
     lines = []

@@ -63,7 +63,8 @@ Operating-point start below). No bench reuses the result of another.
    * - ``model``
      - both ranges. Calibration: Cs by the AC run of each range, then one
        ngspice run of operating points with each array replaced by its
-       resistance 1/(fck·Cs) and the varactors open, at 10, 20 and 40 MHz,
+       resistance 1/(fck·Cs), the varactors open and both phases held low
+       (every switch of the arrays open), at 10, 20 and 40 MHz,
        -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, each with a 1 kHz AC run
        of the replica, a supply sweep down from the corner's supply, and an
        AC run of the sink current's response to a current into src.
@@ -272,10 +273,10 @@ The clean-clone ``.ci/run`` of commit a0abf2b, which adds the model bench and
 the two circuit faults, spent 92.4 CPU-minutes of user time and 15.3 minutes
 of wall time on 8 cores. Its longest run was a start-up run of 106 s (from
 the span of its run folder, eight runs side by side). The model bench spans
-78 s a corner, most of it the two 2.5 us transients at 16 MHz. Its first
-calibration deck took 58 s alone at tt, for a supply sweep upwards from zero,
-which now runs downwards (see the failure note Model gm not proportional to
-the clock).
+78 s a corner, most of it its calibration deck (see Cheaper benches below).
+Its first calibration deck took 58 s alone at tt, for a supply sweep upwards
+from zero, which now runs downwards (see the failure note Model gm not
+proportional to the clock).
 
 Part of the difference is the clock generator and part is the host. Run side
 by side from two trees, the steady bench at tt in the high range took 66.3 s
@@ -382,3 +383,46 @@ These attempts were made on the budget:
 
 Attempts 6 and 7 met the budget: the next clean-clone ``.ci/run``, of commit
 1d912c1, spent 62.7 CPU-minutes of user time.
+
+Cheaper benches
+~~~~~~~~~~~~~~~
+
+To make room for further benches in the budget, the benches below were made
+cheaper where no figure moves by more than a tenth of its row's margin (the
+margins of the Results table in the README). Each cut was compared with the
+bench before it on two copies of the tree that differed only in the cut, at
+the corner where its row binds and at tt, in runs of::
+
+    signoff sim signoff/cgm_bias.toml BENCH --corner CORNER --at range_high=R -j 1
+
+(``--at`` only for the ranged benches). The CPU time is the user time of one
+such run at tt from ``/usr/bin/time``, with no other run of the comparison
+beside it. Other work shared the host, so these times compare runs with each
+other and are not a forecast of the CI host.
+
+.. list-table:: Cuts, with the figure before and after each, and CPU seconds a run at tt
+   :header-rows: 1
+   :widths: 25 21 20 18 16
+
+   * - Cut
+     - Figure, and a tenth of its margin
+     - Binding corner
+     - tt
+     - CPU a run at tt
+   * - model: calibration with both phases held low
+     - gm_agreement_pct, 0.136
+     - ff_hot: 1.6410 to 1.6437
+     - 0.88119 to 0.88118
+     - 89.2 to 52.0 s
+
+The calibration deck of the model bench now holds both phases low in place of
+clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
+equilibrium at mid-supply, and under signoff's ngspice settings Newton's
+method failed there at every step of the two supply sweeps and fell back to
+gmin stepping. The deck took 33.3 s of CPU at tt and now takes 5.3 s (the
+deck of each run folder, run again alone with ``ngspice -b``). With the
+phases held every switch of the arrays is open, so the resistance alone loads
+src. The gm and current of every calibration point moved by at most 0.0074%
+(ff_hot), and vdd_on_v did not move. The calibration never saw the clock
+running, so the fault pair_phases_shorted is still caught (model_agreement
+81.3% at tt with the fault planted).

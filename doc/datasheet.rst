@@ -265,7 +265,8 @@ lines, and a missing or garbled file stops the simulation.
 The model bench (``benches/model.py``) writes that file at each corner from
 block simulations through the netlists under test: Cs of each range from an AC
 run of the array, κ and the sink current from operating points of the
-generator with each array replaced by its resistance at 10, 20 and 40 MHz,
+generator with each array replaced by its resistance and both phases held low,
+at 10, 20 and 40 MHz,
 -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, tau_s from the -3 dB frequency of
 the sink current's response to a current into src, and vdd_on_v from a supply
 sweep. It then runs the whole generator on transistors at 16 MHz, a clock that

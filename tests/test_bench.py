@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from cgmbias.bench import (BenchError, inline_includes, probe_subcircuit, read_operating_point,
-                           subcircuit, without_varactors)
+from cgmbias.bench import (BenchError, held_phases, inline_includes, probe_subcircuit,
+                           read_operating_point, subcircuit, without_varactors)
 
 NETLIST = (Path(__file__).parent / "cases" / "probe_netlist.spice").read_text()
 
@@ -96,3 +96,36 @@ def test_harness_clock_at_another_frequency():
     assert "pulse(0 {vdd} 0.2n 0.5n 0.5n 24.5n 50n)" in nominal
     assert "pulse(0 {vdd} 0.2n 0.5n 0.5n 3.075e-08 6.25e-08)" in slower
     assert nominal.replace("24.5n 50n", "3.075e-08 6.25e-08") == slower
+
+
+# calibration with the phases held
+CLOCK = """* top
+.subckt clk_nov vdd vss clk
++ ph1 ph2
+xring ring0 ring1 vdd vss ring
+.ends clk_nov
+xclock vdd 0 clk ph1 ph2 clk_nov
+"""
+
+
+def test_clock_generator_is_replaced_by_held_phases():
+    held, count = held_phases(CLOCK)
+    print(held)
+    assert count == 1
+    assert held.splitlines() == ["* top", ".subckt clk_nov vdd vss clk", "+ ph1 ph2",
+                                 "vhold_ph1 ph1 vss 0", "vhold_ph2 ph2 vss 0",
+                                 ".ends clk_nov", "xclock vdd 0 clk ph1 ph2 clk_nov"]
+
+
+def test_text_without_the_clock_generator_is_kept():
+    assert held_phases(NETLIST) == (NETLIST.rstrip("\n") + "\n", 0)
+
+
+def test_clock_generator_without_phase_ports_fails():
+    with pytest.raises(BenchError, match="no ports vss, ph1, ph2"):
+        held_phases(CLOCK.replace("+ ph1 ph2", "+ phase1 phase2"))
+
+
+def test_clock_generator_without_end_fails():
+    with pytest.raises(BenchError, match="no .ends"):
+        held_phases(CLOCK.replace(".ends clk_nov", ""))

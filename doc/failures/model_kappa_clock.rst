@@ -25,4 +25,6 @@ to find the supply at which the loop holds its current. Each step below about
 0.3 V, where every device is off, needed seconds of gmin stepping, and the
 deck took 58 s of its bench's 114 s at tt. The sweep now runs downwards from
 the corner's supply in 50 mV steps, so each step starts from its neighbour's
-solution, and the deck takes about 10 to 15 s.
+solution. Under signoff's own ngspice settings each step still fell back to
+gmin stepping, at the clock generator's fallback ring, until the deck held
+both phases low in place of clk_nov (Benches document, Cheaper benches).
