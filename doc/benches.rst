@@ -69,10 +69,10 @@ Operating-point start below). No bench reuses the result of another.
        of the replica, a supply sweep down from the corner's supply, and an
        AC run of the sink current's response to a current into src.
        Comparison: the calibrated model in Icarus, and the whole circuit at
-       a 16 MHz clock for 2.5 us from its operating point, with 0.5 us halves
+       a 16 MHz clock for 2 us from its operating point, with 0.5 us halves
        of the replica square wave
      - ``gm_agreement_pct`` (largest \|model - transistors\| / transistors
-       of both ranges, gm from the halves between 1.5 and 2.5 us), and the
+       of both ranges, gm from the halves between 1 and 2 us), and the
        calibration figures ``kappa_<range>``, ``tau_<range>_us``,
        ``cs_<range>_pf``, ``vdd_on_v``, with each range's gm of both
        sides and its signed agreement
@@ -414,6 +414,11 @@ other and are not a forecast of the CI host.
      - ff_hot: 1.6410 to 1.6437
      - 0.88119 to 0.88118
      - 89.2 to 52.0 s
+   * - model: comparison runs of 2 us in place of 2.5 us
+     - gm_agreement_pct, 0.136
+     - ff_hot: 1.6437 to 1.6712
+     - 0.88118 to 0.93644
+     - 52.0 to 43.3 s
 
 The calibration deck of the model bench now holds both phases low in place of
 clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
@@ -426,3 +431,9 @@ src. The gm and current of every calibration point moved by at most 0.0074%
 (ff_hot), and vdd_on_v did not move. The calibration never saw the clock
 running, so the fault pair_phases_shorted is still caught (model_agreement
 81.3% at tt with the fault planted).
+
+The two comparison runs at 16 MHz read gm from the halves between 1 and 2 us
+in place of 1.5 to 2.5 us, and stop at 2 us. The transistor gm then reads
+0.03 to 0.08% higher (ff_hot and tt, both ranges), because gm is still
+falling by that much. The largest move of an agreement figure was 0.082
+points, in the low range at tt.
