@@ -10,8 +10,8 @@ from cgmbias import bench, measure, probes              # noqa: E402
 from cgmbias.waveform import read_wrdata                # noqa: E402
 
 PERIOD = 1 / bench.FCK
-HALF = 1e-6
-HALVES = [4, 5, 6, 7]
+HALF = 0.5e-6
+HALVES = [5, 6, 7, 8]
 DRIFT_LIMIT_PCT = 0.3
 GUARD = 4 * PERIOD
 VID = 0.01

@@ -24,14 +24,14 @@ Operating-point start below). No bench reuses the result of another.
      - Run
      - Figures
    * - ``steady``
-     - 8 us from the operating point at the corner's supply. The replica
-       input is a square wave of +10 mV and -10 mV differential with 1 us
+     - 4.5 us from the operating point at the corner's supply. The replica
+       input is a square wave of +10 mV and -10 mV differential with 0.5 us
        halves. An AC run of the array's switched nets (top1 and top2,
        switches open) in the netlist under test gives Cs at the corner.
      - ``gm_error_pct`` (the replica farthest from fck·Cs, from the halves
-       between 4 and 8 us, whole clock periods after a 200 ns guard),
-       ``gm_drift_pct`` (gm of the halves from 6 to 8 us against those from
-       4 to 6 us; above 0.3% the bench fails as not settled),
+       between 2.5 and 4.5 us, whole clock periods after a 200 ns guard),
+       ``gm_drift_pct`` (gm of the halves from 3.5 to 4.5 us against those
+       from 2.5 to 3.5 us; above 0.3% the bench fails as not settled),
        ``ripple_pct`` (largest peak-to-peak of any clock period of any output
        current, in percent of its mean), ``power_mw`` (from the vdd pin),
        ``replica_tail_v``, ``src_v``, ``m2_vgs_v``, ``m2_vds_v``, and on the
@@ -106,10 +106,12 @@ point and let go at the first time step (``bench.operating_point`` in
 of these decks.
 
 From there the loop settles within about 3 us. The ripple takes longest,
-because the bias_dist filter starts without the ripple of a running clock,
-so the steady bench reads its figures from 4 us on. The first runs read
-them from 2 us, and ripple at ss_cold in the low range came out 66% above
-the run from zero supply (0.0121 against 0.0073%). The table compares the
+because the bias_dist filter starts without the ripple of a running clock.
+The first runs read the steady figures from 2 us, and ripple at ss_cold in
+the low range came out 66% above the run from zero supply (0.0121 against
+0.0073%), so the bench read them from 4 us. It now reads them from 2.5 us,
+within 0.03 points of gm and 0.002 points of ripple of the 4 us reading (see
+Cheaper benches under Run time). The table compares the
 operating-point start with the earlier runs from zero supply on the same
 extraction, before fingers were joined (runs of ``signoff sim
 signoff/cgm_bias.toml steady`` and ``supply`` on commit 484f10c and on this
@@ -156,12 +158,11 @@ bench).
      - 0.743%
      - 0.739%
 
-The steady figures in the table were read from 3 us, one half earlier than
-the bench now reads them. gm moved by at most 0.004% and the ripple by at most
-11% (ss_cold, low range, 0.0008 points against a limit of 1%). The range_step
-figures at tt, ss_cold and ff_hot (settling 3.4 to 3.8 us, overshoot at most
-0.46%) match those of the clean-clone run of commit 8f7c304 (3.8 us and 0.45%
-worst, at ff_hot).
+The steady figures in the table were read from 3 us in 1 us halves. gm moved
+by at most 0.004% and the ripple by at most 11% (ss_cold, low range, 0.0008
+points against a limit of 1%). The range_step figures at tt, ss_cold and
+ff_hot (settling 3.4 to 3.8 us, overshoot at most 0.46%) match those of the
+clean-clone run of commit 8f7c304 (3.8 us and 0.45% worst, at ff_hot).
 
 Block benches
 -------------
@@ -419,6 +420,11 @@ other and are not a forecast of the CI host.
      - ff_hot: 1.6437 to 1.6712
      - 0.88118 to 0.93644
      - 52.0 to 43.3 s
+   * - steady: figures from 2.5 to 4.5 us in 0.5 us halves, in place of 4 to 8 us in 1 us halves
+     - gm_error_pct, 0.269 (0.878 at tt); ripple_pct, 0.026; power_mw, 0.059
+     - ff_cold, high: 7.3066 to 7.3062%; ss_hot, high: ripple 0.04136 to 0.04251%
+     - high: 0.84676 to 0.84726%, ripple 0.03554 to 0.03509%, 0.40968 to 0.40970 mW; low: -1.2248 to -1.2127%
+     - 67.7 to 40.2 s
 
 The calibration deck of the model bench now holds both phases low in place of
 clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
@@ -437,3 +443,16 @@ in place of 1.5 to 2.5 us, and stop at 2 us. The transistor gm then reads
 0.03 to 0.08% higher (ff_hot and tt, both ranges), because gm is still
 falling by that much. The largest move of an agreement figure was 0.082
 points, in the low range at tt.
+
+The steady bench runs 4.5 us in place of 8 us and reads its four halves of the
+replica square wave from 2.5 us, each 0.5 us long, so each half averages six
+clock periods after its 200 ns guard. The largest move in the five cases
+compared (the binding corners, tt in both ranges and ss_cold in the low range)
+was 0.021 points of gm (ss_cold, low range, -3.6023 to -3.5810%) and 0.0012
+points of ripple (ss_hot, high range). The ripple of the low range is still
+falling at 2.5 us (ss_cold, 0.00873 to 0.00967%), far below its limits, and
+gm_drift_pct reached 0.028% against the bench's bar of 0.3%. Reading from 3 us
+in 0.5 us halves moved every figure less but saved about 5 s less a run.
+Reading from 2 us was dropped: the low range's ripple came out 40% above the 4
+us reading at ss_cold (0.0122%) and 38% above at tt, the unsettled ripple that
+first moved the bench to 4 us.

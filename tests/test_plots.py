@@ -69,7 +69,8 @@ def range_step_run(root):
 
 
 def steady_run(root, names=tuple(REPLICAS)):
-    time = np.arange(3.9e-6, 8e-6 + 1e-12, 1e-9)
+    start = steady.HALVES[0] * steady.HALF - 0.1e-6
+    time = np.arange(start, (steady.HALVES[-1] + 1) * steady.HALF + 1e-12, 1e-9)
     tail = 100e-6 * (1 + 2e-4 * np.sin(2 * np.pi * 2 * steady.PERIOD ** -1 * time))
     columns = {name: tail / 2 for name in names}
     return write_run(root / "steady" / "ss_hot_range_high_1", "steady.txt",
