@@ -11,9 +11,9 @@ from cgmbias.waveform import read_wrdata                # noqa: E402
 
 PERIOD = 1 / bench.FCK
 LOW_SUPPLY, HIGH_SUPPLY = 1.62, 1.98
-STEP, STEP_END = 5e-6, 6e-6
-LOW = (3e-6, 5e-6)
-HIGH = (9e-6, 11e-6)
+STEP, STEP_END = 4e-6, 5e-6
+LOW = (3e-6, 4e-6)
+HIGH = (8e-6, 9e-6)
 
 REPLICA_VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 GATE_P, SRC = probes.voltage("gate_p_a"), probes.voltage("src_a")

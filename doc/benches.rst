@@ -38,9 +38,9 @@ Operating-point start below). No bench reuses the result of another.
        schematic core ``margin_<device>_v`` for core A's mirror, cascodes,
        MPN, M2 and MC2 (source-drain voltage less saturation voltage)
    * - ``supply``
-     - from the operating point at 1.62 V, 1.62 V until 5 us, then a 1 us
+     - from the operating point at 1.62 V, 1.62 V until 4 us, then a 1 us
        step to 1.98 V, at the corner's process and temperature
-     - ``change_pct`` (worst output, mean of 3 to 5 us against 9 to 11 us),
+     - ``change_pct`` (worst output, mean of 3 to 4 us against 8 to 9 us),
        ``m2_vds_low_supply_v``
    * - ``startup``
      - 5 us supply ramp, then 20 us
@@ -425,6 +425,11 @@ other and are not a forecast of the CI host.
      - ff_cold, high: 7.3066 to 7.3062%; ss_hot, high: ripple 0.04136 to 0.04251%
      - high: 0.84676 to 0.84726%, ripple 0.03554 to 0.03509%, 0.40968 to 0.40970 mW; low: -1.2248 to -1.2127%
      - 67.7 to 40.2 s
+   * - supply: step at 4 us, means of 3 to 4 us and 8 to 9 us, in place of 5 us, 3 to 5 us and 9 to 11 us
+     - change_pct, 0.029
+     - ss_hot, high: 1.7083 to 1.7017%
+     - high: 1.0175 to 1.0158%
+     - 82.2 to 70.3 s
 
 The calibration deck of the model bench now holds both phases low in place of
 clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
@@ -456,3 +461,12 @@ in 0.5 us halves moved every figure less but saved about 5 s less a run.
 Reading from 2 us was dropped: the low range's ripple came out 40% above the 4
 us reading at ss_cold (0.0122%) and 38% above at tt, the unsettled ripple that
 first moved the bench to 4 us.
+
+The supply run ends at 9 us in place of 11 us. Each window is now 1 us long.
+The low one still starts 3 us after the start from the operating point, and
+the high one 3 us after the step ends. At ss_hot both means still drift, by
+about 0.01% over the first half of each window, the low one down and the high
+one up (the slow tail of the bias_dist filter), so the shorter windows read
+change_pct 0.0066 points lower. A shorter run, stepping at 3.5 us with windows
+from 2.5 and 7.5 us, moved change_pct by 0.026 points at ss_hot (1.6827%), too
+close to the tenth of its margin, and was dropped.
