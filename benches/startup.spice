@@ -10,7 +10,7 @@ vrange range_drive 0 pwl(0 0 5u {range_high*vdd})
 .control
 set num_threads=1
 save i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n) v(xdut.xpair.gate_n_a) v(xdut.xpair.detect_a) v(vdd)
-tran 2n 25u 0
+tran 2n 20u 0
 wrdata startup.txt i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n) v(xdut.xpair.gate_n_a) v(xdut.xpair.detect_a) v(vdd)
 .endc
 .end

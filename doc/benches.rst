@@ -43,9 +43,9 @@ Operating-point start below). No bench reuses the result of another.
      - ``change_pct`` (worst output, mean of 3 to 4 us against 8 to 9 us),
        ``m2_vds_low_supply_v``
    * - ``startup``
-     - 5 us supply ramp, then 20 us
+     - 5 us supply ramp, then 15 us
      - ``settle_us`` (from the end of the ramp until every output, averaged
-       over one clock period, stays within 1% of its mean over 23 to 25 us),
+       over one clock period, stays within 1% of its mean over 18 to 20 us),
        ``release_us``, ``gate_n_at_release_v``, ``gate_n_final_v``,
        ``detect_final_v``
    * - ``range_step``
@@ -430,6 +430,11 @@ other and are not a forecast of the CI host.
      - ss_hot, high: 1.7083 to 1.7017%
      - high: 1.0175 to 1.0158%
      - 82.2 to 70.3 s
+   * - startup: run of 20 us, final value over 18 to 20 us, in place of 25 us and 23 to 25 us
+     - settle_us, 0.405
+     - ss_hot, low: 10.95 to 10.925 us
+     - low: 8.3 to 8.3 us
+     - 120.6 to 102.1 s
 
 The calibration deck of the model bench now holds both phases low in place of
 clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
@@ -470,3 +475,9 @@ one up (the slow tail of the bias_dist filter), so the shorter windows read
 change_pct 0.0066 points lower. A shorter run, stepping at 3.5 us with windows
 from 2.5 and 7.5 us, moved change_pct by 0.026 points at ss_hot (1.6827%), too
 close to the tenth of its margin, and was dropped.
+
+The start-up run now ends 15 us after the ramp, at the row's limit, and
+takes the final value over its last 2 us. An output still outside the band at
+the end of the run fails the bench as not settled. The final value moves by
+0.03% at ss_hot in the low range (23.618 to 23.612 uA), the slowest start-up,
+where the outputs settle 11 us after the ramp.

@@ -22,7 +22,7 @@ def main():
     waves = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.txt", VECTORS)
     time = waves["time"]
 
-    # final value over 18 to 20 us after the ramp, as in the startup bench
+    # final value over 18 to 20 us after the ramp
     final_window = (ramp_end + 18e-6, ramp_end + 20e-6)
 
     # every output within 1% of its final value
