@@ -15,7 +15,7 @@ PERIOD = 1 / bench.FCK
 HALF = 200e-9
 VID = 0.01
 GUARD = PERIOD
-TO_LOW, TO_HIGH, END = 3e-6, 10e-6, 18e-6
+TO_LOW, TO_HIGH, END = 2e-6, 8e-6, 14e-6
 STEPS = [(TO_LOW, TO_HIGH, "low"), (TO_HIGH, END, "high")]
 EDGE = 0.5e-9
 

@@ -49,8 +49,8 @@ Operating-point start below). No bench reuses the result of another.
        ``release_us``, ``gate_n_at_release_v``, ``gate_n_final_v``,
        ``detect_final_v``
    * - ``range_step``
-     - from the operating point in the high range, high range until 3 us,
-       low range until 10 us, high range until 18 us. The replica square
+     - from the operating point in the high range, high range until 2 us,
+       low range until 8 us, high range until 14 us. The replica square
        wave has 200 ns halves, so gm is read every 400 ns.
      - ``settle_us`` (until every replica gm stays within 1% of its mean over
        the last 1 us of the range), ``overshoot_pct`` (of each core's current,
@@ -435,6 +435,11 @@ other and are not a forecast of the CI host.
      - ss_hot, low: 10.95 to 10.925 us
      - low: 8.3 to 8.3 us
      - 120.6 to 102.1 s
+   * - range_step: 6 us a range after 2 us in the high range, in place of 7 and 8 us after 3 us
+     - settle_us, 0.62; overshoot_pct, 0.955
+     - ff_hot: 3.8 to 3.6 us, 0.4543 to 0.4203%
+     - 3.4 to 3.4 us, 0.0405 to 0.0511%
+     - 106.3 to 79.1 s
 
 The calibration deck of the model bench now holds both phases low in place of
 clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
@@ -481,3 +486,10 @@ takes the final value over its last 2 us. An output still outside the band at
 the end of the run fails the bench as not settled. The final value moves by
 0.03% at ss_hot in the low range (23.618 to 23.612 uA), the slowest start-up,
 where the outputs settle 11 us after the ramp.
+
+The range step runs 14 us in place of 18 us. Each range lasts 6 us, and its
+final gm is still the mean over its last 1 us. The low range's gm at ff_hot
+still rises by 0.09% from the sixth to the seventh microsecond after the
+step, so its final value reads that much lower and the settling time one
+200 ns stamp shorter. The overshoot is read against the mean over 1 to 2 us
+after the start from the operating point, in place of 2 to 3 us.

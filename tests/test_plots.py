@@ -53,7 +53,7 @@ def startup_run(root):
 
 
 def range_step_run(root):
-    time = np.arange(1.9e-6, 18e-6 + 1e-12, 5e-9)
+    time = np.arange(range_step.TO_LOW - 1.1e-6, range_step.END + 1e-12, 5e-9)
     gm = np.where(time < range_step.TO_LOW, 186e-6,
                   np.where(time < range_step.TO_HIGH,
                            98e-6 + 88e-6 * np.exp(-(time - range_step.TO_LOW) / 0.8e-6),
