@@ -31,13 +31,15 @@ def transient_deck(setup):
 * Its figures stayed within 0.1% of gm of a run at the default tolerance (see
 * Tolerances in the Benches document); steady and supply keep the default.
 .option trtol=30
+* The print step of tran (5 ns) is also the largest time step. A 2 ns step
+* took a tenth more Newton iterations for gm within 0.05 points.
 .param vid={VID} half_period={HALF}
 vsupply supply 0 pwl(0 0 {RAMP} {vdd})
 vrange range_drive 0 pwl(0 0 {RAMP} {high * vdd})
 .control
 set num_threads=1
 save {saved}
-tran 2n {stop} {HALVES[0] * HALF - 0.1e-6}
+tran 5n {stop} {HALVES[0] * HALF - 0.1e-6}
 wrdata startup_mc.txt {saved}
 .endc
 .end

@@ -440,6 +440,11 @@ other and are not a forecast of the CI host.
      - ff_hot: 3.8 to 3.6 us, 0.4543 to 0.4203%
      - 3.4 to 3.4 us, 0.0405 to 0.0511%
      - 106.3 to 79.1 s
+   * - startup_mc: steps of at most 5 ns in place of 2 ns
+     - gm_error_pct, 0.614; out_mismatch_pct sigma, 0.043
+     - ss_cold, low, sample 2: -8.8631 to -8.8545%; sigma 0.57463 to 0.57463% (low), 0.49802 to 0.49801% (high)
+     - sample 1, low: -3.4026 to -3.3848%
+     - 53.7 to 45.4 s
 
 The calibration deck of the model bench now holds both phases low in place of
 clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
@@ -493,3 +498,20 @@ still rises by 0.09% from the sixth to the seventh microsecond after the
 step, so its final value reads that much lower and the settling time one
 200 ns stamp shorter. The overshoot is read against the mean over 1 to 2 us
 after the start from the operating point, in place of 2 to 3 us.
+
+The start-up under mismatch takes steps of at most 5 ns in place of 2 ns
+(``tran 5n``). The bench's deck of sample 2 at ss_cold in the low range, run
+again with ``rusage all``, took 10,667 time points and 56,813 Newton
+iterations in place of 12,687 and 62,476. Over the 40 samples that CI runs
+(``signoff sim signoff/cgm_bias.toml startup_mc --corner ss_cold --samples 20
+-j 3`` on both trees), no sample's gm moved by more than 0.05 points (sample
+19, high range) and each range's sigma by less than 0.0001 points. Steps of
+at most 10 ns saved as much, with more rejected points (743 against 568). The
+CPU time at tt is half that of one run of two samples (``--samples 2``), the
+fewest that signoff takes. A looser
+reltol does not hold the figure: at 2e-3 the gm of that sample moved by
+0.24 points with 2 ns steps, and by 0.69 points with trtol 60 and 10 ns
+steps, because gm 10 us after the ramp is still settling and follows the
+accuracy of the whole start-up. Gear integration took more points than the
+trapezoidal rule, and abstol 1e-10 with vntol 1e-5 saved 2% of the
+iterations.
