@@ -445,6 +445,11 @@ other and are not a forecast of the CI host.
      - ss_cold, low, sample 2: -8.8631 to -8.8545%; sigma 0.57463 to 0.57463% (low), 0.49802 to 0.49801% (high)
      - sample 1, low: -3.4026 to -3.3848%
      - 53.7 to 45.4 s
+   * - startup: steps of at most 5 ns in place of 2 ns
+     - settle_us, 0.405
+     - ss_hot, low: 10.925 to 10.925 us
+     - low: 8.3 to 8.2875 us
+     - 102.1 to 90.7 s
 
 The calibration deck of the model bench now holds both phases low in place of
 clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
@@ -515,3 +520,7 @@ steps, because gm 10 us after the ramp is still settling and follows the
 accuracy of the whole start-up. Gear integration took more points than the
 trapezoidal rule, and abstol 1e-10 with vntol 1e-5 saved 2% of the
 iterations.
+
+The start-up run takes steps of at most 5 ns, as the start-up under mismatch
+does. The final current moved by 0.013% at ss_hot in the low range (23.612 to
+23.615 uA) and the detector's release at tt by 3 ns.
