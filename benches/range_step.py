@@ -35,13 +35,15 @@ OPTIONS = """* Truncation tolerance 30 (kit default 7) cuts the run's CPU time b
 * Its figures stayed within 0.1% of gm of a run at the default tolerance (see
 * Tolerances in the Benches document); steady and supply keep the default.
 .option trtol=30
+* The print step of tran (5 ns) is also the largest time step. A 2 ns step
+* took a sixth more CPU time for the same settling times.
 """
 
 
 def transient_deck(setup, initial):
     return bench.transient_from_operating_point(
         setup, "range change of cgm_bias, high to low and back", sources(setup), initial,
-        VECTORS, f"tran 2n {END} {TO_LOW - 1.1e-6}", "range_step", OPTIONS)
+        VECTORS, f"tran 5n {END} {TO_LOW - 1.1e-6}", "range_step", OPTIONS)
 
 
 def gm_track(time, current_p, current_n, start, stop):

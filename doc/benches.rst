@@ -260,6 +260,9 @@ and the change from 1.63 to 1.84%, so the supply bench keeps the default.
 trtol 30 with a 10 ns step limit stopped at ff_cold in the high range with
 ``Timestep too small`` during the supply ramp and was not used.
 
+The startup, range_step and startup_mc benches also take steps of at most
+5 ns, where the others take 2 ns (see Cheaper benches under Run time).
+
 Run time
 --------
 
@@ -450,6 +453,11 @@ other and are not a forecast of the CI host.
      - ss_hot, low: 10.925 to 10.925 us
      - low: 8.3 to 8.2875 us
      - 102.1 to 90.7 s
+   * - range_step: steps of at most 5 ns in place of 2 ns
+     - settle_us, 0.62; overshoot_pct, 0.955
+     - ff_hot: 3.6 to 3.6 us, 0.4203 to 0.5346%
+     - 3.4 to 3.4 us, 0.0511 to 0.0809%
+     - 79.1 to 67.3 s
 
 The calibration deck of the model bench now holds both phases low in place of
 clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
@@ -524,3 +532,8 @@ iterations.
 The start-up run takes steps of at most 5 ns, as the start-up under mismatch
 does. The final current moved by 0.013% at ss_hot in the low range (23.612 to
 23.615 uA) and the detector's release at tt by 3 ns.
+
+The range step takes steps of at most 5 ns as well. The settling times did
+not move. The overshoot of the cycle-averaged core current rose by 0.11
+points at ff_hot and 0.03 points at tt, within a tenth of its margin of 9.55
+points, and the final gm of each range moved by at most 0.02%.
