@@ -518,16 +518,15 @@ again with ``rusage all``, took 10,667 time points and 56,813 Newton
 iterations in place of 12,687 and 62,476. Over the 40 samples that CI runs
 (``signoff sim signoff/cgm_bias.toml startup_mc --corner ss_cold --samples 20
 -j 3`` on both trees), no sample's gm moved by more than 0.05 points (sample
-19, high range) and each range's sigma by less than 0.0001 points. Steps of
-at most 10 ns saved as much, with more rejected points (743 against 568). The
-CPU time at tt is half that of one run of two samples (``--samples 2``), the
-fewest that signoff takes. A looser
-reltol does not hold the figure: at 2e-3 the gm of that sample moved by
-0.24 points with 2 ns steps, and by 0.69 points with trtol 60 and 10 ns
-steps, because gm 10 us after the ramp is still settling and follows the
-accuracy of the whole start-up. Gear integration took more points than the
-trapezoidal rule, and abstol 1e-10 with vntol 1e-5 saved 2% of the
-iterations.
+19, high range) and each range's sigma by less than 0.0001 points. Steps of at
+most 10 ns saved as much, with more rejected points (743 against 568). The CPU
+time at tt is half that of one run of two samples (``--samples 2``), the
+fewest that signoff takes. A looser reltol does not hold the figure: at 2e-3
+the gm of that sample moved by 0.24 points with 2 ns steps, and by 0.69 points
+with trtol 60 and 10 ns steps, because gm 10 us after the ramp is still
+settling and follows the accuracy of the whole start-up. Gear integration took
+more points than the trapezoidal rule, and abstol 1e-10 with vntol 1e-5 saved
+2% of the iterations.
 
 The start-up run takes steps of at most 5 ns, as the start-up under mismatch
 does. The final current moved by 0.013% at ss_hot in the low range (23.612 to
@@ -537,3 +536,164 @@ The range step takes steps of at most 5 ns as well. The settling times did
 not move. The overshoot of the cycle-averaged core current rose by 0.11
 points at ff_hot and 0.03 points at tt, within a tenth of its margin of 9.55
 points, and the final gm of each range moved by at most 0.02%.
+
+Cost of a CI run
+~~~~~~~~~~~~~~~~
+
+The table gives the CPU time of one run of each bench at tt after the cuts
+above, and before them, one run at a time on this host. They are the runs of
+the table above, one more run in the other range for the steady and supply
+benches and the start-up under mismatch, and::
+
+    signoff sim signoff/cgm_corepair.toml steady --corner tt -j 1
+
+for the drawn pair's configuration. A ranged bench gives the mean of its two
+ranges, and startup_mc half of a run of two samples. A fault's time is that
+of its bench on a copy of the tree with the fault's patch applied (and ``make
+netlists`` for sink_unit_label). The corners cost more or less than tt, so the
+total estimates the benches' share of a CI run. It leaves out the build,
+the tests, DRC, LVS and the extraction, about a minute in all.
+
+.. list-table:: CPU seconds of the benches of a CI run, one run at a time at tt
+   :header-rows: 1
+   :widths: 30 14 14 12 15 15
+
+   * - Bench
+     - Before, a run
+     - After, a run
+     - Runs a CI
+     - Total before
+     - Total after
+   * - steady (cgm_bias)
+     - 62.1 s
+     - 41.9 s
+     - 10
+     - 621 s
+     - 419 s
+   * - steady (cgm_corepair)
+     - 62.2 s
+     - 43.1 s
+     - 5
+     - 311 s
+     - 216 s
+   * - supply
+     - 81.9 s
+     - 71.5 s
+     - 10
+     - 819 s
+     - 715 s
+   * - startup
+     - 120.6 s
+     - 90.7 s
+     - 5
+     - 603 s
+     - 454 s
+   * - range_step
+     - 106.3 s
+     - 67.3 s
+     - 5
+     - 532 s
+     - 336 s
+   * - startup_mc
+     - 53.6 s
+     - 47.7 s
+     - 40
+     - 2,143 s
+     - 1,910 s
+   * - model
+     - 89.2 s
+     - 43.3 s
+     - 5
+     - 446 s
+     - 217 s
+   * - fault pair_phases_shorted (model)
+     - 93.5 s
+     - 50.3 s
+     - 5
+     - 467 s
+     - 251 s
+   * - fault sink_unit_label (steady, tt)
+     - 61.0 s
+     - 39.7 s
+     - 2
+     - 122 s
+     - 79 s
+   * - Total
+     -
+     -
+     - 87
+     - 6,063 s (101.0 min)
+     - 4,597 s (76.6 min)
+
+The benches of a CI run cost 24% less, 24.4 CPU-minutes at this host's speed.
+startup_mc is now 42% of the total.
+
+Both configurations were also signed off whole on this host before and after
+the cuts, three runs at a time (``signoff run signoff/cgm_bias.toml -j 3`` and
+``signoff run signoff/cgm_corepair.toml -j 3``, on a copy of commit 009195b
+and on the tree with every cut). Both runs end SIGNOFF PASS. They spent
+98.1 CPU-minutes of user time before the cuts (5,546 s for cgm_bias and 343 s
+for cgm_corepair) and 71.8 after (4,112 and 194 s), 27% less, and 38.2 and
+26.9 minutes of wall time. The table gives the largest move of each row over
+all its figures in the two runs (105 for cgm_bias, 10 for cgm_corepair).
+
+.. list-table:: Largest move of each row between the sign-offs before and after the cuts
+   :header-rows: 1
+   :widths: 26 22 32 20
+
+   * - Row
+     - Largest move
+     - Where, before and after
+     - A tenth of the margin
+   * - function_typical
+     - 0.012 points
+     - tt, low: -1.2248 to -1.2127%
+     - 0.878
+   * - gm_accuracy
+     - 0.021 points
+     - ss_cold, low: -3.6023 to -3.5810%
+     - 0.269
+   * - ripple, ripple_stretch
+     - 0.0024 points
+     - ss_cold, high: 0.03714 to 0.03950%
+     - 0.026
+   * - power
+     - 0.00002 mW
+     - tt, high: 0.40968 to 0.40970 mW
+     - 0.059
+   * - supply
+     - 0.013 points
+     - ss_cold, low: 1.3455 to 1.3327%
+     - 0.029
+   * - startup
+     - 0.025 us
+     - ss_hot, low: 10.95 to 10.925 us
+     - 0.405
+   * - range_settle
+     - 0.2 us
+     - ff_hot: 3.8 to 3.6 us
+     - 0.62
+   * - loop_stability
+     - 0.080 points
+     - ff_hot: 0.4543 to 0.5346%
+     - 0.955
+   * - startup_mismatch
+     - 0.050 points
+     - ss_cold, high, sample 19: 2.6192 to 2.5692%
+     - 0.614
+   * - mismatch_stretch
+     - 0.00001 points
+     - ss_cold, low: 0.57463 to 0.57463%
+     - 0.043
+   * - model_agreement
+     - 0.111 points
+     - ss_cold: 0.3834 to 0.4939%
+     - 0.136
+   * - gm_accuracy and ripple of cgm_corepair
+     - 0.0072 and 0.0008 points
+     - ss_cold: 2.2201 to 2.2273%; ss_hot: 0.04061 to 0.04139%
+     - 0.269 and 0.026
+
+The move of model_agreement at ss_cold comes close to a tenth of its margin.
+That corner was not among those compared for the model's cuts above, so a
+further shortening of the comparison runs must be checked there first.

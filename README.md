@@ -45,6 +45,8 @@ The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um a
 
 CI run time: the clean-clone `.ci/run` of commit a0abf2b spent 92.4 CPU-minutes of user time and 15.3 minutes of wall time on 8 cores, within the budget of 100 CPU-minutes. Its transistor figures equal those of the clean-clone run of commit e4787d7, which had no model bench and no circuit fault and spent 76.2 CPU-minutes and 11.4 minutes. In the run of a0abf2b the five model bench runs spanned 388 s in all (from their run folders, under full load), and the two circuit faults (the model bench again at the five corners, and the steady bench at tt in both ranges) took 148 s of wall time. The largest share is still startup_mc, 40 runs of about 53 s. The margin of 7.6 CPU-minutes is less than the 12% by which the same run has varied between hosts here (85.2 and 76.2 CPU-minutes for commits d94245e and e4787d7, which have the same benches). The runs and the attempts behind the budget are in the Benches document, under Run time.
 
+The benches were made cheaper after that run (Benches document, Run time, Cheaper benches). On the development host, three runs at a time, the sign-off of both configurations spent 98.1 CPU-minutes before the cuts and 71.8 after, both ending SIGNOFF PASS, and no figure of the table above moved by more than a tenth of its margin. The largest moves were range_settle (3.8 to 3.6 us at ff_hot), model_agreement (0.11 points at ss_cold) and loop_stability (0.08 points at ff_hot).
+
 ## Layout
 
 The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout.rst`. It covers 260 x 289.4 um, 75,244 um² (the area figure of the sign-off above). That is above the 0.05 mm² estimate of the plan, because the varactors of CG and CB alone take 40,000 um² of gate under the MIM arrays. The extraction holds 7,218 fF of wiring capacitance (the wiring figure of the same sign-off), mostly on src (1.73 pF a core, the CB plates and varactor wiring) and gate_n (0.55 pF a core), which both carry tens of picofarads of their own. Only the picture `doc/cgm_corepair.png` is committed, never the GDS.
