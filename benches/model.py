@@ -20,7 +20,7 @@ MODEL_SOURCES = [ROOT / "model" / "cgm_bias.sv", ROOT / "model" / "cgm_bias_poin
 CHECK_HZ = 16e6
 CHECK_PERIOD = 1 / CHECK_HZ
 HALF = 0.5e-6
-HALVES = [3, 4]
+HALVES = [2, 3]
 GUARD = 2 * CHECK_PERIOD
 VID = 0.01
 REPLICA = ["i(v.xreplica1.vdrain_p)", "i(v.xreplica1.vdrain_n)"]
@@ -68,11 +68,20 @@ def calibration_deck(setup, folder, capacitances):
     """Operating points of both ranges, with each array replaced by its resistance.
 
     The varactors are open, as in the benches' operating point; at 1 kHz their
-    capacitance plays no part in gm.
+    capacitance plays no part in gm. Both phases are held low, so every switch
+    of the arrays is open and the resistance alone loads src.
     """
+    # Hold the phases in place of clk_nov. With the clock still, its fallback
+    # ring has only an unstable equilibrium at mid-supply, where Newton fails at
+    # every step of the supply sweeps and falls back to gmin stepping.
+    text, in_netlist = bench.held_phases(bench.without_varactors(setup["netlist"].read_text()))
+    harness, in_harness = bench.held_phases(
+        bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False))))
+    if in_netlist + in_harness != 1:
+        raise bench.BenchError(f"found {in_netlist + in_harness} definitions of "
+                               f"{bench.CLOCK_CELL} for the calibration deck, expected one")
     netlist = folder / "calibration_netlist.spice"
-    netlist.write_text(bench.without_varactors(setup["netlist"].read_text()) + "\n" + bench.OPEN_VARACTOR)
-    harness = bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False)))
+    netlist.write_text(text + "\n" + bench.OPEN_VARACTOR)
     temperature = float(bench.environment("SIGNOFF_TEMP"))
     control = ["set num_threads=1",
                "alter @vgate_p[acmag]=0.5",
@@ -162,45 +171,7 @@ def open_array_top(text, pair_ports):
     return "\n".join(lines) + "\n"
 
 
-CLOCK_CELL = "clk_nov"
-ENABLE_BUFFER = ("xmp_en", "xmn_en", "xmp_en_buf", "xmn_en_buf")
-
-
-def enable_buffer(clock_text):
-    """clk_nov's own en input and buffer, with the phases held at vss.
-
-    With the arrays replaced by resistances the clock moves no charge, and a
-    still clk_nov would only run its fallback ring, which set the step size
-    of the whole run.
-    """
-    body = bench.subcircuit(clock_text, CLOCK_CELL)
-    header = body[0].split()
-    ports = [word for word in header[2:] if "=" not in word]
-    if any(port not in ports for port in ("vss", "ph1", "ph2", "en", "en_buf", "en_n")):
-        raise bench.BenchError(f"{CLOCK_CELL} has not the ports of a clock generator with an en buffer")
-    devices = [line for line in body[1:-1] if line.split() and line.split()[0].lower() in ENABLE_BUFFER]
-    if len(devices) != len(ENABLE_BUFFER):
-        raise bench.BenchError(f"{CLOCK_CELL} holds {len(devices)} of the {len(ENABLE_BUFFER)} "
-                               "devices of its en buffer")
-    return "\n".join([f".subckt enable_buffer {' '.join(ports)}", *devices,
-                      "vhold_ph1 ph1 vss 0", "vhold_ph2 ph2 vss 0", ".ends enable_buffer"]) + "\n"
-
-
-def without_clock(text):
-    """The top level with the clock generator's instance replaced by its en buffer."""
-    lines, replaced = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] == CLOCK_CELL:
-            line = " ".join([*words[:-1], "enable_buffer"])
-            replaced += 1
-        lines.append(line)
-    if replaced != 1:
-        raise bench.BenchError(f"the top level holds {replaced} instances of {CLOCK_CELL}, expected one")
-    return "\n".join(lines) + "\n"
-
-
-def wake_deck(setup, capacitances):
+def wake_deck(setup, capacitances, folder):
     """en rising after shutdown in each range, with each array replaced by its resistance.
 
     The pair's phases are tied to vss, which holds every switch of both arrays
@@ -217,9 +188,13 @@ def wake_deck(setup, capacitances):
     include = TOP_INCLUDE.search(text)
     if not include:
         raise bench.BenchError("the harness does not include the top level")
-    top = without_clock(open_array_top(Path(include.group(1)).read_text(), pair_ports))
-    clock = enable_buffer(setup["netlist"].read_text() + bench.inline_includes(text))
-    text = text[:include.start()] + top + clock + text[include.end():]
+    top = open_array_top(Path(include.group(1)).read_text(), pair_ports)
+    text, in_harness = bench.held_phases(bench.inline_includes(text[:include.start()] + top +
+                                                               text[include.end():]))
+    netlist, in_netlist = bench.held_phases(setup["netlist"].read_text())
+    if in_netlist + in_harness != 1:
+        raise bench.BenchError(f"found {in_netlist + in_harness} definitions of "
+                               f"{bench.CLOCK_CELL} for the wake run, expected one")
 
     vdd = setup["vdd"]
     resistances = [1 / (calibration.REFERENCE_HZ * capacitance) for capacitance in capacitances]
@@ -232,9 +207,11 @@ def wake_deck(setup, capacitances):
         runs += [f"tran {WAKE_STEP:g} {WAKE_STOP:g}",
                  f"wrdata wake_{label}.txt {saved}"]
     body = "\n".join(runs)
+    path = folder / "wake_netlist.spice"
+    path.write_text(netlist)
     return f"""* wake of cgm_bias from shutdown with each array as its resistance
 .include {setup['header']}
-.include {setup['netlist']}
+.include {path}
 {text}
 * Truncation tolerance 30 (kit default 7), as in the enable bench
 .option trtol=30
@@ -256,7 +233,7 @@ def wake_times(setup, folder, capacitances, values):
     The settled value is the reference point's current of the calibration
     deck, the operating point of this same circuit.
     """
-    bench.run(wake_deck(setup, capacitances), folder, "wake")
+    bench.run(wake_deck(setup, capacitances, folder), folder, "wake")
     times = {}
     for label in calibration.RANGES:
         waves = read_wrdata(folder / f"wake_{label}.txt", REPLICA)

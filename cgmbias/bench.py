@@ -108,6 +108,65 @@ def without_varactors(text):
     return VARACTOR.sub("open_varactor", text)
 
 
+CLOCK_CELL = "clk_nov"
+PHASES = ("ph1", "ph2")
+ENABLE_PORTS = ("en", "en_buf", "en_n")
+ENABLE_BUFFER = ("xmp_en", "xmn_en", "xmp_en_buf", "xmn_en_buf")
+
+
+def held_phases(text):
+    """Text with the body of clk_nov replaced by both phases held at vss.
+
+    clk_nov's own en input and buffer, the devices that drive en_buf and en_n
+    for the other leaves, stay in place. Returns the text and the number of
+    clk_nov definitions replaced.
+    """
+    lines = text.splitlines()
+    kept, replaced, index = [], 0, 0
+    while index < len(lines):
+        words = lines[index].split()
+        if len(words) < 2 or words[0].lower() != ".subckt" or words[1] != CLOCK_CELL:
+            kept.append(lines[index])
+            index += 1
+            continue
+
+        # header with its continuation lines
+        header = [lines[index]]
+        index += 1
+        while index < len(lines) and lines[index].startswith("+"):
+            header.append(lines[index])
+            index += 1
+        ports = " ".join(line.lstrip("+") for line in header).split()[2:]
+        if "vss" not in ports or any(phase not in ports for phase in PHASES):
+            raise BenchError(f"{CLOCK_CELL} has no ports vss, {', '.join(PHASES)}")
+
+        # keep the en buffer of the body, devices with their continuation lines
+        buffer, device = [], None
+        while index < len(lines) and not lines[index].lower().startswith(".ends"):
+            line = lines[index]
+            if line.startswith("+"):
+                if device is not None:
+                    device.append(line)
+            else:
+                name = line.split()[0].lower() if line.split() else ""
+                device = [line] if name in ENABLE_BUFFER else None
+                if device is not None:
+                    buffer.append(device)
+            index += 1
+        if index == len(lines):
+            raise BenchError(f"the subcircuit {CLOCK_CELL} has no .ends")
+        index += 1
+        driven = [port for port in ENABLE_PORTS if port in ports]
+        if driven and len(buffer) != len(ENABLE_BUFFER):
+            raise BenchError(f"{CLOCK_CELL} has the ports {', '.join(driven)} but "
+                             f"{len(buffer)} of the {len(ENABLE_BUFFER)} devices of its en buffer")
+        kept += header + [line for device in buffer for line in device]
+        kept += [f"vhold_{phase} {phase} vss 0" for phase in PHASES]
+        kept.append(f".ends {CLOCK_CELL}")
+        replaced += 1
+    return "\n".join(kept) + "\n", replaced
+
+
 def inline_includes(text):
     """Harness text with each included file written out in place."""
     lines = []

@@ -24,33 +24,33 @@ Operating-point start below). No bench reuses the result of another.
      - Run
      - Figures
    * - ``steady``
-     - 8 us from the operating point at the corner's supply. The replica
-       input is a square wave of +10 mV and -10 mV differential with 1 us
+     - 4.5 us from the operating point at the corner's supply. The replica
+       input is a square wave of +10 mV and -10 mV differential with 0.5 us
        halves. An AC run of the array's switched nets (top1 and top2,
        switches open) in the netlist under test gives Cs at the corner.
      - ``gm_error_pct`` (the replica farthest from fck·Cs, from the halves
-       between 4 and 8 us, whole clock periods after a 200 ns guard),
-       ``gm_drift_pct`` (gm of the halves from 6 to 8 us against those from
-       4 to 6 us; above 0.3% the bench fails as not settled),
+       between 2.5 and 4.5 us, whole clock periods after a 200 ns guard),
+       ``gm_drift_pct`` (gm of the halves from 3.5 to 4.5 us against those
+       from 2.5 to 3.5 us; above 0.3% the bench fails as not settled),
        ``ripple_pct`` (largest peak-to-peak of any clock period of any output
        current, in percent of its mean), ``power_mw`` (from the vdd pin),
        ``replica_tail_v``, ``src_v``, ``m2_vgs_v``, ``m2_vds_v``, and on the
        schematic core ``margin_<device>_v`` for core A's mirror, cascodes,
        MPN, M2 and MC2 (source-drain voltage less saturation voltage)
    * - ``supply``
-     - from the operating point at 1.62 V, 1.62 V until 5 us, then a 1 us
+     - from the operating point at 1.62 V, 1.62 V until 4 us, then a 1 us
        step to 1.98 V, at the corner's process and temperature
-     - ``change_pct`` (worst output, mean of 3 to 5 us against 9 to 11 us),
+     - ``change_pct`` (worst output, mean of 3 to 4 us against 8 to 9 us),
        ``m2_vds_low_supply_v``
    * - ``startup``
-     - 5 us supply ramp, then 20 us
+     - 5 us supply ramp, then 15 us
      - ``settle_us`` (from the end of the ramp until every output, averaged
-       over one clock period, stays within 1% of its mean over 23 to 25 us),
+       over one clock period, stays within 1% of its mean over 18 to 20 us),
        ``release_us``, ``gate_n_at_release_v``, ``gate_n_final_v``,
        ``detect_final_v``
    * - ``range_step``
-     - from the operating point in the high range, high range until 3 us,
-       low range until 10 us, high range until 18 us. The replica square
+     - from the operating point in the high range, high range until 2 us,
+       low range until 8 us, high range until 14 us. The replica square
        wave has 200 ns halves, so gm is read every 400 ns.
      - ``settle_us`` (until every replica gm stays within 1% of its mean over
        the last 1 us of the range), ``overshoot_pct`` (of each core's current,
@@ -63,16 +63,17 @@ Operating-point start below). No bench reuses the result of another.
    * - ``model``
      - both ranges. Calibration: Cs by the AC run of each range, then one
        ngspice run of operating points with each array replaced by its
-       resistance 1/(fck·Cs) and the varactors open, at 10, 20 and 40 MHz,
+       resistance 1/(fck·Cs), the varactors open and both phases held low
+       (every switch of the arrays open), at 10, 20 and 40 MHz,
        -40, 27 and 125 C and 1.62, 1.8 and 1.98 V, each with a 1 kHz AC run
        of the replica, a supply sweep down from the corner's supply, an
        AC run of the sink current's response to a current into src, and a
        wake run (see Model start-up delay below).
        Comparison: the calibrated model in Icarus, and the whole circuit at
-       a 16 MHz clock for 2.5 us from its operating point, with 0.5 us halves
+       a 16 MHz clock for 2 us from its operating point, with 0.5 us halves
        of the replica square wave
      - ``gm_agreement_pct`` (largest \|model - transistors\| / transistors
-       of both ranges, gm from the halves between 1.5 and 2.5 us), and the
+       of both ranges, gm from the halves between 1 and 2 us), and the
        calibration figures ``kappa_<range>``, ``tau_<range>_us``,
        ``cs_<range>_pf``, ``vdd_on_v``, ``wake_<range>_us`` (from en
        rising until the sink current of the wake run stays within 1% of
@@ -109,10 +110,12 @@ point and let go at the first time step (``bench.operating_point`` in
 of these decks.
 
 From there the loop settles within about 3 us. The ripple takes longest,
-because the bias_dist filter starts without the ripple of a running clock,
-so the steady bench reads its figures from 4 us on. The first runs read
-them from 2 us, and ripple at ss_cold in the low range came out 66% above
-the run from zero supply (0.0121 against 0.0073%). The table compares the
+because the bias_dist filter starts without the ripple of a running clock.
+The first runs read the steady figures from 2 us, and ripple at ss_cold in
+the low range came out 66% above the run from zero supply (0.0121 against
+0.0073%), so the bench read them from 4 us. It now reads them from 2.5 us,
+within 0.03 points of gm and 0.002 points of ripple of the 4 us reading (see
+Cheaper benches under Run time). The table compares the
 operating-point start with the earlier runs from zero supply on the same
 extraction, before fingers were joined (runs of ``signoff sim
 signoff/cgm_bias.toml steady`` and ``supply`` on commit 484f10c and on this
@@ -159,12 +162,11 @@ bench).
      - 0.743%
      - 0.739%
 
-The steady figures in the table were read from 3 us, one half earlier than
-the bench now reads them. gm moved by at most 0.004% and the ripple by at most
-11% (ss_cold, low range, 0.0008 points against a limit of 1%). The range_step
-figures at tt, ss_cold and ff_hot (settling 3.4 to 3.8 us, overshoot at most
-0.46%) match those of the clean-clone run of commit 8f7c304 (3.8 us and 0.45%
-worst, at ff_hot).
+The steady figures in the table were read from 3 us in 1 us halves. gm moved
+by at most 0.004% and the ripple by at most 11% (ss_cold, low range, 0.0008
+points against a limit of 1%). The range_step figures at tt, ss_cold and
+ff_hot (settling 3.4 to 3.8 us, overshoot at most 0.46%) match those of the
+clean-clone run of commit 8f7c304 (3.8 us and 0.45% worst, at ff_hot).
 
 Model start-up delay
 --------------------
@@ -286,6 +288,9 @@ and the change from 1.63 to 1.84%, so the supply bench keeps the default.
 trtol 30 with a 10 ns step limit stopped at ff_cold in the high range with
 ``Timestep too small`` during the supply ramp and was not used.
 
+The startup, range_step and startup_mc benches also take steps of at most
+5 ns, where the others take 2 ns (see Cheaper benches under Run time).
+
 Run time
 --------
 
@@ -300,10 +305,10 @@ The clean-clone ``.ci/run`` of commit a0abf2b, which adds the model bench and
 the two circuit faults, spent 92.4 CPU-minutes of user time and 15.3 minutes
 of wall time on 8 cores. Its longest run was a start-up run of 106 s (from
 the span of its run folder, eight runs side by side). The model bench spans
-78 s a corner, most of it the two 2.5 us transients at 16 MHz. Its first
-calibration deck took 58 s alone at tt, for a supply sweep upwards from zero,
-which now runs downwards (see the failure note Model gm not proportional to
-the clock).
+78 s a corner, most of it its calibration deck (see Cheaper benches below).
+Its first calibration deck took 58 s alone at tt, for a supply sweep upwards
+from zero, which now runs downwards (see the failure note Model gm not
+proportional to the clock).
 
 The wake run that gives the model's start-up delay takes 5.5 s of CPU alone
 at tt for both ranges (the deck of ``signoff sim signoff/cgm_bias.toml model
@@ -416,3 +421,313 @@ These attempts were made on the budget:
 
 Attempts 6 and 7 met the budget: the next clean-clone ``.ci/run``, of commit
 1d912c1, spent 62.7 CPU-minutes of user time.
+
+Cheaper benches
+~~~~~~~~~~~~~~~
+
+To make room for further benches in the budget, the benches below were made
+cheaper where no figure moves by more than a tenth of its row's margin (the
+margins of the Results table in the README). Each cut was compared with the
+bench before it on two copies of the tree that differed only in the cut, at
+the corner where its row binds and at tt, in runs of::
+
+    signoff sim signoff/cgm_bias.toml BENCH --corner CORNER --at range_high=R -j 1
+
+(``--at`` only for the ranged benches). The CPU time is the user time of one
+such run at tt from ``/usr/bin/time``, with no other run of the comparison
+beside it. Other work shared the host, so these times compare runs with each
+other and are not a forecast of the CI host.
+
+.. list-table:: Cuts, with the figure before and after each, and CPU seconds a run at tt
+   :header-rows: 1
+   :widths: 25 21 20 18 16
+
+   * - Cut
+     - Figure, and a tenth of its margin
+     - Binding corner
+     - tt
+     - CPU a run at tt
+   * - model: calibration with both phases held low
+     - gm_agreement_pct, 0.136
+     - ff_hot: 1.6410 to 1.6437
+     - 0.88119 to 0.88118
+     - 89.2 to 52.0 s
+   * - model: comparison runs of 2 us in place of 2.5 us
+     - gm_agreement_pct, 0.136
+     - ff_hot: 1.6437 to 1.6712
+     - 0.88118 to 0.93644
+     - 52.0 to 43.3 s
+   * - steady: figures from 2.5 to 4.5 us in 0.5 us halves, in place of 4 to 8 us in 1 us halves
+     - gm_error_pct, 0.269 (0.878 at tt); ripple_pct, 0.026; power_mw, 0.059
+     - ff_cold, high: 7.3066 to 7.3062%; ss_hot, high: ripple 0.04136 to 0.04251%
+     - high: 0.84676 to 0.84726%, ripple 0.03554 to 0.03509%, 0.40968 to 0.40970 mW; low: -1.2248 to -1.2127%
+     - 67.7 to 40.2 s
+   * - supply: step at 4 us, means of 3 to 4 us and 8 to 9 us, in place of 5 us, 3 to 5 us and 9 to 11 us
+     - change_pct, 0.029
+     - ss_hot, high: 1.7083 to 1.7017%
+     - high: 1.0175 to 1.0158%
+     - 82.2 to 70.3 s
+   * - startup: run of 20 us, final value over 18 to 20 us, in place of 25 us and 23 to 25 us
+     - settle_us, 0.405
+     - ss_hot, low: 10.95 to 10.925 us
+     - low: 8.3 to 8.3 us
+     - 120.6 to 102.1 s
+   * - range_step: 6 us a range after 2 us in the high range, in place of 7 and 8 us after 3 us
+     - settle_us, 0.62; overshoot_pct, 0.955
+     - ff_hot: 3.8 to 3.6 us, 0.4543 to 0.4203%
+     - 3.4 to 3.4 us, 0.0405 to 0.0511%
+     - 106.3 to 79.1 s
+   * - startup_mc: steps of at most 5 ns in place of 2 ns
+     - gm_error_pct, 0.614; out_mismatch_pct sigma, 0.043
+     - ss_cold, low, sample 2: -8.8631 to -8.8545%; sigma 0.57463 to 0.57463% (low), 0.49802 to 0.49801% (high)
+     - sample 1, low: -3.4026 to -3.3848%
+     - 53.7 to 45.4 s
+   * - startup: steps of at most 5 ns in place of 2 ns
+     - settle_us, 0.405
+     - ss_hot, low: 10.925 to 10.925 us
+     - low: 8.3 to 8.2875 us
+     - 102.1 to 90.7 s
+   * - range_step: steps of at most 5 ns in place of 2 ns
+     - settle_us, 0.62; overshoot_pct, 0.955
+     - ff_hot: 3.6 to 3.6 us, 0.4203 to 0.5346%
+     - 3.4 to 3.4 us, 0.0511 to 0.0809%
+     - 79.1 to 67.3 s
+
+The calibration deck of the model bench now holds both phases low in place of
+clk_nov. With the clock still, clk_nov's fallback ring has only its unstable
+equilibrium at mid-supply, and under signoff's ngspice settings Newton's
+method failed there at every step of the two supply sweeps and fell back to
+gmin stepping. The deck took 33.3 s of CPU at tt and now takes 5.3 s (the
+deck of each run folder, run again alone with ``ngspice -b``). With the
+phases held every switch of the arrays is open, so the resistance alone loads
+src. The gm and current of every calibration point moved by at most 0.0074%
+(ff_hot), and vdd_on_v did not move. The calibration never saw the clock
+running, so the fault pair_phases_shorted is still caught (model_agreement
+81.3% at tt with the fault planted).
+
+The two comparison runs at 16 MHz read gm from the halves between 1 and 2 us
+in place of 1.5 to 2.5 us, and stop at 2 us. The transistor gm then reads
+0.03 to 0.08% higher (ff_hot and tt, both ranges), because gm is still
+falling by that much. The largest move of an agreement figure was 0.082
+points, in the low range at tt.
+
+The steady bench runs 4.5 us in place of 8 us and reads its four halves of the
+replica square wave from 2.5 us, each 0.5 us long, so each half averages six
+clock periods after its 200 ns guard. The largest move in the five cases
+compared (the binding corners, tt in both ranges and ss_cold in the low range)
+was 0.021 points of gm (ss_cold, low range, -3.6023 to -3.5810%) and 0.0012
+points of ripple (ss_hot, high range). The ripple of the low range is still
+falling at 2.5 us (ss_cold, 0.00873 to 0.00967%), far below its limits, and
+gm_drift_pct reached 0.028% against the bench's bar of 0.3%. Reading from 3 us
+in 0.5 us halves moved every figure less but saved about 5 s less a run.
+Reading from 2 us was dropped: the low range's ripple came out 40% above the 4
+us reading at ss_cold (0.0122%) and 38% above at tt, the unsettled ripple that
+first moved the bench to 4 us.
+
+The supply run ends at 9 us in place of 11 us. Each window is now 1 us long.
+The low one still starts 3 us after the start from the operating point, and
+the high one 3 us after the step ends. At ss_hot both means still drift, by
+about 0.01% over the first half of each window, the low one down and the high
+one up (the slow tail of the bias_dist filter), so the shorter windows read
+change_pct 0.0066 points lower. A shorter run, stepping at 3.5 us with windows
+from 2.5 and 7.5 us, moved change_pct by 0.026 points at ss_hot (1.6827%), too
+close to the tenth of its margin, and was dropped.
+
+The start-up run now ends 15 us after the ramp, at the row's limit, and
+takes the final value over its last 2 us. An output still outside the band at
+the end of the run fails the bench as not settled. The final value moves by
+0.03% at ss_hot in the low range (23.618 to 23.612 uA), the slowest start-up,
+where the outputs settle 11 us after the ramp.
+
+The range step runs 14 us in place of 18 us. Each range lasts 6 us, and its
+final gm is still the mean over its last 1 us. The low range's gm at ff_hot
+still rises by 0.09% from the sixth to the seventh microsecond after the
+step, so its final value reads that much lower and the settling time one
+200 ns stamp shorter. The overshoot is read against the mean over 1 to 2 us
+after the start from the operating point, in place of 2 to 3 us.
+
+The start-up under mismatch takes steps of at most 5 ns in place of 2 ns
+(``tran 5n``). The bench's deck of sample 2 at ss_cold in the low range, run
+again with ``rusage all``, took 10,667 time points and 56,813 Newton
+iterations in place of 12,687 and 62,476. Over the 40 samples that CI runs
+(``signoff sim signoff/cgm_bias.toml startup_mc --corner ss_cold --samples 20
+-j 3`` on both trees), no sample's gm moved by more than 0.05 points (sample
+19, high range) and each range's sigma by less than 0.0001 points. Steps of at
+most 10 ns saved as much, with more rejected points (743 against 568). The CPU
+time at tt is half that of one run of two samples (``--samples 2``), the
+fewest that signoff takes. A looser reltol does not hold the figure: at 2e-3
+the gm of that sample moved by 0.24 points with 2 ns steps, and by 0.69 points
+with trtol 60 and 10 ns steps, because gm 10 us after the ramp is still
+settling and follows the accuracy of the whole start-up. Gear integration took
+more points than the trapezoidal rule, and abstol 1e-10 with vntol 1e-5 saved
+2% of the iterations.
+
+The start-up run takes steps of at most 5 ns, as the start-up under mismatch
+does. The final current moved by 0.013% at ss_hot in the low range (23.612 to
+23.615 uA) and the detector's release at tt by 3 ns.
+
+The range step takes steps of at most 5 ns as well. The settling times did
+not move. The overshoot of the cycle-averaged core current rose by 0.11
+points at ff_hot and 0.03 points at tt, within a tenth of its margin of 9.55
+points, and the final gm of each range moved by at most 0.02%.
+
+Cost of a CI run
+~~~~~~~~~~~~~~~~
+
+The table gives the CPU time of one run of each bench at tt after the cuts
+above, and before them, one run at a time on this host. They are the runs of
+the table above, one more run in the other range for the steady and supply
+benches and the start-up under mismatch, and::
+
+    signoff sim signoff/cgm_corepair.toml steady --corner tt -j 1
+
+for the drawn pair's configuration. A ranged bench gives the mean of its two
+ranges, and startup_mc half of a run of two samples. A fault's time is that
+of its bench on a copy of the tree with the fault's patch applied (and ``make
+netlists`` for sink_unit_label). The corners cost more or less than tt, so the
+total estimates the benches' share of a CI run. It leaves out the build,
+the tests, DRC, LVS and the extraction, about a minute in all.
+
+.. list-table:: CPU seconds of the benches of a CI run, one run at a time at tt
+   :header-rows: 1
+   :widths: 30 14 14 12 15 15
+
+   * - Bench
+     - Before, a run
+     - After, a run
+     - Runs a CI
+     - Total before
+     - Total after
+   * - steady (cgm_bias)
+     - 62.1 s
+     - 41.9 s
+     - 10
+     - 621 s
+     - 419 s
+   * - steady (cgm_corepair)
+     - 62.2 s
+     - 43.1 s
+     - 5
+     - 311 s
+     - 216 s
+   * - supply
+     - 81.9 s
+     - 71.5 s
+     - 10
+     - 819 s
+     - 715 s
+   * - startup
+     - 120.6 s
+     - 90.7 s
+     - 5
+     - 603 s
+     - 454 s
+   * - range_step
+     - 106.3 s
+     - 67.3 s
+     - 5
+     - 532 s
+     - 336 s
+   * - startup_mc
+     - 53.6 s
+     - 47.7 s
+     - 40
+     - 2,143 s
+     - 1,910 s
+   * - model
+     - 89.2 s
+     - 43.3 s
+     - 5
+     - 446 s
+     - 217 s
+   * - fault pair_phases_shorted (model)
+     - 93.5 s
+     - 50.3 s
+     - 5
+     - 467 s
+     - 251 s
+   * - fault sink_unit_label (steady, tt)
+     - 61.0 s
+     - 39.7 s
+     - 2
+     - 122 s
+     - 79 s
+   * - Total
+     -
+     -
+     - 87
+     - 6,063 s (101.0 min)
+     - 4,597 s (76.6 min)
+
+The benches of a CI run cost 24% less, 24.4 CPU-minutes at this host's speed.
+startup_mc is now 42% of the total.
+
+Both configurations were also signed off whole on this host before and after
+the cuts, three runs at a time (``signoff run signoff/cgm_bias.toml -j 3`` and
+``signoff run signoff/cgm_corepair.toml -j 3``, on a copy of commit 009195b
+and on the tree with every cut). Both runs end SIGNOFF PASS. They spent
+98.1 CPU-minutes of user time before the cuts (5,546 s for cgm_bias and 343 s
+for cgm_corepair) and 71.8 after (4,112 and 194 s), 27% less, and 38.2 and
+26.9 minutes of wall time. The table gives the largest move of each row over
+all its figures in the two runs (105 for cgm_bias, 10 for cgm_corepair).
+
+.. list-table:: Largest move of each row between the sign-offs before and after the cuts
+   :header-rows: 1
+   :widths: 26 22 32 20
+
+   * - Row
+     - Largest move
+     - Where, before and after
+     - A tenth of the margin
+   * - function_typical
+     - 0.012 points
+     - tt, low: -1.2248 to -1.2127%
+     - 0.878
+   * - gm_accuracy
+     - 0.021 points
+     - ss_cold, low: -3.6023 to -3.5810%
+     - 0.269
+   * - ripple, ripple_stretch
+     - 0.0024 points
+     - ss_cold, high: 0.03714 to 0.03950%
+     - 0.026
+   * - power
+     - 0.00002 mW
+     - tt, high: 0.40968 to 0.40970 mW
+     - 0.059
+   * - supply
+     - 0.013 points
+     - ss_cold, low: 1.3455 to 1.3327%
+     - 0.029
+   * - startup
+     - 0.025 us
+     - ss_hot, low: 10.95 to 10.925 us
+     - 0.405
+   * - range_settle
+     - 0.2 us
+     - ff_hot: 3.8 to 3.6 us
+     - 0.62
+   * - loop_stability
+     - 0.080 points
+     - ff_hot: 0.4543 to 0.5346%
+     - 0.955
+   * - startup_mismatch
+     - 0.050 points
+     - ss_cold, high, sample 19: 2.6192 to 2.5692%
+     - 0.614
+   * - mismatch_stretch
+     - 0.00001 points
+     - ss_cold, low: 0.57463 to 0.57463%
+     - 0.043
+   * - model_agreement
+     - 0.111 points
+     - ss_cold: 0.3834 to 0.4939%
+     - 0.136
+   * - gm_accuracy and ripple of cgm_corepair
+     - 0.0072 and 0.0008 points
+     - ss_cold: 2.2201 to 2.2273%; ss_hot: 0.04061 to 0.04139%
+     - 0.269 and 0.026
+
+The move of model_agreement at ss_cold comes close to a tenth of its margin.
+That corner was not among those compared for the model's cuts above, so a
+further shortening of the comparison runs must be checked there first.

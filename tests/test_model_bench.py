@@ -45,8 +45,11 @@ def test_top_without_one_pair_fails():
 
 def test_wake_deck_runs_both_ranges_from_shutdown(setup):
     print("writing the wake deck")
-    deck = model.wake_deck(setup, [5e-12, 10e-12])
+    deck = model.wake_deck(setup, [5e-12, 10e-12], setup["folder"])
     assert "xpair vdd vss vss vss range_high" in deck
+    assert re.search(r"^vhold_ph1 ph1 vss 0$", deck, re.M)
+    assert re.search(r"^XMN_en_buf en_buf en_n vss vss", deck, re.M)
+    assert not re.search(r"^XMN_latch", deck, re.M)
     assert re.search(r"^vclock_in clock_in 0 0$", deck, re.M)
     assert not re.search(r"^vclock_in .*pulse", deck, re.M)
     assert re.search(r"^\.nodeset v\(xdut\.xpair\.src_a\)=0", deck, re.M)
