@@ -22,16 +22,16 @@ DRIFT_LIMIT_PCT = 0.3
 RAMP = 1e-6
 EN_RISE = 3e-6
 EN_FALL = EN_RISE + 15e-6
-END = EN_FALL + 2.5e-6
+END = EN_FALL + 2.2e-6
 SHUTDOWN = (EN_RISE - 1e-6, EN_RISE)
 SETTLED = (EN_FALL - 1.1e-6, EN_FALL - 0.1e-6)
 EARLIER = (EN_FALL - 2.1e-6, EN_FALL - 1.1e-6)
 
 # a short en-low pulse in operation, from the operating point
-PULSE_START = 4e-6
+PULSE_START = 3.5e-6
 PULSE_WIDTH = 100e-9
 PULSE_END = PULSE_START + PULSE_WIDTH
-PULSE_STOP = PULSE_END + 13.5e-6
+PULSE_STOP = PULSE_END + 13e-6
 BEFORE = (PULSE_START - 1e-6, PULSE_START)
 AFTER = (PULSE_STOP - 1e-6, PULSE_STOP)
 
@@ -39,8 +39,8 @@ REPLICA_VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for si
 GATE_N, DETECT = probes.voltage("gate_n_a"), probes.voltage("detect_a")
 
 # option lines of the transient decks, with their reason
-OPTIONS = """* Truncation tolerance 30 (kit default 7), as in the other settling benches
-* (see Tolerances in the Benches document).
+OPTIONS = """* Truncation tolerance 30 (kit default 7) and steps of up to 5 ns, as in the
+* other settling benches (see Tolerances in the Benches document).
 .option trtol=30
 """
 
@@ -118,7 +118,7 @@ def wake_deck(setup):
 .control
 set num_threads=1
 save {saved}
-tran 2n {END} {SHUTDOWN[0] - 0.1e-6}
+tran 2n {END} {SHUTDOWN[0] - 0.1e-6} 5n
 wrdata enable.txt {saved}
 .endc
 .end
@@ -207,7 +207,7 @@ def run_pulse(setup):
     vectors = REPLICA_VECTORS + [GATE_N, DETECT]
     deck = bench.transient_from_operating_point(
         setup, "100 ns en-low pulse of cgm_bias", f"{pulse_sources(setup)}\n{en}", initial, vectors,
-        f"tran 2n {PULSE_STOP} {BEFORE[0] - 0.1e-6}", "pulse", OPTIONS, en_driven=True)
+        f"tran 2n {PULSE_STOP} {BEFORE[0] - 0.1e-6} 5n", "pulse", OPTIONS, en_driven=True)
     bench.run(deck, folder, "pulse")
     waves = read_wrdata(folder / "pulse.txt", vectors)
     time = waves["time"]
