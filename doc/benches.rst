@@ -80,6 +80,32 @@ Operating-point start below). No bench reuses the result of another.
        the reference point's current) and ``delay_<range>_us``
        (``wake_<range>_us`` less tau·ln 100), with each range's gm of both
        sides and its signed agreement
+   * - ``shutdown``
+     - the first part of the enable run below: a 1 us supply ramp with en
+       low and the clock running, until 3 us, each leaf's supply through an
+       ammeter of its own in a copy of the top level
+     - ``shutdown_ua`` (supply current over the last microsecond before 3 us,
+       integrated over the simulator's own time points), and
+       ``shutdown_<leaf>_ua`` for the pair, bias_dist and the clock generator
+   * - ``enable``
+     - a 1 us supply ramp with en low and the clock running, en high from
+       3 us to 18 us, then en low until 20.2 us
+     - ``shutdown_ua`` (as above, on the top level as it is), ``wake_us``
+       (from en rising until every output, averaged over one clock period,
+       stays within 1% of its mean over the microsecond that ends 0.1 us
+       before en falls; the bench fails when that mean differs by more than
+       0.3% from the microsecond before it), ``sleep_us`` (from en falling
+       until every output stays below 1% of that mean, sample by sample),
+       ``sleep_peak_pct`` (the highest sample of any output after en falls,
+       in percent of its mean)
+   * - ``enable_pulse``
+     - from the operating point with en high, en low for 100 ns at 3.5 us,
+       then 13 us
+     - ``settled_error_pct`` (the output farthest from its value before the
+       pulse, each the mean of its last microsecond against that of the
+       microsecond before the pulse), ``recovery_us`` (from the pulse until
+       every output stays within 1% of its value before), ``gate_n_before_v``,
+       ``gate_n_pulse_end_v``, ``detect_peak_v``
 
 The nets of the pair that a bench reaches are named only in
 ``cgmbias/probes.py``, and each is labelled at the cgm_corepair level, so the
@@ -87,6 +113,17 @@ same names hold in the schematic and in a flat extraction. The array deck
 holds the pair's supply at zero, so that every net sits at 0 V with the
 switches open, because an operating point at full supply can reach the
 varactor model's cosh limit.
+
+The en pin of the harness is tied to the supply through 1 kOhm, as a client
+that never sleeps ties it. The three en benches drop that tie and drive en
+through the same 1 kOhm with 1 ns edges. In every en run the system clock runs
+at 20 MHz from start to end. The enable and enable_pulse runs take steps of up
+to 5 ns, with trtol 30, as the other settling benches do. Against 2 ns steps
+at ss_hot in the low range, the wake moved from 11.825 to 11.838 us, the
+shutdown current from 0.1549 to 0.1545 uA, and the sleep not at all, and the
+run took 81 s of CPU in place of 94 s (``signoff sim signoff/cgm_bias.toml
+enable --corner ss_hot --at range_high=0`` on commit ad5f60f with 2 ns steps
+and on 8d6b094 with 5 ns, two runs at a time).
 
 The gm, ripple, settling and overshoot figures come from ``cgmbias/measure.py``,
 whose tests are in ``tests/``. A bench fails on any ngspice error line, on a
