@@ -182,3 +182,63 @@ signoff/cgm_bias.toml``, schematic netlists, before the pair was drawn).
      - The locked ss_hot corner (res high, 125 C) is the slow filter's case.
      - ``startup`` at ss_hot settles 9.66 us after the end of the ramp,
        against 15 us.
+
+Review of the plan for enable and shutdown
+------------------------------------------
+
+The plan for the en pin was reviewed against the built design before it was
+drawn in. The findings below were fixed in the schematics, the layout and the
+benches. The figures come from the sign-off run of ``.ci/run`` on a clean
+clone of commit RUNHASH unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Shown by
+   * - E3
+     - tt, 27 C, en low, clk running at 20 MHz. Any flip-flop or latch that
+       the running clock still moves draws about 0.46 uA at 20 MHz, and the
+       always-on pull-ups of the start-up detectors and of the clock-loss
+       timers draw 0.25 to 0.5 uA each, against 1 uA.
+     - en gates clk at the input of clk_nov through a set-reset latch, set
+       and reset only while clk is low and each input gate held off by the
+       latch's own state, then an AND, so no node follows the running clock
+       in shutdown (failure note Clock gate drew current from the running
+       clock in shutdown). The pull-ups of the detectors and the timers are
+       turned off at their gates by en_n, and their nodes are clamped to
+       vss. With en low, ph1 is off and ph2 on, gate_p and vcp are at vdd,
+       gate_n, vcn, src and detect at vss, and bias_dist's input, cascode
+       bias and pbias at their off rails.
+     - ``shutdown`` at tt: SHUTDOWN_TT uA in both ranges against 1 uA,
+       SHUTDOWN_CLOCK uA of it in the clock generator. ``enable`` prints it
+       at every corner (the datasheet's Shutdown table). The fault
+       timer_pullup_on, the timers' pull-ups left on, reads FAULT_UA uA and
+       fails the row.
+   * - E4
+     - CI cost. The last CI run spent 92.4 of 100 CPU-minutes, and the en
+       circuit and its benches come on top.
+     - Parallel sink units and phase drivers run as mult devices, the
+       clock generator is instantiated last, every bench's run was
+       shortened where no figure moved by more than a tenth of its margin,
+       the model bench holds the phases in its calibration, and the shutdown
+       current is read from a short run of its own (Benches document, Run
+       time).
+     - The cost table of the Benches document: COST_TABLE CPU-minutes at tt
+       one run at a time, and CI_CPU CPU-minutes of user time in the run
+       above.
+   * - M2
+     - ss_hot, high range, a 100 ns en-low pulse. A standard-cell pull
+       brings gate_n (CG about 53 pF) only to about 0.5 V, the detector reads
+       the core as running, and with both phases low src and the array plates
+       float.
+     - MEN, 4/0.15, pulls gate_n to vss within the pulse. ph2 is held on in
+       shutdown, and MES clamps src, because with anti-phase clocks ph2 is
+       core B's connect phase and ties its plates to its src.
+     - ``enable_pulse`` at ss_hot in the high range: gate_n falls from
+       PULSE_GN0 V to PULSE_GN1 V within the pulse, the detector kicks
+       (detect up to PULSE_DET V), and the outputs come back within 1% in
+       PULSE_REC us, settling PULSE_ERR% from their value before.
