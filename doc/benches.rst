@@ -696,6 +696,82 @@ the tests, DRC, LVS and the extraction, about a minute in all.
      - 6,063 s (101.0 min)
      - 4,597 s (76.6 min)
 
+With en
+^^^^^^^
+
+The table below gives the same cost for the tree with the en input, its clock
+gate and the three en benches, run by ``signoff sim ... --corner tt -j 1``
+one bench at a time on commit 8d6b094, as above. The host's speed drifts by
+tens of percent over a day here, so the run was framed by two runs of one
+fixed start-up deck of the earlier circuit, which took 42.0 and 40.5 s, against
+37.9 s alone earlier the same day. A fault's time is that of its bench and
+rows at tt. enable_pulse runs at ss_hot in CI and is costed at tt.
+
+.. list-table:: CPU seconds of the benches of a CI run with en, one run at a time at tt
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - A run
+     - Runs a CI
+     - Total
+   * - steady (cgm_bias)
+     - 48.0 s
+     - 10
+     - 480 s
+   * - steady (cgm_corepair)
+     - 44.5 s
+     - 5
+     - 222 s
+   * - supply
+     - 71.0 s
+     - 10
+     - 710 s
+   * - startup
+     - 91.7 s
+     - 5
+     - 458 s
+   * - range_step
+     - 80.7 s
+     - 5
+     - 404 s
+   * - startup_mc
+     - 51.0 s
+     - 40
+     - 2,040 s
+   * - model
+     - 54.7 s
+     - 5
+     - 274 s
+   * - enable
+     - 91.7 s
+     - 10
+     - 917 s
+   * - shutdown
+     - 21.3 s
+     - 2
+     - 43 s
+   * - enable_pulse
+     - 94.4 s
+     - 1
+     - 94 s
+   * - fault pair_phases_shorted (model)
+     - 54.7 s
+     - 5
+     - 274 s
+   * - fault sink_unit_count (steady, tt)
+     - 48.0 s
+     - 2
+     - 96 s
+   * - fault timer_pullup_on (shutdown, tt)
+     - 21.3 s
+     - 2
+     - 43 s
+   * - Total
+     -
+     - 102
+     - 6,054 s (100.9 min)
+
 The benches of a CI run cost 24% less, 24.4 CPU-minutes at this host's speed.
 startup_mc is now 42% of the total.
 
