@@ -64,14 +64,20 @@ not run at the two passive crossings.
 Results
 -------
 
-Every block ran at every crossing, and the whole generator met both of its
-rows there. The figures come from one ``make crossings`` of 2026-12-24 on the
-schematic netlists of the tree that holds this document, after the clock
-generator gained its clock-loss timers and fallback ring (the block decks through
-``python3 benches/crossings/blocks.py build/crossings/blocks``, the whole
-generator through ``signoff run benches/crossings/crossings.toml -j 3``). The
-record made before that change, on older sc_res and steady benches, is in the
-history of this file.
+The figures come from one ``make crossings`` of 2026-12-24 on commit d4f0397,
+the first with the en input and its clock gate, on the schematic netlists (the
+block decks through ``python3 benches/crossings/blocks.py build/crossings/blocks``,
+the whole generator through ``signoff run benches/crossings/crossings.toml -j
+3``). The whole generator met both of its rows at every crossing. The block
+decks printed every figure, but two of the twenty runs, bias_dist at tt_cold
+and at ss_rclow, are marked failed: in the operating point of each analysis
+Newton's first steps overflow the varactor model's cosh in the bias_dist copy
+that the deck sweeps, ngspice prints the error, and gmin stepping then finds
+the operating point. The same deck on commit 009195b, before the en input,
+prints the same errors at tt_cold, so the failure is the deck's and not the en
+input's, and its figures agree with those of the other runs. The deck is not
+mended yet and the failure stays listed in ``signoff/pending``. The record
+made before the clock gate is in the history of this file.
 
 .. list-table:: Block testbenches (``python3 benches/crossings/blocks.py build/crossings/blocks``)
    :header-rows: 1
@@ -91,7 +97,7 @@ history of this file.
      - 0.9 mV (ff_hot_1v62)
    * - clk_nov
      - supply current with the clock running
-     - 10.2 uA (tt_cold) to 11.8 uA (ss_cold_1v98)
+     - 10.6 uA (tt_cold) to 12.2 uA (ss_cold_1v98, clock-loss deck)
    * - clk_nov (clock loss)
      - time from a stopped clock to the fallback ring
      - 0.33 us (ss_cold_1v98, held low) to 0.49 us (ff_hot_1v62, held high)
@@ -100,7 +106,7 @@ history of this file.
      - 7.4 MHz (ff_hot_1v62) to 11.4 MHz (ss_cold_1v98)
    * - clk_nov (clock loss)
      - time from the clock's return to the phases following it
-     - 4.1 to 4.6 ns after clk's first edge (the deck's back_high_ns less
+     - 4.2 to 4.7 ns after clk's first edge (the deck's back_high_ns less
        the 25.2 ns from 8 us to that edge, and back_low_ns)
    * - clk_nov (clock loss)
      - largest overlap of the two phases, changes of clock included
@@ -116,7 +122,7 @@ history of this file.
      - 0.71 ns (tt_cold) to 1.06 ns (tt_hot)
    * - bias_dist
      - output against input ratio error, 8 and 80 uA
-     - -0.069% (ss_rclow) to +0.079% (ff_hot_1v62)
+     - -0.069% (ss_rclow) to +0.078% (ff_hot_1v62)
    * - bias_dist
      - filter time constant
      - 0.52 us (ss_rclow) to 0.83 us (ff_rchigh)
@@ -136,33 +142,33 @@ history of this file.
      - Ripple, low / high range
      - Output 1, low / high range
    * - ss_cold_1v98
-     - -2.41% / +3.00%
-     - 0.011% / 0.041%
-     - 12.5 / 45.1 uA
+     - -2.36% / +3.03%
+     - 0.013% / 0.045%
+     - 12.6 / 45.1 uA
    * - ff_hot_1v62
-     - +3.59% / -0.91%
-     - 0.005% / 0.027%
-     - 16.0 / 55.9 uA
+     - +3.60% / -0.91%
+     - 0.008% / 0.029%
+     - 16.1 / 55.9 uA
    * - tt_cold
-     - -1.58% / +4.81%
-     - 0.007% / 0.034%
+     - -1.55% / +4.81%
+     - 0.009% / 0.037%
      - 10.6 / 36.9 uA
    * - tt_hot
-     - +0.10% / -3.30%
-     - 0.007% / 0.034%
+     - +0.12% / -3.30%
+     - 0.009% / 0.037%
      - 18.7 / 72.3 uA
    * - ss_rclow
-     - -1.44% / +5.35%
-     - 0.006% / 0.040%
+     - -1.41% / +5.35%
+     - 0.007% / 0.041%
      - 9.0 / 29.9 uA
    * - ff_rchigh
-     - +0.02% / -4.03%
-     - 0.008% / 0.031%
+     - +0.03% / -4.03%
+     - 0.012% / 0.031%
      - 22.6 / 93.9 uA
 
 The limits of the configuration are those of the locked rows, ±10% on gm and
 1% on ripple. The worst gm error is +5.35% at ss_rclow in the high range, and
-the largest ripple 0.041% at ss_cold_1v98 in the high range. The steady bench
-starts from the operating point, and the largest gm drift that it printed
-between its two halves was 0.0046% (ss_rclow, low range), so every case had
-settled in its window.
+the largest ripple 0.045% at ss_cold_1v98 in the high range. The steady bench
+starts from the operating point and reads from 2.5 us, and the largest gm
+drift that it printed between its two windows was 0.032% (ss_cold_1v98, low
+range), so every case had settled in its window.
