@@ -47,8 +47,9 @@ def main():
     axis.set_ylim(0, top * 1.6e6)
     axis.set_xlabel("time (us)", fontsize=9)
     axis.set_ylabel("output current, one clock period mean (uA)", fontsize=9)
-    axis.text(woke_at, top * 1.5e6, f" awake {wake * 1e6:.2f} us after en", fontsize=7, ha="right")
-    axis.text(slept_at, top * 1.5e6, f" asleep {sleep * 1e6:.2f} us after", fontsize=7, ha="left")
+    axis.text(woke_at, top * 1.2e6, f"awake {wake * 1e6:.2f} us after en ", fontsize=7, ha="right")
+    axis.text(slept_at, top * 0.3e6, f"asleep {sleep * 1e6:.2f} us\nafter en falls ", fontsize=7,
+              ha="right")
 
     en_axis = axis.twinx()
     en_level = np.where((time >= enable.EN_RISE) & (time < enable.EN_FALL), 1.0, 0.0)
@@ -62,7 +63,7 @@ def main():
     lines, labels = axis.get_legend_handles_labels()
     more_lines, more_labels = en_axis.get_legend_handles_labels()
     axis.legend(lines + more_lines, labels + more_labels, fontsize=7, loc="upper left",
-                ncol=3, frameon=False)
+                bbox_to_anchor=(0.2, 1.0), ncol=3, frameon=False)
 
     range_name = common.range_name(range_high, folder)
     title = f"Wake and sleep, {corner}, {range_name}"
