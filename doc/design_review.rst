@@ -189,7 +189,7 @@ Review of the plan for enable and shutdown
 The plan for the en pin was reviewed against the built design before it was
 drawn in. The findings below were fixed in the schematics, the layout and the
 benches. The figures come from the sign-off run of ``.ci/run`` on a clean
-clone of commit RUNHASH unless a row names another run.
+clone of commit 97dabd3 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -213,10 +213,10 @@ clone of commit RUNHASH unless a row names another run.
        vss. With en low, ph1 is off and ph2 on, gate_p and vcp are at vdd,
        gate_n, vcn, src and detect at vss, and bias_dist's input, cascode
        bias and pbias at their off rails.
-     - ``shutdown`` at tt: SHUTDOWN_TT uA in both ranges against 1 uA,
-       SHUTDOWN_CLOCK uA of it in the clock generator. ``enable`` prints it
+     - ``shutdown`` at tt: 0.036 and 0.037 uA in both ranges against 1 uA,
+       0.031 uA of it in the clock generator. ``enable`` prints it
        at every corner (the datasheet's Shutdown table). The fault
-       timer_pullup_on, the timers' pull-ups left on, reads FAULT_UA uA and
+       timer_pullup_on, the timers' pull-ups left on, reads 1.50 uA and
        fails the row.
    * - E4
      - CI cost. The last CI run spent 92.4 of 100 CPU-minutes, and the en
@@ -227,9 +227,10 @@ clone of commit RUNHASH unless a row names another run.
        the model bench holds the phases in its calibration, and the shutdown
        current is read from a short run of its own (Benches document, Run
        time).
-     - The cost table of the Benches document: COST_TABLE CPU-minutes at tt
-       one run at a time, and CI_CPU CPU-minutes of user time in the run
-       above.
+     - Met on the CI run: 89.8 CPU-minutes of user time in the run above,
+       under 100. Not met by the cost table of the Benches document, which
+       sums 100.9 CPU-minutes at tt, one run at a time, against 85; the
+       shortfall is listed in ``signoff/pending``.
    * - M2
      - ss_hot, high range, a 100 ns en-low pulse. A standard-cell pull
        brings gate_n (CG about 53 pF) only to about 0.5 V, the detector reads
@@ -239,6 +240,6 @@ clone of commit RUNHASH unless a row names another run.
        shutdown, and MES clamps src, because with anti-phase clocks ph2 is
        core B's connect phase and ties its plates to its src.
      - ``enable_pulse`` at ss_hot in the high range: gate_n falls from
-       PULSE_GN0 V to PULSE_GN1 V within the pulse, the detector kicks
-       (detect up to PULSE_DET V), and the outputs come back within 1% in
-       PULSE_REC us, settling PULSE_ERR% from their value before.
+       0.910 V to 0.005 V within the pulse, the detector kicks
+       (detect up to 1.62 V), and the outputs come back within 1% in
+       10.7 us, settling -0.094% from their value before.
