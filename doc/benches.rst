@@ -772,6 +772,36 @@ rows at tt. enable_pulse runs at ss_hot in CI and is costed at tt.
      - 102
      - 6,054 s (100.9 min)
 
+The clean-clone ``.ci/run`` of commit 97dabd3, with these benches, spent
+89.8 CPU-minutes of user time and 15.0 minutes of wall time on 8 cores, under
+the budget of 100. By the table it leaves no margin, against the 15% (85
+CPU-minutes) that the budget asks for, and the shortfall is listed in
+``signoff/pending``. These attempts were made on it, after the cuts above:
+
+1. Parallel units as mult devices. The en input first made a steady run 20%
+   slower at tt on the schematic pair and 30% slower on the extracted pair
+   (55.6 against 66.8 s and 47.5 against 61.7 s, two runs side by side),
+   mostly for the devices of the clock gate. bias_dist's sink, cascode and
+   input units and clk_nov's phase drivers now run as one device each with
+   mult, which the kit's mismatch scales as for separate units, and the
+   steady figures at ff_cold in the high range stayed equal to five digits
+   (gm error 7.3071%, ripple 0.029061%). The extracted steady run then took
+   53.7 s, 13% above the circuit without en, and 5% above it in the
+   simulator's own count of load time.
+2. A still clock in the model's wake run. clk_nov is replaced there by its
+   own en buffer, which took the run from 28.7 to 5.5 s at tt (Model start-up
+   delay above).
+3. KLU in place of Sparse 1.3 (``.option klu``). A start-up run gave the
+   same waveforms to eight digits in 2.5% less CPU, but KLU cannot take the
+   ``.ic`` lines of the operating-point start ("KLU mode cannot create a new
+   element"), so the steady, supply, range_step, model and pulse decks stop.
+4. Steps of up to 10 ns in the enable bench. It saved 5% of the run and
+   moved the shutdown current at ss_hot by 3% (0.211 to 0.204 uA, the first
+   clock gate), so 5 ns was kept.
+5. A shorter shutdown part. With en rising 1 us after the ramp in place of
+   2 us, the shutdown current at tt read 0.041 uA against 0.037 uA a
+   microsecond later, still settling, so the bench keeps 2 us.
+
 The benches of a CI run cost 24% less, 24.4 CPU-minutes at this host's speed.
 startup_mc is now 42% of the total.
 
