@@ -786,8 +786,8 @@ CPU-minutes) that the budget asks for, and the shortfall is listed in
    mult, which the kit's mismatch scales as for separate units, and the
    steady figures at ff_cold in the high range stayed equal to five digits
    (gm error 7.3071%, ripple 0.029061%). The extracted steady run then took
-   53.7 s, 13% above the circuit without en, and 5% above it in the
-   simulator's own count of load time.
+   53.7 s against 47.5 s without en, and in a second pair of runs 50.9 s
+   against 48.5 s of the simulator's own analysis time.
 2. A still clock in the model's wake run. clk_nov is replaced there by its
    own en buffer, which took the run from 28.7 to 5.5 s at tt (Model start-up
    delay above).
