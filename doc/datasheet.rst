@@ -14,17 +14,21 @@ anti-phase clocks so that their switching ripple cancels in the summed current.
 A cascoded mirror behind an RC filter copies the sum to four sink outputs, each
 the tail current of a client pair.
 
+The en pin shuts the generator down: the clock is gated off at the input of
+clk_nov while the system clock keeps running, and every branch is pulled to
+its off rail (Shutdown, wake and sleep).
+
 ::
 
    clk ─▶ clk_nov ─ ph1, ph2 ─┬──────────────────────────────┐
-                              ▼                              ▼
-                       sc_res A (con=ph1, dis=ph2)    sc_res B (con=ph2, dis=ph1)
-   range_high ──────────▶  │ src                          │ src        ◀── range_high
-                       cgm_core A ◀─ cgm_startup A    cgm_core B ◀─ cgm_startup B
-                           │ out (I1)                     │ out (I1)
-                           └──────────────┬───────────────┘
-                                          ▼ 2·I1
-                             bias_dist (RC bias-line filter)
+   en ──▶ (clock gate,        ▼                              ▼
+           en buffer)  sc_res A (con=ph1, dis=ph2)    sc_res B (con=ph2, dis=ph1)
+             │             │ src                          │ src
+             │         cgm_core A ◀─ cgm_startup A    cgm_core B ◀─ cgm_startup B
+             │ en_buf,     │ out (I1)                     │ out (I1)
+             │ en_n to     └──────────────┬───────────────┘       range_high to both
+             │ every leaf                 ▼ 2·I1                  cores and arrays
+             └─────────────▶ bias_dist (RC bias-line filter)
                                           ▼
                          iout1  iout2  iout3  iout4   (sinks, 2·I1 each)
 
@@ -47,6 +51,10 @@ Pins
    * - range_high
      - input
      - static; 1 selects Cs = 10 pF (200 uS), 0 selects Cs = 5 pF (100 uS)
+   * - en
+     - input
+     - 1 runs the generator, 0 shuts it down with clk running; one inverter,
+       no current at either level
    * - iout1 to iout4
      - output
      - current sinks, each the tail of one client pair
@@ -67,7 +75,7 @@ Operating conditions
    * - Clock
      - 20 MHz, 50% duty cycle, edges of about 0.5 ns
    * - Sink compliance
-     - tested with each sink's replica tail at 0.32 to 0.55 V over the five corners (replica drains at 1.2 V, gates at 1.3 V; steady bench, CI a0abf2b)
+     - tested with each sink's replica tail at 0.32 to 0.55 V over the five corners (replica drains at 1.2 V, gates at 1.3 V; steady bench, CI 97dabd3)
    * - Client device
      - nfet_01v8, W = 14 um, L = 4 um, sa = sb = 0.29 um (see Unit device)
 
@@ -80,14 +88,15 @@ Specification
 -------------
 
 Every row of the specification is in the table below, from the sign-off of
-the clean-clone CI run of commit a0abf2b on 2026-12-24 (``signoff run
-signoff/cgm_bias.toml``), which ends SIGNOFF PASS. The core pair is the drawn
+the clean-clone CI run of commit 97dabd3 on 2026-12-24 (``signoff run
+signoff/cgm_bias.toml``), the first with the en input, which ends SIGNOFF
+PASS. Every row runs with en high. The core pair is the drawn
 layout extracted with capacitance and the clock generator, bias_dist and top
-level are schematics, so "extraction" below means that mixture. Every figure
-of that run equals, to the printed digit, the run of commit e4787d7 from which
-the plots below are drawn, and the model figures equal those of ``make
-sweeps``. The margin is the distance from the worst figure to the nearest
-limit, in the row's unit.
+level are schematics, so "extraction" below means that mixture. The plots of
+start-up, range step, ripple and mismatch below are drawn from the run of
+commit e4787d7, before the en input, whose figures the README compares with
+these, and the model sweeps from ``make sweeps`` on that tree. The margin is
+the distance from the worst figure to the nearest limit, in the row's unit.
 
 .. list-table::
    :header-rows: 1
@@ -102,92 +111,94 @@ limit, in the row's unit.
      - Run
    * - function_typical
      - ±10%
-     - -1.22%
+     - -1.23%
      - tt, low range
-     - 8.78 points
+     - 8.77 points
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - gm_accuracy
      - ±10%
      - +7.31%
      - ff_cold, high range
      - 2.69 points
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - ripple
      - 1% pk-pk
-     - 0.041%
+     - 0.042%
      - ss_hot, high range
-     - 0.959 points
+     - 0.958 points
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - ripple_stretch
      - 0.3% pk-pk
-     - 0.041%
+     - 0.042%
      - ss_hot, high range
-     - 0.259 points
+     - 0.258 points
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - power
      - 1.0 mW
-     - 0.410 mW
+     - 0.411 mW
      - tt, high range
-     - 0.590 mW
+     - 0.589 mW
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - supply
      - 2%
-     - 1.71%
+     - 1.74%
      - ss_hot, high range
-     - 0.29 points
+     - 0.26 points
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - startup
      - 15 us
-     - 10.95 us
+     - 10.90 us
      - ss_hot, low range
-     - 4.05 us
+     - 4.10 us
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - range_settle
      - 10 us
-     - 3.8 us
-     - ff_hot
-     - 6.2 us
+     - 3.6 us
+     - ss_cold
+     - 6.4 us
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - loop_stability
      - 10%
-     - 0.45%
+     - 0.42%
      - ff_hot
-     - 9.55 points
+     - 9.58 points
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - startup_mismatch
      - ±15%, 20 seeds a range
-     - -8.86%
-     - ss_cold, low range, sample 2
-     - 6.14 points
+     - -10.40%
+     - ss_cold, low range, sample 13
+     - 4.60 points
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - mismatch_stretch
      - 1% sigma
-     - 0.57%
+     - 0.68%
      - ss_cold, low range
-     - 0.43 points
+     - 0.32 points
      - extraction
-     - CI a0abf2b
+     - CI 97dabd3
    * - model_agreement
      - 3%
-     - 1.64%
+     - 1.68%
      - ff_hot, high range
-     - 1.36 points
+     - 1.32 points
      - model against extraction
-     - CI a0abf2b
+     - CI 97dabd3
 
 The drawn pair's own configuration, ``signoff/cgm_corepair.toml``, holds
 gm_accuracy (+7.31%, ff_cold) and ripple (0.041%, ss_hot) in the high range on
-the same extraction, with zero DRC errors and an LVS match. Under mismatch,
+the same extraction, with zero DRC errors and an LVS match, in the same run.
+The two mismatch rows draw other values since the en input added devices
+(failure note Mismatch margins shrank with new draws). Under mismatch,
 ``make mc`` with 200 fixed seeds a range at ss_cold gives a worst gm error of
 -9.36% (low range, sample 188) and sigmas of 2.18% (low) and 1.37% (high), as
 the Mismatch document records.
@@ -195,7 +206,7 @@ the Mismatch document records.
 Typical figures
 ---------------
 
-.. list-table:: At tt, 1.8 V and 27 C (steady bench, CI a0abf2b, extraction)
+.. list-table:: At tt, 1.8 V and 27 C (steady bench, CI 97dabd3, extraction)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -207,18 +218,119 @@ Typical figures
      - 10.56 pF
    * - Replica gm (target fck·Cs)
      - 105.05 uS (106.36 uS)
-     - 213.0 uS (211.21 uS)
+     - 212.98 uS (211.21 uS)
    * - Sink current
      - 14.8 uA
      - 55.0 uA
    * - Power from vdd
-     - 0.131 mW
-     - 0.410 mW
+     - 0.133 mW
+     - 0.411 mW
+   * - Supply current with en low (shutdown bench)
+     - 0.036 uA
+     - 0.037 uA
+
+Shutdown, wake and sleep
+------------------------
+
+en low shuts the generator down while the system clock keeps running at
+20 MHz. A set-reset latch at the input of clk_nov, set or reset only while clk
+is low, gates the clock, so its phases stop with ph1 off and ph2 on. Each
+core's gate_p and cascode bias vcp are pulled to vdd and its gate_n, cascode
+bias vcn and src to vss, which with ph2 on also grounds the plates of both
+arrays. The start-up detectors and clock-loss timers have their pull-ups
+turned off at the gate and their nodes clamped to vss, and bias_dist's input,
+cascode bias and pbias go to their off rails, so no node that a gate reads
+floats. en drives one inverter, and clk_nov buffers it as en_buf and en_n for
+every leaf.
+
+When en rises, each start-up detector finds its core at zero current and kicks
+it, and the core regenerates to its operating point. The kick briefly drives
+the outputs to several times their value before the cores settle, as in a
+start-up from the supply (the picture below), so a client should not rely on
+its bias until the wake time has passed. When en falls, the outputs die
+within a few hundred nanoseconds without overshoot.
+
+.. list-table:: Shutdown, wake and sleep, low / high range (``enable`` bench, CI 97dabd3)
+   :header-rows: 1
+   :widths: 16 24 20 20 20
+
+   * - Corner
+     - Supply current, en low
+     - Wake to 1%
+     - Sleep to 1%
+     - Highest after en falls
+   * - tt
+     - 0.050 / 0.052 uA
+     - 9.15 / 7.66 us
+     - 0.29 / 0.17 us
+     - 100.1 / 100.0%
+   * - ss_cold
+     - 0.040 / 0.040 uA
+     - 9.79 / 8.60 us
+     - 0.27 / 0.16 us
+     - 100.1 / 100.0%
+   * - ss_hot
+     - 0.154 / 0.177 uA
+     - 11.84 / 10.62 us
+     - 0.33 / 0.25 us
+     - 100.0 / 100.0%
+   * - ff_cold
+     - 0.060 / 0.060 uA
+     - 6.61 / 5.45 us
+     - 0.29 / 0.16 us
+     - 100.3 / 100.0%
+   * - ff_hot
+     - 5.94 / 6.87 uA
+     - 9.36 / 7.91 us
+     - 0.33 / 0.22 us
+     - 100.1 / 100.0%
+
+The limits of the project's own rows are 1 uA of supply current at tt (goal
+0.1 uA), 15 us of wake (goal 5 us), 2 us of sleep and 110% after en falls.
+Every corner meets them except the wake goal. The wake follows the start-up
+from the supply, which is as slow: 10.90 us after a 5 us ramp at ss_hot in the
+low range. The enable bench reads the supply current with steps of up to 5 ns,
+which counts the charge of the clock pin's gates less finely than the
+shutdown bench's 2 ns steps. At tt that bench gives 0.036 uA (low range) and
+0.037 uA (high range), against 0.050 and 0.052 uA here, and it is the one that
+the shutdown rows judge. The current at ff_hot is the off current of clk_nov's
+L = 0.15 pfets at 125 C.
+
+.. list-table:: Supply current with en low at tt, each leaf through its own ammeter (``shutdown`` bench, CI 97dabd3, high range)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Leaf
+     - Budget
+     - Measured
+   * - clk_nov (clock gate, timers, ring, en buffer)
+     - 0.5 uA
+     - 0.031 uA
+   * - cgm_corepair (both cores, arrays and detectors)
+     - 0.4 uA
+     - 0.0056 uA
+   * - bias_dist
+     - 0.1 uA
+     - 0.00002 uA
+   * - Total
+     - 1.0 uA
+     - 0.037 uA
+
+A 100 ns en-low pulse in operation at ss_hot in the high range, where gate_n
+is highest and the pulls weakest, brings gate_n from 0.910 V to 5 mV within
+the pulse. The detector then kicks the core (detect rises to 1.62 V), the
+outputs are back within 1% after 10.7 us and settle 0.094% below their value
+before the pulse (``enable_pulse`` bench, CI 97dabd3). en pulsed low during a
+supply ramp ends in the same settled state within 11.5 us of the ramp's end at
+every corner (Mode changes document).
+
+.. image:: plots/enable.png
+   :alt: wake and sleep at ss_hot, low range
 
 Area
 ----
 
-The drawn core pair covers 260 x 289.4 um (75,244 um²). The clock generator and
+The drawn core pair covers 260 x 294.4 um (76,544 um²), its shutdown devices included. The clock generator and
 bias_dist are not drawn yet. The layout is described in the Layout document.
 
 .. image:: cgm_corepair.png
@@ -310,7 +422,7 @@ at tt, then falls back and climbs to its value as the cores regenerate. The
 model's output stays at zero and then rises smoothly. These shapes are from
 the enable bench run named below.
 
-.. list-table:: Start-up after en, from the model bench at each corner (``signoff sim signoff/cgm_bias.toml model -j 2``, commit 9951369)
+.. list-table:: Start-up after en, from the model bench at each corner (CI 97dabd3)
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -337,11 +449,11 @@ the enable bench run named below.
      - 5.23 us
    * - ss_hot
      - 0.941 us
-     - 12.00 us
-     - 7.67 us
+     - 11.99 us
+     - 7.66 us
      - 0.832 us
-     - 10.72 us
-     - 6.89 us
+     - 10.71 us
+     - 6.88 us
    * - ff_cold
      - 0.962 us
      - 6.83 us
@@ -355,16 +467,15 @@ the enable bench run named below.
      - 5.38 us
      - 0.638 us
      - 8.13 us
-     - 5.20 us
+     - 5.19 us
 
 The delay differs between the ranges by 0.2 to 0.8 us, more than the wake
 run's own error, so each range has its own. The wake run replaces each
 switched array by its resistance (see the Benches document). On the switched
-generator, the enable bench gives a wake of 9.18 us (low range) and 7.66 us
-(high range) at tt, and 9.35 and 7.90 us at ff_hot, so the model enters the
-1% band 0.12 to 0.23 us after the transistors (``signoff sim
-signoff/cgm_bias.toml enable --at range_high=0,1`` at tt and ff_hot, commit
-a013b48).
+generator, the enable bench of the same run gives a wake 0.08 to 0.22 us
+shorter at every corner and range (9.15 and 7.66 us at tt, 11.84 and 10.63 us
+at ss_hot), so the model enters the 1% band that much after the
+transistors.
 
 The model bench (``benches/model.py``) writes the calibration file at each
 corner from block simulations through the netlists under test: Cs of each
@@ -374,8 +485,8 @@ phases held low at 10, 20 and 40 MHz, -40, 27 and 125 C and 1.62, 1.8 and 1.98 V
 frequency of the sink current's response to a current into src, vdd_on_v
 from a supply sweep, and delay_s from the wake run. It then runs the whole
 generator on transistors at 16 MHz, a clock that no calibration point uses,
-and compares gm. The model reads 0.37 to 1.65% below the transistors at every
-corner and range but one (ss_hot, high range, 0.14% above), in the run named
+and compares gm. The model reads 0.46 to 1.68% below the transistors at every
+corner and range but one (ss_hot, high range, 0.06% above), in the run named
 under the table above, because the switched array of the running circuit
 moves a little more charge than fck·Cs, which an operating point cannot show.
 
