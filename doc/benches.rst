@@ -621,7 +621,7 @@ benches and the start-up under mismatch, and::
 for the drawn pair's configuration. A ranged bench gives the mean of its two
 ranges, and startup_mc half of a run of two samples. A fault's time is that
 of its bench on a copy of the tree with the fault's patch applied (and ``make
-netlists`` for sink_unit_label). The corners cost more or less than tt, so the
+netlists`` for sink_unit_label, the fault that sink_unit_count has since replaced). The corners cost more or less than tt, so the
 total estimates the benches' share of a CI run. It leaves out the build,
 the tests, DRC, LVS and the extraction, about a minute in all.
 

@@ -146,7 +146,9 @@ signoff/cgm_bias.toml``, schematic netlists, before the pair was drawn).
        stacked, and Cs's metal3 bottom plate at vss shields its top plate
        (Layout of the core pair, Floorplan).
      - ``signoff run signoff/cgm_corepair.toml``: LVS match, 198 devices and
-       6 ports, and zero DRC errors in both decks.
+       6 ports, and zero DRC errors in both decks (204 devices and 8 ports
+       with the shutdown devices, in the clean-clone CI run of commit
+       97dabd3).
    * - R5
      - Silicon. M1 and M2 cannot share a diffusion strip, and sa and sb were
        zero in every run.

@@ -173,7 +173,7 @@ cores' M1 devices leads, each giving 16 to 22% of the power density. From
 10 kHz to 1 MHz the thermal noise of bias_dist's filter resistor RG
 (res_high_po, W = 0.35 um, L = 67 um) leads, with 27 to 40% of the density at
 10 kHz and 52 to 72% at 100 kHz. At 1 MHz RG is followed by the channel noise
-of iout1's sink devices MS1_1 to MS1_4, or in two runs (ss_cold and ff_cold,
+of iout1's sink devices MS1_1 to MS1_4 (one device MS1 of mult 4 since the en input), or in two runs (ss_cold and ff_cold,
 high range) by the flicker noise of bias_dist's cascode bias device MBC.
 
 Over the band, the groups give these shares of the output noise power:
