@@ -100,7 +100,7 @@ Each size is explained by the text beside its device in the schematic. The leaf 
 
 ## Using it
 
-The project needs ngspice, xschem, Magic, Icarus Verilog (iverilog and vvp) and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib (for the plots). `signoff` is the sign-off tool of the project. It simulates the benches at every corner of `signoff/cgm_bias.limits.toml` and `signoff/cgm_corepair.limits.toml`, checks the drawn pair's DRC and LVS, and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items listed in `signoff/pending`.
+The project needs ngspice, xschem, Magic, Icarus Verilog (iverilog and vvp) and `signoff` on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib (for the plots). `signoff` is the sign-off tool of the project. It simulates the benches at every corner of `signoff/cgm_bias.limits.toml` and `signoff/cgm_corepair.limits.toml`, checks the drawn pair's DRC and LVS, and holds each figure to the specification, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only items listed in `signoff/pending`. That file also holds the project's own open items, which CI prints: today the solver errors of the bias_dist block deck in `make crossings` and the CPU margin of the cost table.
 
 To run the whole circuit at typical in both ranges and print gm and ripple, type:
 
