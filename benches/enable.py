@@ -2,7 +2,6 @@
 """Shutdown current, wake and sleep of the whole generator"""
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -44,9 +43,6 @@ OPTIONS = """* Truncation tolerance 30 (kit default 7) and steps of up to 5 ns, 
 .option trtol=30
 """
 
-TOP_INCLUDE = re.compile(r"^\.include\s+(\S*/spice/cgm_bias\.spice)\s*$", re.M)
-
-
 def tails(waves):
     return [waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
             for k in range(1, 5)]
@@ -80,12 +76,14 @@ def metered_top(text):
 
 def shutdown_deck(setup):
     """The supply ramp with en low, each leaf's supply through its own ammeter."""
-    text = bench.harness(setup, en_driven=True)
-    include = TOP_INCLUDE.search(text)
-    if not include:
-        raise bench.BenchError("the harness does not include the top level")
-    top, leaves = metered_top(Path(include.group(1)).read_text())
-    text = text[:include.start()] + top + text[include.end():]
+    leaves = []
+
+    def metered(top):
+        text, names = metered_top(top)
+        leaves.extend(names)
+        return text
+
+    text = bench.with_top(bench.harness(setup, en_driven=True), metered)
     meters = [f"i(v.xdut.v{leaf}_supply)" for leaf in leaves]
     vectors = ["i(vsupply)", *meters]
     saved = " ".join(vectors)

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Real-number model, calibrated at the corner and compared with the transistors"""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -33,7 +32,6 @@ EN_EDGE = 1e-9
 WAKE_STOP = 15e-6
 WAKE_STEP = 10e-9
 SETTLE_BAND = 0.01
-TOP_INCLUDE = re.compile(r"^\.include\s+(\S*/spice/cgm_bias\.spice)\s*$", re.M)
 
 
 def sources(setup, range_high, vid):
@@ -74,12 +72,10 @@ def calibration_deck(setup, folder, capacitances):
     # Hold the phases in place of clk_nov. With the clock still, its fallback
     # ring has only an unstable equilibrium at mid-supply, where Newton fails at
     # every step of the supply sweeps and falls back to gmin stepping.
-    text, in_netlist = bench.held_phases(bench.without_varactors(setup["netlist"].read_text()))
-    harness, in_harness = bench.held_phases(
-        bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False))))
-    if in_netlist + in_harness != 1:
-        raise bench.BenchError(f"found {in_netlist + in_harness} definitions of "
-                               f"{bench.CLOCK_CELL} for the calibration deck, expected one")
+    text, harness = bench.held_clock(
+        bench.without_varactors(setup["netlist"].read_text()),
+        bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False))),
+        "the calibration deck")
     netlist = folder / "calibration_netlist.spice"
     netlist.write_text(text + "\n" + bench.OPEN_VARACTOR)
     temperature = float(bench.environment("SIGNOFF_TEMP"))
@@ -185,16 +181,9 @@ def wake_deck(setup, capacitances, folder):
     text, count = bench.HARNESS_CLOCK.subn("vclock_in clock_in 0 0", text)
     if count != 1:
         raise bench.BenchError("the harness has no single vclock_in pulse line to replace")
-    include = TOP_INCLUDE.search(text)
-    if not include:
-        raise bench.BenchError("the harness does not include the top level")
-    top = open_array_top(Path(include.group(1)).read_text(), pair_ports)
-    text, in_harness = bench.held_phases(bench.inline_includes(text[:include.start()] + top +
-                                                               text[include.end():]))
-    netlist, in_netlist = bench.held_phases(setup["netlist"].read_text())
-    if in_netlist + in_harness != 1:
-        raise bench.BenchError(f"found {in_netlist + in_harness} definitions of "
-                               f"{bench.CLOCK_CELL} for the wake run, expected one")
+    text = bench.with_top(text, lambda top: open_array_top(top, pair_ports))
+    netlist, text = bench.held_clock(setup["netlist"].read_text(), bench.inline_includes(text),
+                                     "the wake run")
 
     vdd = setup["vdd"]
     resistances = [1 / (calibration.REFERENCE_HZ * capacitance) for capacitance in capacitances]

@@ -167,6 +167,28 @@ def held_phases(text):
     return "\n".join(kept) + "\n", replaced
 
 
+def held_clock(netlist_text, harness_text, purpose):
+    """held_phases on the netlist under test and on the harness, which hold one clk_nov between them."""
+    netlist, in_netlist = held_phases(netlist_text)
+    harness_text, in_harness = held_phases(harness_text)
+    if in_netlist + in_harness != 1:
+        raise BenchError(f"found {in_netlist + in_harness} definitions of {CLOCK_CELL} "
+                         f"for {purpose}, expected one")
+    return netlist, harness_text
+
+
+TOP_INCLUDE = re.compile(r"^\.include\s+(\S*/spice/cgm_bias\.spice)\s*$", re.M)
+
+
+def with_top(harness_text, change):
+    """Harness text with the included top level written out, as change makes it of its text."""
+    include = TOP_INCLUDE.search(harness_text)
+    if not include:
+        raise BenchError("the harness does not include the top level")
+    top = change(Path(include.group(1)).read_text())
+    return harness_text[:include.start()] + top + harness_text[include.end():]
+
+
 def inline_includes(text):
     """Harness text with each included file written out in place."""
     lines = []
