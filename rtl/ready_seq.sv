@@ -1,0 +1,72 @@
+// Ready flag of the bias generator
+`timescale 1ns / 1ps
+
+module ready_seq #(
+    // Periods of the gated clock from the reset's release to ready. The worst
+    // release-to-settle time over the corners, ranges, supply ramp, en wake and
+    // range step, plus 30%, in 50 ns periods (Ready timing in the datasheet).
+    parameter int unsigned SETTLE_COUNT = 135
+) (
+    input  logic clk,
+    input  logic en,
+    input  logic clock_good,
+    input  logic started_a,
+    input  logic started_b,
+    input  logic range_high,
+    output logic ready
+);
+
+    localparam int unsigned WIDTH = $clog2(SETTLE_COUNT + 1);
+
+    // Combine every reason for reset. Each input is low at a low supply, so
+    // the detectors also serve as the power-on reset.
+    logic reset_n_in;
+    assign reset_n_in = en & clock_good & started_a & started_b;
+
+    // Assert the reset at once and release it on the second clock edge
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge reset_n_in)
+        if (!reset_n_in) reset_sync <= '0;
+        else             reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // Synchronise range_high and keep the value the count was started for
+    logic [1:0] range_sync;
+    logic       range_last;
+    logic       range_change;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            range_sync <= '0;
+            range_last <= 1'b0;
+        end else begin
+            range_sync <= {range_sync[0], range_high};
+            range_last <= range_sync[1];
+        end
+
+    assign range_change = range_sync[1] ^ range_last;
+
+    // Count from the release and from each range change
+    logic [WIDTH-1:0] count;
+    logic             ready_q;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            count   <= '0;
+            ready_q <= 1'b0;
+        end else if (range_change) begin
+            count   <= '0;
+            ready_q <= 1'b0;
+        end else if (!ready_q) begin
+            count   <= count + 1'b1;
+            ready_q <= count == WIDTH'(SETTLE_COUNT - 1);
+        end
+
+    // Drop ready as soon as range_high leaves the value it was counted for,
+    // without waiting two periods for the synchroniser.
+    assign ready = ready_q & ~(range_high ^ range_last);
+
+endmodule
