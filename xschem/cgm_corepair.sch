@@ -12,6 +12,8 @@ C {ipin.sym} -600 -280 0 0 {name=p5 lab=range_high}
 C {opin.sym} -600 -250 0 0 {name=p6 lab=out}
 C {ipin.sym} -600 -220 0 0 {name=p7 lab=en}
 C {ipin.sym} -600 -190 0 0 {name=p8 lab=en_n}
+C {opin.sym} -600 -160 0 0 {name=p9 lab=started_a}
+C {opin.sym} -600 -130 0 0 {name=p10 lab=started_b}
 T {Core pair on anti-phase clocks} -600 -480 0 0 0.4 0.4 {}
 C {cgm_core.sym} 0 0 0 0 {name=xcore_a}
 C {lab_pin.sym} -100 -60 0 0 {name=l_xcore_a_0 lab=vdd}
@@ -40,6 +42,7 @@ C {lab_pin.sym} -100 560 0 0 {name=l_xstart_a_2 lab=gate_n_a}
 C {lab_pin.sym} -100 580 0 0 {name=l_xstart_a_3 lab=gate_p_a}
 C {lab_pin.sym} -100 600 0 0 {name=l_xstart_a_4 lab=detect_a}
 C {lab_pin.sym} -100 620 0 0 {name=l_xstart_a_5 lab=en_n}
+C {lab_pin.sym} -100 640 0 0 {name=l_xstart_a_6 lab=started_a}
 C {cgm_core.sym} 600 0 0 0 {name=xcore_b}
 C {lab_pin.sym} 500 -60 0 0 {name=l_xcore_b_0 lab=vdd}
 C {lab_pin.sym} 500 -40 0 0 {name=l_xcore_b_1 lab=vss}
@@ -67,3 +70,4 @@ C {lab_pin.sym} 500 560 0 0 {name=l_xstart_b_2 lab=gate_n_b}
 C {lab_pin.sym} 500 580 0 0 {name=l_xstart_b_3 lab=gate_p_b}
 C {lab_pin.sym} 500 600 0 0 {name=l_xstart_b_4 lab=detect_b}
 C {lab_pin.sym} 500 620 0 0 {name=l_xstart_b_5 lab=en_n}
+C {lab_pin.sym} 500 640 0 0 {name=l_xstart_b_6 lab=started_b}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -70 80 -70 {}
-L 4 -80 110 80 110 {}
-L 4 -80 -70 -80 110 {}
-L 4 80 -70 80 110 {}
+L 4 -80 150 80 150 {}
+L 4 -80 -70 -80 150 {}
+L 4 80 -70 80 150 {}
 L 7 -100 -50 -80 -50 {}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=vdd dir=inout}
 T {vdd} -75 -56 0 0 0.2 0.2 {}
@@ -35,5 +35,11 @@ T {en} -75 64 0 0 0.2 0.2 {}
 L 7 -100 90 -80 90 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=en_n dir=in}
 T {en_n} -75 84 0 0 0.2 0.2 {}
+L 7 -100 110 -80 110 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=started_a dir=out}
+T {started_a} -75 104 0 0 0.2 0.2 {}
+L 7 -100 130 -80 130 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=started_b dir=out}
+T {started_b} -75 124 0 0 0.2 0.2 {}
 T {@symname} -60 -90 0 0 0.25 0.25 {}
-T {@name} -60 115 0 0 0.2 0.2 {}
+T {@name} -60 155 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {iopin.sym} -300 -340 0 0 {name=p3 lab=sense}
 C {iopin.sym} -300 -310 0 0 {name=p4 lab=kick}
 C {opin.sym} -300 -280 0 0 {name=p5 lab=detect}
 C {ipin.sym} -300 -250 0 0 {name=p6 lab=en_n}
+C {opin.sym} -300 -220 0 0 {name=p7 lab=started}
 T {Zero-current detector} -300 -480 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=MU1 W=0.6 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 220 -330 0 1 {name=l1 lab=vdd}
@@ -45,3 +46,14 @@ C {lab_pin.sym} 780 0 0 0 {name=le6_1 lab=en_n}
 C {lab_pin.sym} 820 30 0 1 {name=le6_2 lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=le6_3 lab=vss}
 T {holds detect and the kick off in shutdown} 780 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -150 0 0 {name=MIP W=0.84 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
+C {lab_pin.sym} 1120 -180 0 1 {name=li_0 lab=vdd}
+C {lab_pin.sym} 1080 -150 0 0 {name=li_1 lab=detect}
+C {lab_pin.sym} 1120 -120 0 1 {name=li_2 lab=started}
+C {lab_pin.sym} 1120 -150 0 1 {name=li_3 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=MIN W=0.42 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {lab_pin.sym} 1120 -30 0 1 {name=li_4 lab=started}
+C {lab_pin.sym} 1080 0 0 0 {name=li_5 lab=detect}
+C {lab_pin.sym} 1120 30 0 1 {name=li_6 lab=vss}
+C {lab_pin.sym} 1120 0 0 1 {name=li_7 lab=vss}
+T {input cell of the ready logic: started is high once the core carries current; a standard-cell inverter (0.84 and 0.42 by 0.15) adds about 2 fF to detect, and draws nothing at either level of it} 1080 50 0 0 0.2 0.2 {}

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 -80 90 80 90 {}
-L 4 -80 -50 -80 90 {}
-L 4 80 -50 80 90 {}
+L 4 -80 110 80 110 {}
+L 4 -80 -50 -80 110 {}
+L 4 80 -50 80 110 {}
 L 7 -100 -30 -80 -30 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=vdd dir=inout}
 T {vdd} -75 -36 0 0 0.2 0.2 {}
@@ -30,4 +30,7 @@ T {detect} -75 44 0 0 0.2 0.2 {}
 L 7 -100 70 -80 70 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=en_n dir=in}
 T {en_n} -75 64 0 0 0.2 0.2 {}
-T {@name} -60 95 0 0 0.2 0.2 {}
+L 7 -100 90 -80 90 {}
+B 5 -102.5 87.5 -97.5 92.5 {name=started dir=out}
+T {started} -75 84 0 0 0.2 0.2 {}
+T {@name} -60 115 0 0 0.2 0.2 {}
