@@ -15,7 +15,7 @@ every wire. It builds three cells and assembles them:
    * - ``core``
      - 79.0 x 59.2
      - one cgm_core and its cgm_startup, without CG, with their shutdown
-       devices
+       devices and the input cell of the ready logic
    * - ``switches``
      - 24.8 x 16.6
      - the switches and gating logic of one sc_res
@@ -40,7 +40,8 @@ picture above, type::
 ``make plot`` needs a Python with the klayout module (``$PYTHON_EXE`` here).
 
 The pair covers 76,544 um², the ``cgm_corepair.area_um2`` figure of
-``signoff run signoff/cgm_corepair.toml --only drc,lvs``.
+``signoff run signoff/cgm_corepair.toml --only drc,lvs``. In the same run, LVS
+matches 208 devices and 10 ports.
 
 Floorplan
 ---------
@@ -59,6 +60,11 @@ tracks and metal2 risers between them for src, top1, top2, gate_n and vss,
 and a second channel above the band for out, range_high, ph1, ph2, en and en_n,
 in that order upwards. Core B and switches B are mirrored copies of core A and
 switches A, so both cores see the same wiring.
+
+started_a and started_b leave each core on the top edge, run outwards on the
+ph1 height to a riser clear of the en and en_n tracks, and end in metal3 pins
+on the top edge of the pair at x = 78 um and 182 um. Their tracks end 19 um
+short of the ph1 track, which starts at the switch cells.
 
 Shutdown devices
 ----------------
@@ -96,6 +102,18 @@ The width of MEN is a variable (``men_width``) in the script. Its ring grows
 downwards, so it can be made wider by about 1.5 um before it reaches the
 channel buses. The sources of the four nfets are joined to their rings in li,
 because at L = 0.15 um the two contact columns are too close for a via each.
+
+Input cell of the ready logic
+-----------------------------
+
+Each detector drives a started output through an inverter (MIP 0.84/0.15 and
+MIN 0.42/0.15) placed above MED, with MIP at the bottom of the mirror row's
+n-well and MIN just below it in a p-tap ring at vss. detect reaches the joined
+gates through MED's drain column, which is extended upwards by 11 um. The
+extraction gives detect 2.0 fF more wiring capacitance (30.5 fF against 28.5 fF
+in core A), and none of it to ph1 or ph2. The output leaves the cell as a
+metal2 port on its top edge at x = 70.22 um. The inverters fill space that was
+free, so the cells and the pair keep their sizes.
 
 Matching
 --------
@@ -139,8 +157,8 @@ that it still matches the schematic:
 - parallel transistor fingers of the same size on the same nets run as one
   instance of m=N, with the fingers' mean diffusion areas and perimeters, so
   the junctions are unchanged. mult=N scales the kit's mismatch as for N
-  fingers, the convention of the schematic netlists. The 192 transistor
-  instances become 112, and a run takes about 30% less CPU.
+  fingers, the convention of the schematic netlists. The 196 transistor
+  instances become 116, and a run takes about 30% less CPU.
 
 A planted fault, ``tests/faults/m2d_pocket_on_vss.patch``, taps M2D's p-well
 region to vss instead of src in a copy of the script. The LVS check of

@@ -514,6 +514,49 @@ proc draw_core {} {
     core_strap $out_x $out_y $height $out_y
     core_port out metal2 [expr {$out_x - 0.5}] [expr {$height - 1.0}] [expr {$out_x + 0.5}] $height
 
+    # Place the ready logic's input inverter
+    # It sits just above MED, so detect only gains a short riser from MED's drain
+    # and stays far from the switch cells and the clock phases.
+    set inverter_x 70.0
+    set min_y 41.3
+    set mip_y 43.8
+    set min_diffusion [expr {$min_y - 0.155}]
+    set mip_diffusion [expr {$mip_y + 0.095}]
+    core_device min nfet_01v8 $inverter_x $min_y w 0.42 l 0.15 nf 1 guard 1 topc 1 botc 0
+    core_device mip pfet_01v8 $inverter_x $mip_y w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1
+
+    # Join the gate contacts and tap detect off the MED drain
+    core_rect metal1 [expr {$inverter_x - 0.145}] [expr {$min_y + 0.215}] \
+        [expr {$inverter_x + 0.145}] [expr {$mip_y - 0.53}]
+    set detect_x 68.22
+    set detect_tap_y 42.55
+    set med_drain_y [expr {$en_n_y - 0.485}]
+    core_strap $detect_x $med_drain_y $detect_tap_y $detect_tap_y
+    core_rect metal1 [expr {$detect_x - 0.16}] [expr {$detect_tap_y - 0.15}] \
+        [expr {$inverter_x + 0.145}] [expr {$detect_tap_y + 0.15}]
+
+    # Tie MIN's source and ring to vss
+    core_rect li [expr {$inverter_x - 0.875}] [expr {$min_diffusion - 0.21}] \
+        [expr {$inverter_x - 0.135}] [expr {$min_diffusion + 0.21}]
+    core_tie [expr {$inverter_x - 0.5}] [expr {$min_diffusion - 0.685}]
+    core_strap [expr {$inverter_x - 0.5}] [expr {$min_diffusion - 0.685}] $vss_y $vss_y
+
+    # Lift MIP's source to vdd
+    # Its column is too close to the drain's via for a via of its own, so a metal1
+    # jog takes it above the device first.
+    set mip_source_x [expr {$inverter_x - 0.7}]
+    core_rect metal1 [expr {$mip_source_x - 0.16}] [expr {$mip_y + 0.1}] \
+        [expr {$inverter_x - 0.105}] [expr {$mip_y + 1.11}]
+    core_strap $mip_source_x [expr {$mip_y + 0.95}] $rail_y [expr {$mip_y + 0.95}]
+    core_tie $mip_source_x $tap_y
+    core_via2 $mip_source_x $rail_y
+
+    # Bring started from both drains to the top edge
+    set started_x [expr {$inverter_x + 0.22}]
+    core_strap $started_x $min_diffusion $height $min_diffusion $mip_diffusion
+    core_port started metal2 [expr {$started_x - 0.5}] [expr {$height - 1.0}] \
+        [expr {$started_x + 0.5}] $height
+
     # Rails
     core_port vss metal3 0 0 $width 2.0
     core_port vdd metal3 0 [expr {$height - 2.0}] $width $height
@@ -1263,7 +1306,7 @@ proc draw_corepair {} {
 
     # Pin centres of the band cells, as drawn in each cell
     set core_pin {src 15.395 detect 29.425 gate_n 39.165 gate_p 73.705 range_high 23.15 out 55.6 \
-        en 62.0 en_n 63.5}
+        en 62.0 en_n 63.5 started 70.22}
     set switch_pin {top1 8.2 node 12.4 top2 16.6 con 6.1 range_high 13.1 dis 18.7}
     foreach side {a b} {
         foreach {pin x} $core_pin {
@@ -1322,6 +1365,15 @@ proc draw_corepair {} {
     pair_net [expr {$top + 12.3}] [list $core_x(en,a) $core_top $core_x(en,b) $core_top]
     pair_net [expr {$top + 14.8}] [list $core_x(en_n,a) $core_top $core_x(en_n,b) $core_top]
 
+    # Take started along the ph1 height and up to the top edge, clear of en and en_n
+    # The ph1 track itself starts at the switch cells, 19 um further in.
+    set started_top [expr {$top + 14.8}]
+    foreach side {a b} x [list 78.0 [expr {$field_width - 78.0}]] {
+        pair_net [expr {$top + 7.3}] [list $core_x(started,$side) $core_top $x $started_top]
+        pair_via2 $x $started_top
+        set started_pin($side) $x
+    }
+
     # Ports in the schematic's order
     pair_label vdd metal3 $core_a [expr {$top - 2.0}] [expr {$core_a + 2.0}] $top 1
     pair_label vss metal3 1.0 $band 3.0 [expr {$band + 2.0}] 2
@@ -1336,6 +1388,13 @@ proc draw_corepair {} {
     set x [expr {$core_x(en_n,a) + 1.0}]
     pair_label en metal3 $x [expr {$top + 11.9}] [expr {$x + 1.0}] [expr {$top + 12.7}] 7
     pair_label en_n metal3 $x [expr {$top + 14.4}] [expr {$x + 1.0}] [expr {$top + 15.2}] 8
+    set index 9
+    foreach side {a b} {
+        set x $started_pin($side)
+        pair_label started_$side metal3 [expr {$x - 0.5}] [expr {$top + 14.4}] [expr {$x + 0.5}] \
+            [expr {$top + 15.2}] $index
+        incr index
+    }
 
     # Probe nets, labelled so that they keep their names in the extraction
     foreach side {a b} {
