@@ -13,7 +13,12 @@ PAIR_EXTRACTED = build/extracted/cgm_corepair_drawn.spice
 
 all: netlists layout
 
-netlists: $(NETLISTS) $(NETLIST_DIR)/cgm_corepair_hier.spice
+netlists: $(NETLISTS) $(NETLIST_DIR)/cgm_corepair_hier.spice build/rtl/ready_seq_cosim.vvp
+
+# the ready logic for ngspice's d_cosim in the transistor benches
+build/rtl/ready_seq_cosim.vvp: rtl/ready_seq.sv benches/ready_seq_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -s ready_seq_cosim -o $@ $^
 
 $(NETLIST_DIR)/%.spice: xschem/%.sch xschem/%.sym scripts/netlist.py
 	$(PYTHON) scripts/netlist.py $(NETLIST_DIR) $*

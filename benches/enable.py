@@ -94,6 +94,7 @@ def shutdown_deck(setup):
 {OPTIONS}{ramp_sources(setup, 0)}
 .control
 set num_threads=1
+set xtrtol=30
 save {saved}
 tran 2n {EN_RISE} {SHUTDOWN[0] - 0.1e-6}
 wrdata shutdown.txt {saved}
@@ -106,7 +107,7 @@ wrdata shutdown.txt {saved}
 def wake_deck(setup):
     vdd = setup["vdd"]
     en = f"pwl(0 0 {EN_RISE} 0 {EN_RISE + EDGE} {vdd} {EN_FALL} {vdd} {EN_FALL + EDGE} 0)"
-    vectors = REPLICA_VECTORS + ["i(vsupply)", GATE_N, DETECT]
+    vectors = REPLICA_VECTORS + ["i(vsupply)", GATE_N, DETECT, probes.READY, *probes.RESET_INPUTS]
     saved = " ".join(vectors)
     deck = f"""* wake and sleep of cgm_bias
 .include {setup['header']}
@@ -115,6 +116,7 @@ def wake_deck(setup):
 {OPTIONS}{ramp_sources(setup, en)}
 .control
 set num_threads=1
+set xtrtol=30
 save {saved}
 tran 2n {END} {SHUTDOWN[0] - 0.1e-6} 5n
 wrdata enable.txt {saved}
@@ -182,6 +184,25 @@ def run_wake(setup):
     peaks = [100.0 * float(np.max(tail[asleep])) / final for tail, final in zip(outputs, settled)]
     bench.emit("sleep_us", max(sleeps) * 1e6)
     bench.emit("sleep_peak_pct", max(peaks))
+    ready_timing(time, waves, EN_RISE + wake, outputs, settled)
+
+
+def ready_timing(time, waves, settled_at, outputs, finals):
+    """ready against the wake of the outputs, and its fall after en falls."""
+    threshold = probes.LOGIC_THRESHOLD
+    ready = waves[probes.READY]
+    awake = time <= EN_FALL
+    inputs = [waves[name][awake] for name in probes.RESET_INPUTS]
+    release = measure.reset_release(time[awake], inputs, threshold, EN_RISE)
+    bench.emit("reset_release_us", (release - EN_RISE) * 1e6)
+    bench.emit("release_to_settle_us", (settled_at - release) * 1e6)
+    rise = measure.last_rise(time[awake], ready[awake], threshold)
+    bench.emit("ready_rise_us", (rise - EN_RISE) * 1e6)
+    bench.emit("ready_margin_us", (rise - settled_at) * 1e6)
+    early = measure.early_ready(time[awake], ready[awake], threshold,
+                                [tail[awake] for tail in outputs], finals, PERIOD)
+    bench.emit("ready_early_samples", early, digits=6)
+    bench.emit("ready_fall_us", (measure.first_fall(time, ready, threshold, EN_FALL) - EN_FALL) * 1e6)
 
 
 def pulse_sources(setup):

@@ -11,8 +11,9 @@
 .include $ROOT/build/xschem/cgm_corepair.spice
 .include $ROOT/build/xschem/clk_nov.spice
 .include $ROOT/build/xschem/bias_dist.spice
+.include $ROOT/benches/ready_cosim.spice
 .include $ROOT/spice/cgm_bias.spice
-xdut vdd 0 clk range_pin iout1 iout2 iout3 iout4 en_pin cgm_bias
+xdut vdd 0 clk range_pin iout1 iout2 iout3 iout4 en_pin ready cgm_bias
 
 * supply source impedance
 rsupply supply vdd 0.5

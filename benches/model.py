@@ -79,7 +79,7 @@ def calibration_deck(setup, folder, capacitances):
     netlist = folder / "calibration_netlist.spice"
     netlist.write_text(text + "\n" + bench.OPEN_VARACTOR)
     temperature = float(bench.environment("SIGNOFF_TEMP"))
-    control = ["set num_threads=1",
+    control = ["set num_threads=1", "set xtrtol=7",
                "alter @vgate_p[acmag]=0.5",
                "alter @vgate_n[acmag]=0.5",
                "alter @vgate_n[acphase]=180"]
@@ -132,6 +132,7 @@ def response_deck(setup, range_high, capacitance, folder):
 {nodesets}
 .control
 set num_threads=1
+set xtrtol=7
 op
 ac dec 20 1k 100meg
 let response = mag({REPLICA[0]} + {REPLICA[1]})
@@ -209,6 +210,7 @@ def wake_deck(setup, capacitances, folder):
 {loads(resistances[0])}
 .control
 set num_threads=1
+set xtrtol=30
 save {saved}
 {body}
 .endc

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cgmbias import bench, measure                      # noqa: E402
+from cgmbias import bench, measure, probes              # noqa: E402
 from cgmbias.waveform import read_wrdata                # noqa: E402
 
 PERIOD = 1 / bench.FCK
@@ -20,7 +20,7 @@ STEPS = [(TO_LOW, TO_HIGH, "low"), (TO_HIGH, END, "high")]
 EDGE = 0.5e-9
 
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
-VECTORS += ["i(vsense_a)", "i(vsense_b)"]
+VECTORS += ["i(vsense_a)", "i(vsense_b)", probes.READY]
 
 
 def sources(setup):
@@ -70,15 +70,18 @@ def main():
     waves = read_wrdata(folder / "range_step.txt", VECTORS)
     time = waves["time"]
 
-    settles, overshoots = [], []
+    settles, overshoots, margins, rises, early = [], [], [], [], 0
+    outputs = [waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
+               for k in range(1, 5)]
     for step_time, end, name in STEPS:
+        step_settles = []
 
         # replica gm within 1% of its new value
         for k in range(1, 5):
             stamps, gm = gm_track(time, waves[f"i(v.xreplica{k}.vdrain_p)"],
                                   waves[f"i(v.xreplica{k}.vdrain_n)"], step_time, end)
             final = float(np.mean(gm[stamps > end - 1e-6]))
-            settles.append(measure.settle_time(stamps, gm, final, 0.01, step_time))
+            step_settles.append(measure.settle_time(stamps, gm, final, 0.01, step_time))
             if k == 1:
                 bench.emit(f"gm1_{name}_us", final * 1e6)
 
@@ -91,8 +94,27 @@ def main():
             inside = centres < end
             overshoots.append(measure.overshoot_pct(centres[inside], averaged[inside],
                                                     step_time, before, after))
+        settles += step_settles
+
+        # ready against the settling of gm and of each output current
+        inside = (time >= step_time) & (time < end)
+        current_settle, finals = measure.outputs_settle(
+            time[inside], [tail[inside] for tail in outputs], PERIOD, (end - 1e-6, end), step_time)
+        settled_at = step_time + max(max(step_settles), current_settle)
+        ready = waves[probes.READY][inside]
+        rise = measure.last_rise(time[inside], ready, probes.LOGIC_THRESHOLD, step_time)
+        rises.append(rise - step_time)
+        margins.append(rise - settled_at)
+        early += measure.early_ready(time[inside], ready, probes.LOGIC_THRESHOLD,
+                                     [tail[inside] for tail in outputs], finals, PERIOD)
+        bench.emit(f"ready_fall_{name}_ns",
+                   (measure.first_fall(time, waves[probes.READY], probes.LOGIC_THRESHOLD,
+                                       step_time - PERIOD) - step_time) * 1e9)
     bench.emit("settle_us", max(settles) * 1e6)
     bench.emit("overshoot_pct", max(overshoots))
+    bench.emit("ready_rise_us", max(rises) * 1e6)
+    bench.emit("ready_margin_us", min(margins) * 1e6)
+    bench.emit("ready_early_samples", early, digits=6)
 
 
 if __name__ == "__main__":

@@ -38,6 +38,7 @@ vsupply supply 0 pwl(0 0 {RAMP} {vdd})
 vrange range_drive 0 pwl(0 0 {RAMP} {high * vdd})
 .control
 set num_threads=1
+set xtrtol=30
 save {saved}
 tran 5n {stop} {HALVES[0] * HALF - 0.1e-6}
 wrdata startup_mc.txt {saved}

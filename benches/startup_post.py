@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from cgmbias import measure, probes              # noqa: E402
+from cgmbias import bench, measure, probes       # noqa: E402
 from cgmbias.bench import FCK, emit              # noqa: E402
 from cgmbias.waveform import read_wrdata         # noqa: E402
 
@@ -19,20 +19,42 @@ FINAL = (18e-6, 20e-6)
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 GATE_N = probes.voltage("gate_n_a")
 DETECT = probes.voltage("detect_a")
-VECTORS += [GATE_N, DETECT, "v(vdd)"]
+VECTORS += [GATE_N, DETECT, "v(vdd)", probes.READY, *probes.RESET_INPUTS]
+
+
+def ready_timing(time, waves, settled, outputs, finals):
+    """ready against the settling of the outputs after the ramp."""
+    threshold = probes.LOGIC_THRESHOLD
+    release = measure.reset_release(time, [waves[name] for name in probes.RESET_INPUTS], threshold)
+    emit("reset_release_us", release * 1e6)
+    emit("release_to_settle_us", (settled - release) * 1e6)
+    rise = measure.last_rise(time, waves[probes.READY], threshold)
+    emit("ready_rise_us", (rise - RAMP_END) * 1e6)
+    emit("ready_margin_us", (rise - settled) * 1e6)
+    emit("ready_early_samples",
+         measure.early_ready(time, waves[probes.READY], threshold, outputs, finals, PERIOD), digits=6)
 
 
 def main():
-    waves = read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt", VECTORS)
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    run_log = folder / "run.log"
+    if not run_log.is_file():
+        raise measure.MeasureError(f"missing {run_log}")
+    faults = bench.cosim_faults(run_log.read_text())
+    if faults:
+        raise measure.MeasureError(f"the ready logic did not load: {faults[0]}")
+    waves = read_wrdata(folder / "startup.txt", VECTORS)
     time = waves["time"]
 
     # every output within 1% of its final value
-    settles = []
+    settles, outputs, finals = [], [], []
     for k in range(1, 5):
         tail = waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
         final = measure.window_mean(time, tail, PERIOD, *FINAL)
         centres, averaged = measure.moving_period_mean(time, tail, PERIOD, PERIOD / 4)
         settles.append(measure.settle_time(centres, averaged, final, 0.01, RAMP_END))
+        outputs.append(tail)
+        finals.append(final)
         if k == 1:
             emit("iout1_final_ua", final * 1e6)
     emit("settle_us", max(settles) * 1e6)
@@ -50,6 +72,9 @@ def main():
     emit("gate_n_at_release_v", gate_n[release])
     emit("gate_n_final_v", measure.window_mean(time, gate_n, PERIOD, *FINAL))
     emit("detect_final_v", measure.window_mean(time, detect, PERIOD, *FINAL))
+
+    # ready against the same settling
+    ready_timing(time, waves, RAMP_END + max(settles), outputs, finals)
 
 
 if __name__ == "__main__":

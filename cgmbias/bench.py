@@ -50,6 +50,10 @@ def defines(netlist_text, name):
 BLOCK_INCLUDE = re.compile(r"^\.include\s+\$ROOT/build/xschem/(\w+)\.spice\s*$", re.I)
 
 
+# the ready logic's d_cosim wrapper names its compiled RTL from $ROOT, so it is written out
+COSIM_INCLUDE = re.compile(r"^\.include\s+(\S*/benches/ready_cosim\.spice)\s*$", re.M)
+COSIM_ARGUMENTS = re.compile(r'(sim_args=\["[^"\]]*\.vvp")\]')
+
 HARNESS_CLOCK = re.compile(r"^vclock_in clock_in 0 pulse\(.*\)$", re.M)
 
 
@@ -60,12 +64,13 @@ def clock_pulse(frequency):
             f"{period / 2 - 0.5e-9:.6g} {period:.6g})")
 
 
-def harness(setup, nodesets=True, frequency=FCK, en_driven=False):
+def harness(setup, nodesets=True, frequency=FCK, en_driven=False, settled_logic=False):
     """The shared harness, without its own copy of each block that the netlist has.
 
     A deck that starts from the operating point gives every node by .ic, so it
-    drops the harness's zero-supply nodesets. A deck that drives en itself
-    drops the tie of en to the supply and drives en_drive.
+    drops the harness's zero-supply nodesets, and starts the ready logic settled
+    (settled_logic). A deck that drives en itself drops the tie of en to the
+    supply and drives en_drive.
     """
     netlist = setup["netlist"].read_text()
     lines = []
@@ -79,6 +84,14 @@ def harness(setup, nodesets=True, frequency=FCK, en_driven=False):
             continue
         lines.append(line)
     text = "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+    text, count = COSIM_INCLUDE.subn(lambda include: Path(include.group(1)).read_text()
+                                    .replace("$ROOT", str(ROOT)), text)
+    if count != 1:
+        raise BenchError("the harness does not include the ready logic's d_cosim wrapper once")
+    if settled_logic:
+        text, count = COSIM_ARGUMENTS.subn(r'\1 "+settled"]', text)
+        if count != 1:
+            raise BenchError("the ready logic's d_cosim model has no single sim_args to extend")
     if frequency != FCK:
         text, count = HARNESS_CLOCK.subn(clock_pulse(frequency), text)
         if count != 1:
@@ -112,6 +125,8 @@ CLOCK_CELL = "clk_nov"
 PHASES = ("ph1", "ph2")
 ENABLE_PORTS = ("en", "en_buf", "en_n")
 ENABLE_BUFFER = ("xmp_en", "xmn_en", "xmp_en_buf", "xmn_en_buf")
+# the ready logic's clock stops and its clock-loss flag reads lost
+READY_OUTPUTS = ("ready_clk", "clock_good")
 
 
 def held_phases(text):
@@ -162,6 +177,7 @@ def held_phases(text):
                              f"{len(buffer)} of the {len(ENABLE_BUFFER)} devices of its en buffer")
         kept += header + [line for device in buffer for line in device]
         kept += [f"vhold_{phase} {phase} vss 0" for phase in PHASES]
+        kept += [f"vhold_{port} {port} vss 0" for port in READY_OUTPUTS if port in ports]
         kept.append(f".ends {CLOCK_CELL}")
         replaced += 1
     return "\n".join(kept) + "\n", replaced
@@ -249,6 +265,7 @@ def open_varactor_voltages(setup, harness_text, sources, folder, title):
 {sources}
 .control
 set num_threads=1
+set xtrtol=7
 op
 set filetype=ascii
 write operating_point.raw
@@ -276,6 +293,18 @@ def operating_point(setup, sources, capacitance, folder, frequency=FCK):
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items()))
 
 
+TRTOL = re.compile(r"^\.options?\s.*\btrtol=(\S+)", re.M | re.I)
+
+
+def xspice_trtol(options):
+    """The control line that keeps the deck's trtol beside the ready logic's XSPICE devices.
+
+    Without it ngspice lowers trtol to 1 for the whole circuit.
+    """
+    match = TRTOL.search(options)
+    return f"set xtrtol={match.group(1) if match else 7}"
+
+
 def transient_from_operating_point(setup, title, sources, initial, vectors, tran, name, options="",
                                    frequency=FCK, en_driven=False):
     """The whole circuit's transient deck, started from the .ic lines of operating_point.
@@ -287,11 +316,12 @@ def transient_from_operating_point(setup, title, sources, initial, vectors, tran
     return f"""* {title}
 .include {setup['header']}
 .include {setup['netlist']}
-{harness(setup, nodesets=False, frequency=frequency, en_driven=en_driven)}
+{harness(setup, nodesets=False, frequency=frequency, en_driven=en_driven, settled_logic=True)}
 {options}{sources}
 {initial}
 .control
 set num_threads=1
+{xspice_trtol(options)}
 save {saved}
 {tran}
 wrdata {name}.txt {saved}
@@ -372,7 +402,8 @@ def pair_source(netlist_text, schematic=PAIR_SCHEMATIC):
 # nodes of the array deck for each port of the pair; the supply is at zero,
 # so the phases and the enable are too
 ARRAY_DECK_NODES = {"vdd": "vdd", "vss": "0", "ph1": "0", "ph2": "0", "range_high": "range",
-                    "out": "out", "en": "0", "en_n": "0"}
+                    "out": "out", "en": "0", "en_n": "0", "started_a": "started_a",
+                    "started_b": "started_b"}
 
 
 def pair_pins(netlist_text):
@@ -422,6 +453,15 @@ print cs_f
 """
 
 
+# d_cosim only warns when it cannot load its logic, and the run goes on without it
+COSIM_FAULT = re.compile(r"mismatched XSPICE/co-simulator|Unable to open input file", re.I)
+
+
+def cosim_faults(log):
+    """Lines of an ngspice log that show the ready logic was not loaded."""
+    return [line for line in log.splitlines() if COSIM_FAULT.search(line)]
+
+
 def run(deck, folder, name, timeout=900):
     """Run one deck in batch mode; any error fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -437,6 +477,7 @@ def run(deck, folder, name, timeout=900):
     (folder / f"{name}.log").write_text(log)
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|simulation interrupted|fatal|aborted", line, re.I)]
+    bad += cosim_faults(log)
     if result.returncode != 0 or bad:
         detail = "\n".join(bad[:5]) or f"exit code {result.returncode}"
         raise BenchError(f"{name}: ngspice failed, see {folder / (name + '.log')}\n{detail}")

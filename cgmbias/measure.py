@@ -164,3 +164,55 @@ def overshoot_pct(time, value, step_time, before, after):
     following = value[time >= step_time]
     beyond = (following - after) / change
     return max(0.0, 100.0 * float(np.max(beyond)))
+
+
+def crossings(time, value, threshold, rising):
+    """Times at which value crosses threshold upwards (or downwards), interpolated."""
+    above = value > threshold
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    edges = edges[above[edges + 1] == rising]
+    fraction = (threshold - value[edges]) / (value[edges + 1] - value[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def last_rise(time, value, threshold, start=None):
+    """Time of the last upward crossing after start, with value high at the end."""
+    if value[-1] <= threshold:
+        raise MeasureError("the signal is low at the end of the record")
+    times = crossings(time, value, threshold, True)
+    if start is not None:
+        times = times[times >= start]
+    if len(times) == 0:
+        raise MeasureError("the signal never rises in the record")
+    return float(times[-1])
+
+
+def first_fall(time, value, threshold, start):
+    """Time of the first downward crossing after start."""
+    times = crossings(time, value, threshold, False)
+    times = times[times >= start]
+    if len(times) == 0:
+        raise MeasureError("the signal never falls in the record")
+    return float(times[0])
+
+
+def reset_release(time, inputs, threshold, start=None):
+    """Last time at which every input of a reset is high together, after start."""
+    if not inputs:
+        raise MeasureError("no reset inputs")
+    lowest = np.min(np.vstack(inputs), axis=0)
+    return last_rise(time, lowest, threshold, start)
+
+
+def early_ready(time, ready, threshold, outputs, finals, period, tolerance=0.01):
+    """Samples of the outputs' moving period mean where ready is high and an output
+    lies outside tolerance of its final value."""
+    if len(outputs) != len(finals):
+        raise MeasureError("one final value is needed for each output")
+    outside = None
+    for value, final in zip(outputs, finals):
+        centres, averaged = moving_period_mean(time, value, period, period / 4)
+        out = np.abs(averaged - final) > abs(final) * tolerance
+        outside = out if outside is None else outside | out
+    high = np.interp(centres, time, ready) > threshold
+    return int(np.count_nonzero(high & outside))

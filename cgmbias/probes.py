@@ -36,3 +36,9 @@ CORE_A = "xcore_a"
 def device(name, model, quantity):
     """An operating-point quantity of one device of core A's schematic."""
     return f"@m.{PAIR_PATH}.{CORE_A}.x{name}.msky130_fd_pr__{model}[{quantity}]"
+
+# ready logic at the top level: its output pin, the inputs of its one reset,
+# and the threshold of its input bridges (benches/ready_cosim.spice)
+READY = "v(ready)"
+RESET_INPUTS = tuple(f"v(xdut.{net})" for net in ("en_buf", "clock_good", "started_a", "started_b"))
+LOGIC_THRESHOLD = 0.81

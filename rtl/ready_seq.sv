@@ -3,9 +3,12 @@
 
 module ready_seq #(
     // Periods of the gated clock from the reset's release to ready. The worst
-    // release-to-settle time over the corners, ranges, supply ramp, en wake and
-    // range step, plus 30%, in 50 ns periods (Ready timing in the datasheet).
-    parameter int unsigned SETTLE_COUNT = 135
+    // release-to-settle time over the corners, both ranges, the supply ramp
+    // and the en wake, plus 30%, in 50 ns periods (Ready timing in the datasheet).
+    parameter int unsigned SETTLE_COUNT = 135,
+    // Periods from a synchronised range change to ready, sized the same way
+    // on the range step's settling
+    parameter int unsigned RANGE_COUNT = 100
 ) (
     input  logic clk,
     input  logic en,
@@ -16,7 +19,8 @@ module ready_seq #(
     output logic ready
 );
 
-    localparam int unsigned WIDTH = $clog2(SETTLE_COUNT + 1);
+    localparam int unsigned LONGEST = SETTLE_COUNT > RANGE_COUNT ? SETTLE_COUNT : RANGE_COUNT;
+    localparam int unsigned WIDTH = $clog2(LONGEST + 1);
 
     // Combine every reason for reset. Each input is low at a low supply, so
     // the detectors also serve as the power-on reset.
@@ -49,20 +53,24 @@ module ready_seq #(
 
     assign range_change = range_sync[1] ^ range_last;
 
-    // Count from the release and from each range change
+    // Count from the release and from each range change. A change that comes
+    // before ready has risen keeps the longer count of the start-up.
     logic [WIDTH-1:0] count;
     logic             ready_q;
+    logic             from_reset;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            count   <= '0;
-            ready_q <= 1'b0;
+            count      <= '0;
+            ready_q    <= 1'b0;
+            from_reset <= 1'b1;
         end else if (range_change) begin
-            count   <= '0;
-            ready_q <= 1'b0;
+            count      <= '0;
+            ready_q    <= 1'b0;
+            from_reset <= from_reset & ~ready_q;
         end else if (!ready_q) begin
             count   <= count + 1'b1;
-            ready_q <= count == WIDTH'(SETTLE_COUNT - 1);
+            ready_q <= count == (from_reset ? WIDTH'(SETTLE_COUNT - 1) : WIDTH'(RANGE_COUNT - 1));
         end
 
     // Drop ready as soon as range_high leaves the value it was counted for,

@@ -78,10 +78,12 @@ out.append("C {iopin.sym} -340 -280 0 0 {name=p5 lab=ph2}")
 out.append("C {ipin.sym} -340 -250 0 0 {name=p6 lab=en}")
 out.append("C {opin.sym} -340 -220 0 0 {name=p7 lab=en_buf}")
 out.append("C {opin.sym} -340 -190 0 0 {name=p8 lab=en_n}")
+out.append("C {opin.sym} -340 -160 0 0 {name=p9 lab=ready_clk}")
+out.append("C {opin.sym} -340 -130 0 0 {name=p10 lab=clock_good}")
 text(-420, -480, "Non-overlapping two-phase clock, with a fallback ring while clk is stopped")
 text(-420, -450, "Written by scripts/clk_nov_schematic.py, edit that script and run it again")
-text(-420, -160, "Wide devices are nf=1 units, repeated by mult. Without ngbehavior=hsa, nf>1 bins by total W")
-text(-420, -135, "and pfet_01v8 at W=4, nf=4 gets a negative Vsat at ff_cold.")
+text(-420, -100, "Wide devices are nf=1 units, repeated by mult. Without ngbehavior=hsa, nf>1 bins by total W")
+text(-420, -75, "and pfet_01v8 at W=4, nf=4 gets a negative Vsat at ff_cold.")
 
 # enable input, buffered for the other leaves
 inverter("_en", -1400, 0, "en", "en_n")
@@ -116,6 +118,12 @@ text(-240, 970, "in shutdown the pull-ups are off and each timer is held at vss,
 nor("_lost", 600, 1100, "low_timer", "high_timer", "clock_ok", "lost_stack")
 inverter("_lost", 740, 1100, "clock_ok", "clock_lost")
 text(560, 1020, "clock_ok falls when either timer trips, L = 1 for the slow timer edge")
+
+# outputs to the ready logic
+inverter("_ready_clk", -200, 800, "clk_in_n", "ready_clk")
+inverter("_clock_good", 880, 1100, "clock_lost", "clock_good")
+text(-240, 720, "ready_clk: gclk again, x1, so the ready logic's clock tree loads no gate of this cell")
+text(840, 1020, "clock_good: the clock-loss flag to the ready logic, x1, low while the clock is lost")
 
 # fallback ring, stopped while clk runs
 ring = [f"ring{stage}" for stage in range(RING_STAGES + 1)]

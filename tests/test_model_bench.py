@@ -11,11 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model                                    # noqa: E402
 from cgmbias.bench import BenchError            # noqa: E402
 
-PAIR_PORTS = ["vdd", "vss", "ph1", "ph2", "range_high", "out", "en", "en_n"]
-TOP = """.subckt cgm_bias vdd vss clk range_high iout1 iout2 iout3 iout4 en
-xpair vdd vss ph1 ph2 range_high core_sum en_buf en_n cgm_corepair
+PAIR_PORTS = ["vdd", "vss", "ph1", "ph2", "range_high", "out", "en", "en_n", "started_a", "started_b"]
+TOP = """.subckt cgm_bias vdd vss clk range_high iout1 iout2 iout3 iout4 en ready
+xpair vdd vss ph1 ph2 range_high core_sum en_buf en_n started_a started_b cgm_corepair
 xdist vdd vss core_sum iout1 iout2 iout3 iout4 en_buf en_n bias_dist
-xclock vdd vss clk ph1 ph2 en en_buf en_n clk_nov
+xclock vdd vss clk ph1 ph2 en en_buf en_n ready_clk clock_good clk_nov
 .ends cgm_bias
 """
 
@@ -23,7 +23,7 @@ xclock vdd vss clk ph1 ph2 en en_buf en_n clk_nov
 @pytest.fixture
 def setup(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cgm_corepair vdd vss ph1 ph2 range_high out en en_n\n"
+    netlist.write_text(".subckt cgm_corepair vdd vss ph1 ph2 range_high out en en_n started_a started_b\n"
                        "r1 out vss 1k\n.ends cgm_corepair\n")
     return {"header": tmp_path / "header.spice", "netlist": netlist, "vdd": 1.8,
             "folder": tmp_path}
@@ -32,8 +32,8 @@ def setup(tmp_path):
 def test_phases_of_the_pair_go_to_vss():
     print("tying the pair's phases to vss")
     top = model.open_array_top(TOP, PAIR_PORTS)
-    assert "xpair vdd vss vss vss range_high core_sum en_buf en_n cgm_corepair" in top
-    assert "xclock vdd vss clk ph1 ph2 en en_buf en_n clk_nov" in top
+    assert "xpair vdd vss vss vss range_high core_sum en_buf en_n started_a started_b cgm_corepair" in top
+    assert "xclock vdd vss clk ph1 ph2 en en_buf en_n ready_clk clock_good clk_nov" in top
 
 
 def test_top_without_one_pair_fails():

@@ -13,7 +13,7 @@ CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(PLOTS))
 
 from benches import enable, range_step, startup_post, steady    # noqa: E402
-from cgmbias import measure                                       # noqa: E402
+from cgmbias import measure, probes                               # noqa: E402
 
 REPLICAS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 
@@ -49,6 +49,9 @@ def startup_run(root):
     columns[startup_post.GATE_N] = 0.7 * current / 24e-6
     columns[startup_post.DETECT] = np.where(time < 5.5e-6, 1.6, 0.0)
     columns["v(vdd)"] = np.minimum(time / 5e-6, 1) * 1.62
+    for name in probes.RESET_INPUTS:
+        columns[name] = np.where(time < 5.5e-6, 0.0, 1.62)
+    columns[probes.READY] = np.where(time < 20e-6, 0.0, 1.62)
     return write_run(root / "startup" / "ss_hot_range_high_0", "startup.txt",
                      startup_post.VECTORS, time, columns)
 
@@ -65,6 +68,7 @@ def range_step_run(root):
         columns[f"i(v.xreplica{k}.vdrain_p)"] = gm / 8 + gm * range_step.VID / 2 * sign
         columns[f"i(v.xreplica{k}.vdrain_n)"] = gm / 8 - gm * range_step.VID / 2 * sign
     columns["i(vsense_a)"] = columns["i(vsense_b)"] = gm / 6
+    columns[probes.READY] = np.zeros_like(time)
     return write_run(root / "range_step" / "ff_hot", "range_step.txt",
                      range_step.VECTORS, time, columns)
 

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -60 80 -60 {}
-L 4 -80 120 80 120 {}
-L 4 -80 -60 -80 120 {}
-L 4 80 -60 80 120 {}
+L 4 -80 160 80 160 {}
+L 4 -80 -60 -80 160 {}
+L 4 80 -60 80 160 {}
 L 7 -100 -40 -80 -40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=vdd dir=inout}
 T {vdd} -75 -46 0 0 0.2 0.2 {}
@@ -35,5 +35,11 @@ T {en_buf} -75 74 0 0 0.2 0.2 {}
 L 7 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=en_n dir=out}
 T {en_n} -75 94 0 0 0.2 0.2 {}
+L 7 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=ready_clk dir=out}
+T {ready_clk} -75 114 0 0 0.2 0.2 {}
+L 7 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=clock_good dir=out}
+T {clock_good} -75 134 0 0 0.2 0.2 {}
 T {@symname} -60 -80 0 0 0.25 0.25 {}
-T {@name} -60 125 0 0 0.2 0.2 {}
+T {@name} -60 165 0 0 0.2 0.2 {}

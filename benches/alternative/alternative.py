@@ -117,6 +117,7 @@ vload load 0 dc 0 ac 1
 {load_capacitor(setup['netlist'].read_text())}
 .control
 set num_threads=1
+set xtrtol=7
 ac lin 1 {MIM_FREQUENCY:g} {MIM_FREQUENCY:g}
 let mim_f = -imag(i(vload)) / (2*pi*{MIM_FREQUENCY:g})
 print mim_f
@@ -163,6 +164,7 @@ def gm_deck(setup, initial):
 {initial}
 .control
 set num_threads=1
+set xtrtol=7
 op
 let src_v = {src}
 let rs_ohm = {src} / i(vrprobe)

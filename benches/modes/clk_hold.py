@@ -74,6 +74,7 @@ vsupply supply 0 pwl(0 0 {RAMP} {vdd})
 vrange range_drive 0 pwl(0 0 {RAMP} {high * vdd})
 .control
 set num_threads=1
+set xtrtol=7
 save {saved}
 tran 2n {STOP * 1e6:g}u {SETTLED[0] * 1e6 - 0.1:g}u
 wrdata clk_hold.txt {saved}

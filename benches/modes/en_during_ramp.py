@@ -39,6 +39,7 @@ vrange range_drive 0 pwl(0 0 {RAMP_END} {high * vdd})
 ven en_drive 0 {en}
 .control
 set num_threads=1
+set xtrtol=30
 save {saved}
 tran 2n {FINAL[1]} {RAMP_END - 0.1e-6}
 wrdata en_during_ramp.txt {saved}

@@ -10,6 +10,7 @@ vsupply supply 0 pwl(0 0 5u {vdd})
 vrange range_drive 0 pwl(0 0 2.5u {(1-range_high)*vdd/2} 2.5005u {range_high*vdd/2} 5u {range_high*vdd})
 .control
 set num_threads=1
+set xtrtol=30
 save i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n)
 tran 2n 25u 4.9u
 wrdata range_during_ramp.txt i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n)

@@ -291,6 +291,7 @@ def noise_deck(setup, capacitance, initial):
 .option sparse
 .control
 set num_threads=1
+set xtrtol=7
 op
 print i(vnoise_iout1) {probes_print}
 noise v(noise_out) vsupply dec {POINTS_PER_DECADE} {LOW:g} {HIGH:g} 1

@@ -68,6 +68,7 @@ vsink iout1 0 dc {REFERENCE_V}
 .option reltol=1e-6 abstol=1e-15
 .control
 set num_threads=1
+set xtrtol=7
 dc vsink {START_V:g} {STOP_V:g} {STEP_V:g}
 let {SINK_CURRENT} = -i(vsink)
 let {OTHER_CURRENT} = i(v.xreplica2.vdrain_p) + i(v.xreplica2.vdrain_n)
