@@ -36,18 +36,24 @@ module ready_seq #(
     // Synchronise range_high and keep the value the count was started for
     logic [1:0] range_sync;
     logic       range_last;
+    logic [2:0] range_fill;
     logic       range_change;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
             range_sync <= '0;
             range_last <= 1'b0;
+            range_fill <= '0;
         end else begin
             range_sync <= {range_sync[0], range_high};
             range_last <= range_sync[1];
+            range_fill <= {range_fill[1:0], 1'b1};
         end
 
-    assign range_change = range_sync[1] ^ range_last;
+    // Ignore changes until the pin's first sample has passed through to
+    // range_last. The reset leaves range_last low, and a release in the high
+    // range would otherwise restart the count on the third edge.
+    assign range_change = range_fill[2] & (range_sync[1] ^ range_last);
 
     // Count from the release and from each range change
     logic [WIDTH-1:0] count;
