@@ -9,7 +9,7 @@ CONFIGS = signoff/cgm_corepair.toml signoff/cgm_bias.toml
 PAIR_GDS = build/layout/cgm_corepair.gds
 PAIR_EXTRACTED = build/extracted/cgm_corepair_drawn.spice
 
-.PHONY: all netlists layout extract plot plots gm_temperature test typical signoff modes crossings mc sweeps alternative noise sink clean
+.PHONY: all netlists layout extract flow plot plots gm_temperature test typical signoff modes crossings mc sweeps alternative noise sink clean
 
 all: netlists layout
 
@@ -46,6 +46,14 @@ extract: $(PAIR_EXTRACTED)
 $(PAIR_EXTRACTED): $(PAIR_GDS) $(NETLIST_DIR)/cgm_corepair_hier.spice scripts/drawn_netlist.py
 	signoff extract signoff/cgm_corepair.toml cgm_corepair -D drawn=
 	$(PYTHON) scripts/drawn_netlist.py build/extracted/cgm_corepair.spice $@
+
+# ready flag through synthesis, place and route, in OpenROAD-flow-scripts' own tree
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_CONFIG = $(CURDIR)/flow/ready_seq/config.mk
+FLOW_WORK = $(CURDIR)/build/flow
+flow:
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(FLOW_CONFIG) WORK_HOME=$(FLOW_WORK) \
+	  PDK_ROOT=$(PDK_ROOT) NUM_CORES=2
 
 # picture of the layout for the documents
 plot: $(PAIR_GDS)

@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Ready flag testbench on the RTL and the routed netlist"""
+
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from cgmbias import bench                               # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TESTBENCH = ROOT / "benches" / "ready" / "ready_seq_tb.sv"
+RTL = ROOT / "rtl" / "ready_seq.sv"
+FLOW_RESULTS = ROOT / "build" / "flow" / "results" / "sky130hd" / "ready_seq" / "base"
+GATE_NETLIST = FLOW_RESULTS / "6_final.v"
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+TIMEOUT = 300
+
+
+def settle_count():
+    """SETTLE_COUNT of the RTL, which the netlist was synthesised with."""
+    match = re.search(r"\bparameter\s+int\s+unsigned\s+SETTLE_COUNT\s*=\s*(\d+)", RTL.read_text())
+    if not match:
+        raise bench.BenchError(f"no SETTLE_COUNT parameter in {RTL}")
+    return int(match.group(1))
+
+
+def run(command, folder, name):
+    print(f"running {name}: {' '.join(command)}", file=sys.stderr, flush=True)
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise bench.BenchError(f"{name} ran over {TIMEOUT} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise bench.BenchError(f"{name} failed with exit code {result.returncode}, "
+                               f"see {folder / (name + '.log')}\n{log[-2000:]}")
+    return log
+
+
+def failing_checks(label, sources, options, folder):
+    """Compile and run the testbench on one view; the count of its failing checks."""
+    program = folder / f"{label}.vvp"
+    run(["iverilog", "-g2012", f"-Pready_seq_tb.SETTLE_COUNT={settle_count()}", *options,
+         "-o", str(program), str(TESTBENCH), *map(str, sources)], folder, f"{label}_compile")
+    log = run(["vvp", "-n", str(program)], folder, f"{label}_run")
+    counts = re.findall(r"^failing checks: (\d+)\s*$", log, re.M)
+    if len(counts) != 1:
+        raise bench.BenchError(f"the {label} run printed {len(counts)} 'failing checks:' lines, "
+                               f"expected one; see {folder / (label + '_run.log')}")
+    for line in log.splitlines():
+        if line.startswith("failed: "):
+            print(f"{label} {line}", file=sys.stderr)
+    return int(counts[0])
+
+
+def main():
+    if not GATE_NETLIST.is_file():
+        raise bench.BenchError(f"missing {GATE_NETLIST}; run make flow")
+    for path in (CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"):
+        if not path.is_file():
+            raise bench.BenchError(f"missing {path}")
+
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+    else:
+        folder = Path(tempfile.mkdtemp(prefix="ready_logic_"))
+    print(f"ready_logic: working in {folder}", file=sys.stderr, flush=True)
+
+    bench.emit("rtl_failing_checks", failing_checks("rtl", [RTL], [], folder))
+
+    # Take the routed netlist without power pins, to match the kit's models
+    # compiled without USE_POWER_PINS.
+    gate_sources = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v", GATE_NETLIST]
+    bench.emit("gate_failing_checks",
+               failing_checks("gate", gate_sources, ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"], folder))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.BenchError, OSError) as error:
+        print(f"ready_logic: {error}", file=sys.stderr)
+        sys.exit(1)
