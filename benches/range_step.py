@@ -97,10 +97,13 @@ def main():
         settles += step_settles
 
         # ready against the settling of gm and of each output current
+        finals = [measure.window_mean(time, tail, PERIOD, end - 1e-6, end) for tail in outputs]
         inside = (time >= step_time) & (time < end)
-        current_settle, finals = measure.outputs_settle(
-            time[inside], [tail[inside] for tail in outputs], PERIOD, (end - 1e-6, end), step_time)
-        settled_at = step_time + max(max(step_settles), current_settle)
+        current_settles = []
+        for tail, final in zip(outputs, finals):
+            centres, averaged = measure.moving_period_mean(time[inside], tail[inside], PERIOD, PERIOD / 4)
+            current_settles.append(measure.settle_time(centres, averaged, final, 0.01, step_time))
+        settled_at = step_time + max(step_settles + current_settles)
         ready = waves[probes.READY][inside]
         rise = measure.last_rise(time[inside], ready, probes.LOGIC_THRESHOLD, step_time)
         rises.append(rise - step_time)

@@ -21,12 +21,16 @@ CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.r
 TIMEOUT = 300
 
 
-def settle_count():
-    """SETTLE_COUNT of the RTL, which the netlist was synthesised with."""
-    match = re.search(r"\bparameter\s+int\s+unsigned\s+SETTLE_COUNT\s*=\s*(\d+)", RTL.read_text())
-    if not match:
-        raise bench.BenchError(f"no SETTLE_COUNT parameter in {RTL}")
-    return int(match.group(1))
+def counts():
+    """The terminal counts of the RTL, which the netlist was synthesised with."""
+    text = RTL.read_text()
+    values = {}
+    for name in ("SETTLE_COUNT", "RANGE_COUNT"):
+        match = re.search(rf"\bparameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
+        if not match:
+            raise bench.BenchError(f"no {name} parameter in {RTL}")
+        values[name] = int(match.group(1))
+    return values
 
 
 def run(command, folder, name):
@@ -46,7 +50,8 @@ def run(command, folder, name):
 def failing_checks(label, sources, options, folder):
     """Compile and run the testbench on one view; the count of its failing checks."""
     program = folder / f"{label}.vvp"
-    run(["iverilog", "-g2012", f"-Pready_seq_tb.SETTLE_COUNT={settle_count()}", *options,
+    parameters = [f"-Pready_seq_tb.{name}={value}" for name, value in counts().items()]
+    run(["iverilog", "-g2012", *parameters, *options,
          "-o", str(program), str(TESTBENCH), *map(str, sources)], folder, f"{label}_compile")
     log = run(["vvp", "-n", str(program)], folder, f"{label}_run")
     counts = re.findall(r"^failing checks: (\d+)\s*$", log, re.M)

@@ -21,6 +21,7 @@ module ready_seq_cosim (
         force logic_under_test.reset_sync = 2'b11;
         force logic_under_test.range_sync = {2{range_high}};
         force logic_under_test.range_last = range_high;
+        force logic_under_test.range_fill = '1;
         force logic_under_test.count = '0;
         force logic_under_test.ready_q = 1'b1;
         force logic_under_test.from_reset = 1'b0;
@@ -28,6 +29,7 @@ module ready_seq_cosim (
         release logic_under_test.reset_sync;
         release logic_under_test.range_sync;
         release logic_under_test.range_last;
+        release logic_under_test.range_fill;
         release logic_under_test.count;
         release logic_under_test.ready_q;
         release logic_under_test.from_reset;

@@ -283,12 +283,16 @@ def operating_point(setup, sources, capacitance, folder, frequency=FCK):
     """.ic lines for every node, from the operating point at the deck's sources.
 
     Each core's src is loaded by 1/(fck*Cs), the resistance that its switched
-    array stands for, because a still clock moves no charge.
+    array stands for, because a still clock moves no charge. The clock-loss
+    timers are held at vss, where a running clock keeps them, so the clock is
+    not flagged as lost at the start and the ready logic starts settled.
     """
     resistance = 1 / (frequency * capacitance)
     loads = "\n".join(f"rstart_{net} {probes.path(net)} 0 {resistance:.6g}"
                       for net in ("src_a", "src_b"))
-    voltages = open_varactor_voltages(setup, harness(setup, nodesets=False), f"{sources}\n{loads}",
+    timers = "\n".join(f"vstart_{net} {probes.clock_path(net)} 0 0" for net in probes.CLOCK_TIMERS)
+    voltages = open_varactor_voltages(setup, harness(setup, nodesets=False),
+                                      f"{sources}\n{loads}\n{timers}",
                                       folder, "operating point of cgm_bias with its varactors open")
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(voltages.items()))
 

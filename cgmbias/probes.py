@@ -1,4 +1,4 @@
-"""Probe nets of the core pair"""
+"""Probe nets of the core pair, the clock generator and the ready logic"""
 
 # Every net listed here is labelled at the cgm_corepair level, so it keeps its
 # name in the flat extraction. Benches reach the pair through these nets only.
@@ -42,3 +42,11 @@ def device(name, model, quantity):
 READY = "v(ready)"
 RESET_INPUTS = tuple(f"v(xdut.{net})" for net in ("en_buf", "clock_good", "started_a", "started_b"))
 LOGIC_THRESHOLD = 0.81
+
+# clock-loss timers of the clock generator, which a running clock holds at vss
+CLOCK_PATH = "xdut.xclock"
+CLOCK_TIMERS = ("low_timer", "high_timer")
+
+
+def clock_path(net):
+    return f"{CLOCK_PATH}.{net}"

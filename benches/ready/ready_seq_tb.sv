@@ -4,6 +4,7 @@
 module ready_seq_tb;
 
     parameter int unsigned SETTLE_COUNT = 135;
+    parameter int unsigned RANGE_COUNT = 100;
 
     localparam int RESET = 0;
     localparam int POWER_ON = 1;
@@ -13,11 +14,13 @@ module ready_seq_tb;
     localparam int CLOCK_STOPPED = 5;
     localparam int DETECTOR_STUCK = 6;
     localparam int EN_DURING_COUNT = 7;
-    localparam int CHECKS = 8;
+    localparam int RANGE_DURING_STARTUP = 8;
+    localparam int CHECKS = 9;
 
     string names [CHECKS] = '{"reset", "power_on", "count", "range_change_ready_high",
                               "range_change_during_count", "clock_stopped",
-                              "detector_stuck", "en_low_during_count"};
+                              "detector_stuck", "en_low_during_count",
+                              "range_change_during_startup"};
     int unsigned failures [CHECKS];
 
     logic clk = 1'b0;
@@ -120,7 +123,7 @@ module ready_seq_tb;
     int unsigned failing;
 
     initial begin
-        $display("ready_seq_tb: SETTLE_COUNT = %0d", SETTLE_COUNT);
+        $display("ready_seq_tb: SETTLE_COUNT = %0d, RANGE_COUNT = %0d", SETTLE_COUNT, RANGE_COUNT);
 
         // Power up with en tied high and both detectors low
         en = 1'b1;
@@ -153,7 +156,7 @@ module ready_seq_tb;
         base = edges;
         range_high = 1'b1;
         expect_fall(RANGE_READY_HIGH, "range_high rose");
-        expect_rise(RANGE_READY_HIGH, base, SETTLE_COUNT + 3);
+        expect_rise(RANGE_READY_HIGH, base, RANGE_COUNT + 3);
 
         $display("case range_change_during_count");
         after_edge(5);
@@ -162,7 +165,7 @@ module ready_seq_tb;
         after_edge(40);
         base = edges;
         range_high = 1'b1;
-        expect_rise(RANGE_DURING_COUNT, base, SETTLE_COUNT + 3);
+        expect_rise(RANGE_DURING_COUNT, base, RANGE_COUNT + 3);
 
         // Stop the clock with ready high, then flag it as lost
         $display("case clock_stopped");
@@ -197,6 +200,17 @@ module ready_seq_tb;
         base = edges;
         en = 1'b1;
         expect_rise(EN_DURING_COUNT, base, SETTLE_COUNT + 2);
+
+        // Change the range part way through the start-up count, which keeps its length
+        $display("case range_change_during_startup");
+        after_edge(5);
+        en = 1'b0;
+        hold_low(RANGE_DURING_STARTUP, 3);
+        en = 1'b1;
+        after_edge(40);
+        base = edges;
+        range_high = 1'b0;
+        expect_rise(RANGE_DURING_STARTUP, base, SETTLE_COUNT + 3);
 
         // Hold one detector low for well over a count
         $display("case detector_stuck");
