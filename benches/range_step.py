@@ -115,6 +115,7 @@ def main():
                                        step_time - PERIOD) - step_time) * 1e9)
     bench.emit("settle_us", max(settles) * 1e6)
     bench.emit("overshoot_pct", max(overshoots))
+    bench.emit("change_to_settle_us", max(rise - margin for rise, margin in zip(rises, margins)) * 1e6)
     bench.emit("ready_rise_us", max(rises) * 1e6)
     bench.emit("ready_margin_us", min(margins) * 1e6)
     bench.emit("ready_early_samples", early, digits=6)

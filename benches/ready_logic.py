@@ -21,7 +21,7 @@ CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.r
 TIMEOUT = 300
 
 
-def counts():
+def terminal_counts():
     """The terminal counts of the RTL, which the netlist was synthesised with."""
     text = RTL.read_text()
     values = {}
@@ -50,7 +50,7 @@ def run(command, folder, name):
 def failing_checks(label, sources, options, folder):
     """Compile and run the testbench on one view; the count of its failing checks."""
     program = folder / f"{label}.vvp"
-    parameters = [f"-Pready_seq_tb.{name}={value}" for name, value in counts().items()]
+    parameters = [f"-Pready_seq_tb.{name}={value}" for name, value in terminal_counts().items()]
     run(["iverilog", "-g2012", *parameters, *options,
          "-o", str(program), str(TESTBENCH), *map(str, sources)], folder, f"{label}_compile")
     log = run(["vvp", "-n", str(program)], folder, f"{label}_run")

@@ -2,13 +2,13 @@
 `timescale 1ns / 1ps
 
 module ready_seq #(
-    // Periods of the gated clock from the reset's release to ready. The worst
-    // release-to-settle time over the corners, both ranges, the supply ramp
-    // and the en wake, plus 30%, in 50 ns periods (Ready timing in the datasheet).
-    parameter int unsigned SETTLE_COUNT = 135,
-    // Periods from a synchronised range change to ready, sized the same way
-    // on the range step's settling
-    parameter int unsigned RANGE_COUNT = 100
+    // Periods of the gated clock from the reset's release to ready: the worst
+    // release-to-settle time, 10.82 us (start-up from the supply ramp, ss_hot,
+    // low range; the en wake gave 10.72 us), plus 30%, in 50 ns periods
+    parameter int unsigned SETTLE_COUNT = 282,
+    // Periods from a synchronised range change to ready: the worst time from
+    // the change to the settle, 4.08 us (ss_hot), plus 30%
+    parameter int unsigned RANGE_COUNT = 106
 ) (
     input  logic clk,
     input  logic en,

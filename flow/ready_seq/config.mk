@@ -16,12 +16,16 @@ export SLOW_LIB_FILES = $(READY_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(READY_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# Keep the kit's delay buffers out. The resizer took clkdlybuf4s15_1 as the
-# port buffer, and its layout breaks licon.8a in Magic's DRC of the kit.
+# Keep out the kit cells whose layouts break licon.8a in Magic's DRC of the
+# kit: the delay cells, which the resizer took as port buffers and for hold
+# (hold is then mended with buffers), and a2111oi_0, which synthesis chose.
 export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2 \
     sky130_fd_sc_hd__clkdlybuf4s18_1 sky130_fd_sc_hd__clkdlybuf4s18_2 \
     sky130_fd_sc_hd__clkdlybuf4s25_1 sky130_fd_sc_hd__clkdlybuf4s25_2 \
-    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2
+    sky130_fd_sc_hd__clkdlybuf4s50_1 sky130_fd_sc_hd__clkdlybuf4s50_2 \
+    sky130_fd_sc_hd__dlygate4sd1_1 sky130_fd_sc_hd__dlygate4sd2_1 sky130_fd_sc_hd__dlygate4sd3_1 \
+    sky130_fd_sc_hd__dlymetal6s2s_1 sky130_fd_sc_hd__dlymetal6s4s_1 sky130_fd_sc_hd__dlymetal6s6s_1 \
+    sky130_fd_sc_hd__a2111oi_0
 
 # Size the die to hold one met4 and one met5 pair of the power grid
 export DIE_AREA = 0 0 60 60
