@@ -22,12 +22,12 @@ STOP = 62e-6
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 
 
-def clock_pulses(level):
-    """Start of each rising and falling edge, with the clock held from HOLD_START."""
-    first_held = round(HOLD_START / PERIOD)
-    last_held = round(HOLD_STOP / PERIOD) - 1
+def clock_pulses(level, hold_start=HOLD_START, hold_stop=HOLD_STOP, stop=STOP):
+    """Start of each rising and falling edge, with the clock held from hold_start."""
+    first_held = round(hold_start / PERIOD)
+    last_held = round(hold_stop / PERIOD) - 1
     pulses = []
-    for index in range(int(STOP / PERIOD) + 1):
+    for index in range(int(stop / PERIOD) + 1):
         rise = index * PERIOD + DELAY
         fall = rise + EDGE + HIGH_TIME
         if first_held <= index <= last_held:
@@ -40,10 +40,10 @@ def clock_pulses(level):
     return pulses
 
 
-def clock_source(level, vdd):
+def clock_source(level, vdd, hold_start=HOLD_START, hold_stop=HOLD_STOP, stop=STOP):
     """The harness clock, same edges, as a PWL with the hold."""
     points = ["0 0"]
-    for rise, fall in clock_pulses(level):
+    for rise, fall in clock_pulses(level, hold_start, hold_stop, stop):
         points += [f"{rise:.6e} 0", f"{rise + EDGE:.6e} {vdd}",
                    f"{fall:.6e} {vdd}", f"{fall + EDGE:.6e} 0"]
     lines = ["vclock_in clock_in 0 pwl("]
