@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Real-number model, calibrated at the corner and compared with the transistors"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -32,6 +33,23 @@ EN_EDGE = 1e-9
 WAKE_STOP = 15e-6
 WAKE_STEP = 10e-9
 SETTLE_BAND = 0.01
+
+
+# The ready logic's Icarus run cannot be restarted, so d_cosim fails from the
+# second analysis of a deck on. The calibration, response and wake decks run
+# several analyses and take nothing from ready, so they hold ready at vss in
+# place of the logic.
+READY_LOGIC = re.compile(r"^\.subckt ready_seq\s.*?^\.ends ready_seq\s*$", re.M | re.S)
+READY_HELD = """.subckt ready_seq vdd vss clk en clock_good started_a started_b range_high ready
+vhold_ready ready vss 0
+.ends ready_seq"""
+
+
+def without_ready_logic(text):
+    text, count = READY_LOGIC.subn(READY_HELD, text)
+    if count != 1:
+        raise bench.BenchError(f"found {count} definitions of ready_seq in the harness, expected one")
+    return text
 
 
 def sources(setup, range_high, vid):
@@ -72,9 +90,10 @@ def calibration_deck(setup, folder, capacitances):
     # Hold the phases in place of clk_nov. With the clock still, its fallback
     # ring has only an unstable equilibrium at mid-supply, where Newton fails at
     # every step of the supply sweeps and falls back to gmin stepping.
+    harness = without_ready_logic(bench.harness(setup, nodesets=False))
     text, harness = bench.held_clock(
         bench.without_varactors(setup["netlist"].read_text()),
-        bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False))),
+        bench.without_varactors(bench.inline_includes(harness)),
         "the calibration deck")
     netlist = folder / "calibration_netlist.spice"
     netlist.write_text(text + "\n" + bench.OPEN_VARACTOR)
@@ -117,18 +136,23 @@ def response_deck(setup, range_high, capacitance, folder):
 
     The varactors take part here, so the operating point of the open-varactor
     copy is given as .nodeset, which keeps Newton away from their cosh limit.
+    The clock-loss timers are held at vss here as in that copy. Left free, they
+    flag the still clock as lost, the nodesets no longer fit, and Newton
+    reaches the cosh limit on its way.
     """
     resistance = 1 / (calibration.REFERENCE_HZ * capacitance)
     initial = bench.operating_point(setup, sources(setup, range_high, 0), capacitance, folder)
     nodesets = initial.replace(".ic v(", ".nodeset v(")
     injection = "\n".join(f"iinject_{net} {probes.path(net)} 0 dc 0 ac 1" for net in LOADS)
+    timers = "\n".join(f"vhold_{net} {probes.clock_path(net)} 0 0" for net in probes.CLOCK_TIMERS)
     return f"""* response of cgm_bias to a current step into src
 .include {setup['header']}
 .include {setup['netlist']}
-{bench.harness(setup, nodesets=False)}
+{without_ready_logic(bench.harness(setup, nodesets=False))}
 {sources(setup, range_high, 0)}
 {loads(resistance)}
 {injection}
+{timers}
 {nodesets}
 .control
 set num_threads=1
@@ -178,7 +202,7 @@ def wake_deck(setup, capacitances, folder):
     netlist_text = setup["netlist"].read_text()
     header = bench.subcircuit(netlist_text, probes.PAIR_CELL)[0].split()
     pair_ports = [word for word in header[2:] if "=" not in word]
-    text = bench.harness(setup, en_driven=True)
+    text = without_ready_logic(bench.harness(setup, en_driven=True))
     text, count = bench.HARNESS_CLOCK.subn("vclock_in clock_in 0 0", text)
     if count != 1:
         raise bench.BenchError("the harness has no single vclock_in pulse line to replace")

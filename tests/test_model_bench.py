@@ -61,3 +61,5 @@ def test_wake_deck_runs_both_ranges_from_shutdown(setup):
     assert "alter rload_src_b=5000" in deck
     assert "wrdata wake_low.txt" in deck and "wrdata wake_high.txt" in deck
     assert deck.index("wake_low.txt") < deck.index("alter vrange dc=1.8")
+    assert not re.search(r"\bd_cosim\b.*simulation=", deck)
+    assert re.search(r"^vhold_ready ready vss 0$", deck, re.M)
