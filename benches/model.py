@@ -24,6 +24,9 @@ HALVES = [2, 3]
 GUARD = 2 * CHECK_PERIOD
 VID = 0.01
 REPLICA = ["i(v.xreplica1.vdrain_p)", "i(v.xreplica1.vdrain_n)"]
+# Only the start-up detectors release the reset in the wake run, because the
+# held clock generator keeps clock_good low there.
+DETECTORS = [probe for probe in probes.RESET_INPUTS if "started_" in probe]
 LOADS = ("src_a", "src_b")
 SUPPLY_SWEEP = (0.3, 0.05)
 
@@ -198,6 +201,8 @@ def wake_deck(setup, capacitances, folder):
     The pair's phases are tied to vss, which holds every switch of both arrays
     open, and a resistor of 1/(f0*Cs) loads each src. clk_nov is replaced by
     its own en input and buffer, the same devices, and the clock is held still.
+    Both start-up detectors' inputs to the ready logic are saved beside the
+    replica.
     """
     netlist_text = setup["netlist"].read_text()
     header = bench.subcircuit(netlist_text, probes.PAIR_CELL)[0].split()
@@ -213,7 +218,7 @@ def wake_deck(setup, capacitances, folder):
     vdd = setup["vdd"]
     resistances = [1 / (calibration.REFERENCE_HZ * capacitance) for capacitance in capacitances]
     en = f"ven en_drive 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + EN_EDGE} {vdd})"
-    saved = " ".join(REPLICA)
+    saved = " ".join(REPLICA + DETECTORS)
     runs = []
     for range_high, label in enumerate(calibration.RANGES):
         runs += [f"alter vrange dc={range_high * vdd:g}"]
@@ -243,19 +248,24 @@ save {saved}
 
 
 def wake_times(setup, folder, capacitances, values):
-    """Time from en rising until each range's sink current stays within 1% of its settled value.
+    """Settling and reset release of each range after en rises, both from en.
 
-    The settled value is the reference point's current of the calibration
-    deck, the operating point of this same circuit.
+    The sink current is settled once it stays within 1% of the reference
+    point's current of the calibration deck, the operating point of this same
+    circuit. The reset releases when both detectors' inputs to the ready logic
+    last rise above its input threshold together.
     """
     bench.run(wake_deck(setup, capacitances, folder), folder, "wake")
-    times = {}
+    settles, releases = {}, {}
     for label in calibration.RANGES:
-        waves = read_wrdata(folder / f"wake_{label}.txt", REPLICA)
+        waves = read_wrdata(folder / f"wake_{label}.txt", REPLICA + DETECTORS)
         tail = waves[REPLICA[0]] + waves[REPLICA[1]]
-        times[label] = measure.settle_time(waves["time"], tail, values[f"{label}_current_a"],
-                                           SETTLE_BAND, EN_RISE)
-    return times
+        settles[label] = measure.settle_time(waves["time"], tail, values[f"{label}_current_a"],
+                                             SETTLE_BAND, EN_RISE)
+        release = measure.reset_release(waves["time"], [waves[probe] for probe in DETECTORS],
+                                        probes.LOGIC_THRESHOLD, EN_RISE)
+        releases[label] = release - EN_RISE
+    return settles, releases
 
 
 def calibrate(setup, folder):
@@ -281,11 +291,12 @@ def calibrate(setup, folder):
         lowest.append(calibration.lowest_supply(supplies, currents))
     values["vdd_on_v"] = max(lowest)
 
-    # start-up delay from the wake after en
-    wakes = wake_times(setup, folder, capacitances, values)
+    # start-up delay and reset release from the wake after en
+    wakes, releases = wake_times(setup, folder, capacitances, values)
     for label in calibration.RANGES:
         values[f"{label}_delay_s"] = calibration.start_delay(wakes[label], values[f"{label}_tau_s"],
                                                              SETTLE_BAND)
+        values[f"{label}_release_s"] = releases[label]
     path = folder / "calibration.txt"
     path.write_text(calibration.write_calibration(values))
     return values, wakes, path
@@ -295,8 +306,9 @@ def run_model(folder, calibration_path, range_high, frequency, vdd, temperature)
     """gm and sink current of the model at one point, from Icarus."""
     program = folder / "model.vvp"
     if not program.is_file():
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(program),
-                                 *map(str, MODEL_SOURCES)], capture_output=True, text=True)
+        result = subprocess.run(["iverilog", "-g2012", *calibration.model_parameters("cgm_bias_point"),
+                                 "-o", str(program), *map(str, MODEL_SOURCES)],
+                                capture_output=True, text=True)
         if result.returncode != 0:
             raise bench.BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     result = subprocess.run(["vvp", "-n", str(program), f"+calibration={calibration_path}",
@@ -339,6 +351,7 @@ def main():
         bench.emit(f"tau_{label}_us", values[f"{label}_tau_s"] * 1e6)
         bench.emit(f"wake_{label}_us", wakes[label] * 1e6)
         bench.emit(f"delay_{label}_us", values[f"{label}_delay_s"] * 1e6)
+        bench.emit(f"release_{label}_us", values[f"{label}_release_s"] * 1e6)
 
     # model against transistors at the comparison clock
     pairs = []

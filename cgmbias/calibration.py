@@ -6,6 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
+READY_RTL = Path(__file__).resolve().parent.parent / "rtl" / "ready_seq.sv"
+READY_COUNTS = ("SETTLE_COUNT", "RANGE_COUNT")
+
 REFERENCE_HZ = 20e6
 FREQUENCIES = (10e6, 20e6, 40e6)
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -16,7 +19,8 @@ RANGES = ("low", "high")
 GLOBAL_NAMES = ("reference_hz", "reference_c", "reference_v", "vdd_on_v")
 RANGE_NAMES = ("cs_f", "kappa", "nu_below", "nu_above", "kappa_t1", "kappa_t2",
                "kappa_v1", "kappa_v2", "current_a", "m_below", "m_above",
-               "current_t1", "current_t2", "current_v1", "current_v2", "tau_s", "delay_s")
+               "current_t1", "current_t2", "current_v1", "current_v2", "tau_s", "delay_s",
+               "release_s")
 
 
 class CalibrationError(RuntimeError):
@@ -26,6 +30,30 @@ class CalibrationError(RuntimeError):
 def names():
     """Every entry of the calibration file, in order."""
     return list(GLOBAL_NAMES) + [f"{label}_{name}" for label in RANGES for name in RANGE_NAMES]
+
+
+def ready_counts(path=READY_RTL):
+    """Terminal counts of the ready logic, read from its RTL."""
+    path = Path(path)
+    if not path.is_file():
+        raise CalibrationError(f"no ready logic RTL {path}")
+    text = path.read_text()
+    counts = {}
+    for name in READY_COUNTS:
+        found = re.findall(rf"\bparameter\s+int\s+unsigned\s+{name}\s*=\s*(\d+)", text)
+        if len(found) != 1:
+            raise CalibrationError(f"{path} holds {len(found)} values of {name}, expected one")
+        counts[name] = int(found[0])
+    return counts
+
+
+def model_parameters(top, path=READY_RTL):
+    """iverilog options that give the model, under the top module top, the RTL's terminal counts.
+
+    iverilog -P reaches root modules only, so every top level of the model
+    passes SETTLE_COUNT and RANGE_COUNT on to it.
+    """
+    return [f"-P{top}.{name}={value}" for name, value in ready_counts(path).items()]
 
 
 def points(temperature, supply):

@@ -1,7 +1,14 @@
 // Constant-gm bias generator, real-number model
 `timescale 1ns / 1ps
 
-module cgm_bias (
+module cgm_bias #(
+    // Terminal counts of rtl/ready_seq.sv. They have no usable default, so
+    // the model stops unless whoever compiles it gives the RTL's values.
+    parameter int unsigned SETTLE_COUNT = 0,
+    parameter int unsigned RANGE_COUNT = 0,
+    // The transistors flag a stopped clock as lost after 0.27 to 0.68 us
+    parameter real CLOCK_LOSS_NS = 500.0
+) (
     input  logic clk,
     input  logic en,
     input  logic range_high,
@@ -11,14 +18,15 @@ module cgm_bias (
     output real  iout2,
     output real  iout3,
     output real  iout4,
-    output real  gm
+    output real  gm,
+    output logic ready
 );
 
     // Calibration file, one "name value" line each, in the order below: the
     // reference point, then the entries of each range, low range first, each
     // name prefixed with low_ or high_.
     localparam int GLOBALS = 4;
-    localparam int PER_RANGE = 17;
+    localparam int PER_RANGE = 18;
 
     function automatic string global_name(input int index);
         case (index)
@@ -47,7 +55,8 @@ module cgm_bias (
             13: return "current_v1";    // and per V and V^2
             14: return "current_v2";
             15: return "tau_s";         // first-order settling time constant
-            default: return "delay_s";  // outputs held at zero this long after en rises
+            16: return "delay_s";       // outputs held at zero this long after en rises
+            default: return "release_s"; // both start-up detectors high this long after en rises
         endcase
     endfunction
 
@@ -56,7 +65,53 @@ module cgm_bias (
     real kappa_t1 [2], kappa_t2 [2], kappa_v1 [2], kappa_v2 [2];
     real current_a [2], m_below [2], m_above [2];
     real current_t1 [2], current_t2 [2], current_v1 [2], current_v2 [2];
-    real tau_s [2], delay_s [2];
+    real tau_s [2], delay_s [2], release_s [2];
+
+    // Clock frequency from the last two rising edges
+    real last_edge_ns = -1.0;
+    real fck_hz = 0.0;
+    real period_s;
+
+    // Time en rose, negative while en is low
+    real enabled_ns = -1.0;
+
+    // Times the supply reached vdd_on and the clock last came back, each
+    // negative while the supply is below vdd_on or the clock is lost. The
+    // clock counts as lost until its first edge.
+    real powered_ns = -1.0;
+    real clock_back_ns = -1.0;
+
+    // Ready count, in rising edges of clk from the reset's release
+    int unsigned edges_released = 0;
+    int unsigned rise_edge = SETTLE_COUNT + 2;
+    logic [1:0] range_sync = 2'b00;
+    logic range_counted = 1'b0;
+    logic from_reset = 1'b1;
+    logic ready_q = 1'b0;
+
+    task automatic clear_ready;
+        ready_q = 1'b0;
+        from_reset = 1'b1;
+        edges_released = 0;
+        rise_edge = SETTLE_COUNT + 2;
+    endtask
+
+    task automatic check_supply;
+        if (vdd < vdd_on_v) begin
+            powered_ns = -1.0;
+            clear_ready();
+        end else if (powered_ns < 0.0)
+            powered_ns = $realtime;
+    endtask
+
+    // The start-up detectors release release_s after the later of en rising
+    // and the supply reaching vdd_on. A clock that returns after a loss
+    // releases the reset again on its first edge.
+    function automatic real release_ns(input int range);
+        real detectors_ns;
+        detectors_ns = (enabled_ns > powered_ns ? enabled_ns : powered_ns) + release_s[range] * 1e9;
+        return detectors_ns > clock_back_ns ? detectors_ns : clock_back_ns;
+    endfunction
 
     // Read the calibration
     function automatic real entry(input int fd, input string path, input string expected);
@@ -77,6 +132,10 @@ module cgm_bias (
         int fd;
         real values [GLOBALS + 2 * PER_RANGE];
         string prefix;
+        if (SETTLE_COUNT < 1 || RANGE_COUNT < 1)
+            $fatal(1, "cgm_bias: give SETTLE_COUNT and RANGE_COUNT of rtl/ready_seq.sv when compiling (iverilog -P)");
+        if (CLOCK_LOSS_NS <= 0.0)
+            $fatal(1, "cgm_bias: the clock-loss time must be positive");
         if (!$value$plusargs("calibration=%s", path))
             path = "calibration.txt";
         fd = $fopen(path, "r");
@@ -116,24 +175,22 @@ module cgm_bias (
             current_v2[range] = values[base + 14];
             tau_s[range] = values[base + 15];
             delay_s[range] = values[base + 16];
+            release_s[range] = values[base + 17];
             if (cs_f[range] <= 0.0 || kappa[range] <= 0.0 || current_a[range] <= 0.0 ||
                 tau_s[range] <= 0.0)
                 $fatal(1, "cgm_bias: calibration file %s holds a capacitance, kappa, current or time constant that is not positive",
                        path);
-            if (delay_s[range] < 0.0)
-                $fatal(1, "cgm_bias: calibration file %s holds a negative start-up delay", path);
+            if (delay_s[range] < 0.0 || release_s[range] < 0.0)
+                $fatal(1, "cgm_bias: calibration file %s holds a negative start-up delay or release", path);
         end
         if (reference_hz <= 0.0)
             $fatal(1, "cgm_bias: calibration file %s holds a reference clock that is not positive", path);
+
+        // Take en and the supply as they start, which raises no event at time zero
+        if (en === 1'b1 && enabled_ns < 0.0)
+            enabled_ns = $realtime;
+        check_supply();
     end
-
-    // Clock frequency from the last two rising edges
-    real last_edge_ns = -1.0;
-    real fck_hz = 0.0;
-    real period_s;
-
-    // Time en rose, negative while en is low
-    real enabled_ns = -1.0;
 
     // Settled values at the present clock, range, supply and temperature
     real rs_ohm, kappa_now, gm_final, gm_reference, current_final;
@@ -157,6 +214,7 @@ module cgm_bias (
             enabled_ns = -1.0;
             gm_state = 0.0;
             current_state = 0.0;
+            clear_ready();
         end
     end
 
@@ -213,6 +271,65 @@ module cgm_bias (
             end
         end
     end
+
+    // Assert the reset at once when the supply falls below vdd_on
+    always @(vdd) check_supply();
+
+    // Flag the clock as lost when no rising edge comes within CLOCK_LOSS_NS
+    initial begin : watchdog
+        bit edge_seen;
+        forever begin
+            edge_seen = 1'b0;
+            fork
+                begin
+                    @(posedge clk);
+                    edge_seen = 1'b1;
+                end
+                #(CLOCK_LOSS_NS);
+            join_any
+            disable fork;
+            if (!edge_seen && clock_back_ns >= 0.0) begin
+                clock_back_ns = -1.0;
+                clear_ready();
+            end
+        end
+    end
+
+    // Count edges from the release as rtl/ready_seq.sv does: two synchroniser
+    // edges, then SETTLE_COUNT periods. The range pin is sampled on edge 3,
+    // and a later change restarts the count on the third edge after it.
+    always @(posedge clk) begin : count
+        int range;
+        range = range_high ? 1 : 0;
+        if (clock_back_ns < 0.0)
+            clock_back_ns = $realtime;
+
+        if (en !== 1'b1 || enabled_ns < 0.0 || powered_ns < 0.0 || $realtime <= release_ns(range))
+            clear_ready();
+        else begin
+            edges_released++;
+
+            // Take the range the count is for, then restart on a synchronised change
+            if (edges_released == 3) begin
+                range_counted = range_high;
+                range_sync = {2{range_high}};
+            end else if (edges_released > 3) begin
+                if (range_sync[1] != range_counted) begin
+                    from_reset = from_reset & ~ready_q;
+                    ready_q = 1'b0;
+                    range_counted = range_sync[1];
+                    rise_edge = edges_released + (from_reset ? SETTLE_COUNT : RANGE_COUNT);
+                end
+                range_sync = {range_sync[0], range_high};
+            end
+
+            if (!ready_q && edges_released == rise_edge)
+                ready_q = 1'b1;
+        end
+    end
+
+    // Drop ready as soon as the range pin leaves the value it was counted for
+    assign ready = ready_q & ~(range_high ^ range_counted);
 
     assign gm = gm_state;
     assign iout1 = current_state;

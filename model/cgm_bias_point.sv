@@ -1,7 +1,10 @@
 // Model at one operating point
 `timescale 1ns / 1ps
 
-module cgm_bias_point;
+module cgm_bias_point #(
+    parameter int unsigned SETTLE_COUNT = 0,
+    parameter int unsigned RANGE_COUNT = 0
+);
 
     real frequency_hz = 20e6;
     real vdd = 1.8;
@@ -12,10 +15,11 @@ module cgm_bias_point;
     logic clk = 1'b0;
     logic en = 1'b1;
     real iout1, iout2, iout3, iout4, gm;
+    logic ready;
 
-    cgm_bias dut (
+    cgm_bias #(.SETTLE_COUNT(SETTLE_COUNT), .RANGE_COUNT(RANGE_COUNT)) dut (
         .clk(clk), .en(en), .range_high(range_high[0]), .vdd(vdd), .temp(temp),
-        .iout1(iout1), .iout2(iout2), .iout3(iout3), .iout4(iout4), .gm(gm)
+        .iout1(iout1), .iout2(iout2), .iout3(iout3), .iout4(iout4), .gm(gm), .ready(ready)
     );
 
     initial begin

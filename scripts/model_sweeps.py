@@ -27,7 +27,8 @@ class SweepError(RuntimeError):
 
 def compile_model(folder):
     program = folder / "point.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-o", str(program), *map(str, SOURCES)],
+    result = subprocess.run(["iverilog", "-g2012", *calibration.model_parameters("cgm_bias_point"),
+                             "-o", str(program), *map(str, SOURCES)],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise SweepError(f"iverilog failed:\n{result.stdout}{result.stderr}")

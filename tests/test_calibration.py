@@ -183,3 +183,19 @@ def test_read_sweep_sorts_and_checks(tmp_path):
         calibration.read_sweep(path)
     with pytest.raises(CalibrationError, match="no sweep file"):
         calibration.read_sweep(tmp_path / "absent.txt")
+
+
+def test_ready_counts_come_from_the_rtl():
+    print("reading the ready logic's terminal counts")
+    counts = calibration.ready_counts()
+    assert set(counts) == {"SETTLE_COUNT", "RANGE_COUNT"}
+    assert all(value > 0 for value in counts.values())
+    options = calibration.model_parameters("cgm_bias_point")
+    assert options == [f"-Pcgm_bias_point.{name}={value}" for name, value in counts.items()]
+
+
+def test_ready_counts_missing_from_the_rtl_fail(tmp_path):
+    rtl = tmp_path / "ready_seq.sv"
+    rtl.write_text("module ready_seq #(parameter int unsigned SETTLE_COUNT = 12) ();\nendmodule\n")
+    with pytest.raises(CalibrationError, match="0 values of RANGE_COUNT"):
+        calibration.ready_counts(rtl)

@@ -6,19 +6,25 @@ from pathlib import Path
 
 import pytest
 
+from cgmbias import calibration
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 SOURCES = [ROOT / "model" / "cgm_bias.sv", ROOT / "model" / "cgm_bias_tb.sv"]
 
 
-@pytest.fixture(scope="module")
-def program(tmp_path_factory):
+def compile_testbench(path, options):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
-    path = tmp_path_factory.mktemp("model") / "cgm_bias_tb.vvp"
     print(f"compiling {path}")
-    subprocess.run(["iverilog", "-g2012", "-o", str(path), *map(str, SOURCES)], check=True)
+    subprocess.run(["iverilog", "-g2012", *options, "-o", str(path), *map(str, SOURCES)], check=True)
     return path
+
+
+@pytest.fixture(scope="module")
+def program(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "cgm_bias_tb.vvp"
+    return compile_testbench(path, calibration.model_parameters("cgm_bias_tb"))
 
 
 def simulate(program, calibration):
@@ -52,3 +58,11 @@ def test_short_calibration_stops_the_run(program):
     code, log = simulate(program, CASES / "calibration_short.txt")
     assert code != 0
     assert "ends before high_cs_f" in log
+
+
+def test_model_without_ready_counts_stops_the_run(tmp_path):
+    program = compile_testbench(tmp_path / "uncounted.vvp", [])
+    code, log = simulate(program, CASES / "calibration_linear.txt")
+    assert code != 0
+    assert "give SETTLE_COUNT and RANGE_COUNT" in log
+    assert "PASS" not in log

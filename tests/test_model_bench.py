@@ -60,6 +60,9 @@ def test_wake_deck_runs_both_ranges_from_shutdown(setup):
     assert "alter rload_src_a=10000" in deck
     assert "alter rload_src_b=5000" in deck
     assert "wrdata wake_low.txt" in deck and "wrdata wake_high.txt" in deck
+    saved = re.search(r"^save (.*)$", deck, re.M).group(1).split()
+    assert "v(xdut.started_a)" in saved and "v(xdut.started_b)" in saved
+    assert "v(xdut.clock_good)" not in saved
     assert deck.index("wake_low.txt") < deck.index("alter vrange dc=1.8")
     assert not re.search(r"\bd_cosim\b.*simulation=", deck)
     assert re.search(r"^vhold_ready ready vss 0$", deck, re.M)
