@@ -77,9 +77,10 @@ Operating-point start below). No bench reuses the result of another.
        calibration figures ``kappa_<range>``, ``tau_<range>_us``,
        ``cs_<range>_pf``, ``vdd_on_v``, ``wake_<range>_us`` (from en
        rising until the sink current of the wake run stays within 1% of
-       the reference point's current) and ``delay_<range>_us``
-       (``wake_<range>_us`` less tau·ln 100), with each range's gm of both
-       sides and its signed agreement
+       the reference point's current), ``delay_<range>_us``
+       (``wake_<range>_us`` less tau·ln 100) and ``release_<range>_us``
+       (see Model ready flag below), with each range's gm of both sides and
+       its signed agreement
    * - ``shutdown``
      - the first part of the enable run below: a 1 us supply ramp with en
        low and the clock running, until 3 us, each leaf's supply through an
@@ -228,6 +229,59 @@ current and regenerate for several microseconds more. A first form of the
 run kept the whole of clk_nov with the clock held still. Its fallback ring
 then ran, needed the 10 ns steps against ringing of the trapezoidal
 integration, and took most of the run's 28.7 s at tt (commit 9951369).
+
+Model ready flag
+----------------
+
+The model's ready output follows the count of ``rtl/ready_seq.sv`` on the
+model's own clk. Its reset is held while en is low, while the supply is below
+vdd_on_v, while the clock is lost, and until the start-up detectors release,
+which they do release_s after en rises (or after the supply reaches vdd_on_v
+with en high). ready then rises on rising edge SETTLE_COUNT + 2 after the
+release. A change of range_high drops ready at once, and ready rises again on
+edge RANGE_COUNT + 3 after the pin moved, or on edge SETTLE_COUNT + 3 if it
+had not risen since the reset. A clock with no rising edge for 0.5 us
+(CLOCK_LOSS_NS, against 0.27 to 0.68 us in the transistors) is taken as lost,
+which drops ready, and its first edge back releases the reset.
+
+SETTLE_COUNT and RANGE_COUNT are parameters of the model with no default, and
+the model stops at time zero without them. The model bench, ``make sweeps``
+and ``tests/test_model.py`` read them from the RTL and pass them with
+``iverilog -P`` (``model_parameters`` in ``cgmbias/calibration.py``). If you
+compile the model into a testbench of your own, pass the RTL's values the same
+way.
+
+release_s of each range comes from the wake run above, which saves started_a
+and started_b at the top level. The release is the last time both rise above
+the logic threshold of 0.81 V together after en, counted from en. Only the
+detectors count there, because the held clock generator keeps clock_good low.
+Note that both detectors read high in shutdown, fall 0.15 to 0.18 us after
+en (ff_hot and tt), and rise again once the cores carry current. With the two
+detectors saved, the wake run still takes 5.3 s of CPU alone at tt, and the
+whole model bench about 50 s.
+
+The calibration, response and wake decks hold ready at vss in place of the
+ready logic's d_cosim, because its Icarus run cannot be restarted and these
+decks run more than one analysis. The response deck also holds the clock-loss
+timers at vss, as the operating point that gives its nodesets does. Left free,
+they flag the still clock as lost and Newton meets the varactor model's cosh
+limit.
+
+.. list-table:: Reset release and model agreement (``signoff sim signoff/cgm_bias.toml model --corner tt --schematic``, and ``--corner ff_hot``, on commit f47a76e)
+   :header-rows: 1
+
+   * - Corner
+     - release_low_us
+     - release_high_us
+     - gm_agreement_pct
+   * - tt
+     - 1.205
+     - 1.193
+     - 0.639
+   * - ff_hot
+     - 0.984
+     - 0.965
+     - 1.138
 
 Block benches
 -------------
