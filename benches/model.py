@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Real-number model, calibrated at the corner and compared with the transistors"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,9 @@ HALVES = [2, 3]
 GUARD = 2 * CHECK_PERIOD
 VID = 0.01
 REPLICA = ["i(v.xreplica1.vdrain_p)", "i(v.xreplica1.vdrain_n)"]
+# Only the start-up detectors release the reset in the wake run, because the
+# held clock generator keeps clock_good low there.
+DETECTORS = [probe for probe in probes.RESET_INPUTS if "started_" in probe]
 LOADS = ("src_a", "src_b")
 SUPPLY_SWEEP = (0.3, 0.05)
 
@@ -32,6 +36,23 @@ EN_EDGE = 1e-9
 WAKE_STOP = 15e-6
 WAKE_STEP = 10e-9
 SETTLE_BAND = 0.01
+
+
+# The ready logic's Icarus run cannot be restarted, so d_cosim fails from the
+# second analysis of a deck on. The calibration, response and wake decks run
+# several analyses and take nothing from ready, so they hold ready at vss in
+# place of the logic.
+READY_LOGIC = re.compile(r"^\.subckt ready_seq\s.*?^\.ends ready_seq\s*$", re.M | re.S)
+READY_HELD = """.subckt ready_seq vdd vss clk en clock_good started_a started_b range_high ready
+vhold_ready ready vss 0
+.ends ready_seq"""
+
+
+def without_ready_logic(text):
+    text, count = READY_LOGIC.subn(READY_HELD, text)
+    if count != 1:
+        raise bench.BenchError(f"found {count} definitions of ready_seq in the harness, expected one")
+    return text
 
 
 def sources(setup, range_high, vid):
@@ -72,9 +93,10 @@ def calibration_deck(setup, folder, capacitances):
     # Hold the phases in place of clk_nov. With the clock still, its fallback
     # ring has only an unstable equilibrium at mid-supply, where Newton fails at
     # every step of the supply sweeps and falls back to gmin stepping.
+    harness = without_ready_logic(bench.harness(setup, nodesets=False))
     text, harness = bench.held_clock(
         bench.without_varactors(setup["netlist"].read_text()),
-        bench.without_varactors(bench.inline_includes(bench.harness(setup, nodesets=False))),
+        bench.without_varactors(bench.inline_includes(harness)),
         "the calibration deck")
     netlist = folder / "calibration_netlist.spice"
     netlist.write_text(text + "\n" + bench.OPEN_VARACTOR)
@@ -117,18 +139,23 @@ def response_deck(setup, range_high, capacitance, folder):
 
     The varactors take part here, so the operating point of the open-varactor
     copy is given as .nodeset, which keeps Newton away from their cosh limit.
+    The clock-loss timers are held at vss here as in that copy. Left free, they
+    flag the still clock as lost, the nodesets no longer fit, and Newton
+    reaches the cosh limit on its way.
     """
     resistance = 1 / (calibration.REFERENCE_HZ * capacitance)
     initial = bench.operating_point(setup, sources(setup, range_high, 0), capacitance, folder)
     nodesets = initial.replace(".ic v(", ".nodeset v(")
     injection = "\n".join(f"iinject_{net} {probes.path(net)} 0 dc 0 ac 1" for net in LOADS)
+    timers = "\n".join(f"vhold_{net} {probes.clock_path(net)} 0 0" for net in probes.CLOCK_TIMERS)
     return f"""* response of cgm_bias to a current step into src
 .include {setup['header']}
 .include {setup['netlist']}
-{bench.harness(setup, nodesets=False)}
+{without_ready_logic(bench.harness(setup, nodesets=False))}
 {sources(setup, range_high, 0)}
 {loads(resistance)}
 {injection}
+{timers}
 {nodesets}
 .control
 set num_threads=1
@@ -174,11 +201,13 @@ def wake_deck(setup, capacitances, folder):
     The pair's phases are tied to vss, which holds every switch of both arrays
     open, and a resistor of 1/(f0*Cs) loads each src. clk_nov is replaced by
     its own en input and buffer, the same devices, and the clock is held still.
+    Both start-up detectors' inputs to the ready logic are saved beside the
+    replica.
     """
     netlist_text = setup["netlist"].read_text()
     header = bench.subcircuit(netlist_text, probes.PAIR_CELL)[0].split()
     pair_ports = [word for word in header[2:] if "=" not in word]
-    text = bench.harness(setup, en_driven=True)
+    text = without_ready_logic(bench.harness(setup, en_driven=True))
     text, count = bench.HARNESS_CLOCK.subn("vclock_in clock_in 0 0", text)
     if count != 1:
         raise bench.BenchError("the harness has no single vclock_in pulse line to replace")
@@ -189,7 +218,7 @@ def wake_deck(setup, capacitances, folder):
     vdd = setup["vdd"]
     resistances = [1 / (calibration.REFERENCE_HZ * capacitance) for capacitance in capacitances]
     en = f"ven en_drive 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + EN_EDGE} {vdd})"
-    saved = " ".join(REPLICA)
+    saved = " ".join(REPLICA + DETECTORS)
     runs = []
     for range_high, label in enumerate(calibration.RANGES):
         runs += [f"alter vrange dc={range_high * vdd:g}"]
@@ -219,19 +248,24 @@ save {saved}
 
 
 def wake_times(setup, folder, capacitances, values):
-    """Time from en rising until each range's sink current stays within 1% of its settled value.
+    """Settling and reset release of each range after en rises, both from en.
 
-    The settled value is the reference point's current of the calibration
-    deck, the operating point of this same circuit.
+    The sink current is settled once it stays within 1% of the reference
+    point's current of the calibration deck, the operating point of this same
+    circuit. The reset releases when both detectors' inputs to the ready logic
+    last rise above its input threshold together.
     """
     bench.run(wake_deck(setup, capacitances, folder), folder, "wake")
-    times = {}
+    settles, releases = {}, {}
     for label in calibration.RANGES:
-        waves = read_wrdata(folder / f"wake_{label}.txt", REPLICA)
+        waves = read_wrdata(folder / f"wake_{label}.txt", REPLICA + DETECTORS)
         tail = waves[REPLICA[0]] + waves[REPLICA[1]]
-        times[label] = measure.settle_time(waves["time"], tail, values[f"{label}_current_a"],
-                                           SETTLE_BAND, EN_RISE)
-    return times
+        settles[label] = measure.settle_time(waves["time"], tail, values[f"{label}_current_a"],
+                                             SETTLE_BAND, EN_RISE)
+        release = measure.reset_release(waves["time"], [waves[probe] for probe in DETECTORS],
+                                        probes.LOGIC_THRESHOLD, EN_RISE)
+        releases[label] = release - EN_RISE
+    return settles, releases
 
 
 def calibrate(setup, folder):
@@ -257,11 +291,12 @@ def calibrate(setup, folder):
         lowest.append(calibration.lowest_supply(supplies, currents))
     values["vdd_on_v"] = max(lowest)
 
-    # start-up delay from the wake after en
-    wakes = wake_times(setup, folder, capacitances, values)
+    # start-up delay and reset release from the wake after en
+    wakes, releases = wake_times(setup, folder, capacitances, values)
     for label in calibration.RANGES:
         values[f"{label}_delay_s"] = calibration.start_delay(wakes[label], values[f"{label}_tau_s"],
                                                              SETTLE_BAND)
+        values[f"{label}_release_s"] = releases[label]
     path = folder / "calibration.txt"
     path.write_text(calibration.write_calibration(values))
     return values, wakes, path
@@ -271,8 +306,9 @@ def run_model(folder, calibration_path, range_high, frequency, vdd, temperature)
     """gm and sink current of the model at one point, from Icarus."""
     program = folder / "model.vvp"
     if not program.is_file():
-        result = subprocess.run(["iverilog", "-g2012", "-o", str(program),
-                                 *map(str, MODEL_SOURCES)], capture_output=True, text=True)
+        result = subprocess.run(["iverilog", "-g2012", *calibration.model_parameters("cgm_bias_point"),
+                                 "-o", str(program), *map(str, MODEL_SOURCES)],
+                                capture_output=True, text=True)
         if result.returncode != 0:
             raise bench.BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
     result = subprocess.run(["vvp", "-n", str(program), f"+calibration={calibration_path}",
@@ -315,6 +351,7 @@ def main():
         bench.emit(f"tau_{label}_us", values[f"{label}_tau_s"] * 1e6)
         bench.emit(f"wake_{label}_us", wakes[label] * 1e6)
         bench.emit(f"delay_{label}_us", values[f"{label}_delay_s"] * 1e6)
+        bench.emit(f"release_{label}_us", values[f"{label}_release_s"] * 1e6)
 
     # model against transistors at the comparison clock
     pairs = []
