@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Real-number model, calibrated at the corner and compared with the transistors"""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -36,23 +35,6 @@ EN_EDGE = 1e-9
 WAKE_STOP = 15e-6
 WAKE_STEP = 10e-9
 SETTLE_BAND = 0.01
-
-
-# The ready logic's Icarus run cannot be restarted, so d_cosim fails from the
-# second analysis of a deck on. The calibration, response and wake decks run
-# several analyses and take nothing from ready, so they hold ready at vss in
-# place of the logic.
-READY_LOGIC = re.compile(r"^\.subckt ready_seq\s.*?^\.ends ready_seq\s*$", re.M | re.S)
-READY_HELD = """.subckt ready_seq vdd vss clk en clock_good started_a started_b range_high ready
-vhold_ready ready vss 0
-.ends ready_seq"""
-
-
-def without_ready_logic(text):
-    text, count = READY_LOGIC.subn(READY_HELD, text)
-    if count != 1:
-        raise bench.BenchError(f"found {count} definitions of ready_seq in the harness, expected one")
-    return text
 
 
 def sources(setup, range_high, vid):
@@ -93,7 +75,7 @@ def calibration_deck(setup, folder, capacitances):
     # Hold the phases in place of clk_nov. With the clock still, its fallback
     # ring has only an unstable equilibrium at mid-supply, where Newton fails at
     # every step of the supply sweeps and falls back to gmin stepping.
-    harness = without_ready_logic(bench.harness(setup, nodesets=False))
+    harness = bench.without_ready_logic(bench.harness(setup, nodesets=False))
     text, harness = bench.held_clock(
         bench.without_varactors(setup["netlist"].read_text()),
         bench.without_varactors(bench.inline_includes(harness)),
@@ -151,7 +133,7 @@ def response_deck(setup, range_high, capacitance, folder):
     return f"""* response of cgm_bias to a current step into src
 .include {setup['header']}
 .include {setup['netlist']}
-{without_ready_logic(bench.harness(setup, nodesets=False))}
+{bench.without_ready_logic(bench.harness(setup, nodesets=False))}
 {sources(setup, range_high, 0)}
 {loads(resistance)}
 {injection}
@@ -207,7 +189,7 @@ def wake_deck(setup, capacitances, folder):
     netlist_text = setup["netlist"].read_text()
     header = bench.subcircuit(netlist_text, probes.PAIR_CELL)[0].split()
     pair_ports = [word for word in header[2:] if "=" not in word]
-    text = without_ready_logic(bench.harness(setup, en_driven=True))
+    text = bench.without_ready_logic(bench.harness(setup, en_driven=True))
     text, count = bench.HARNESS_CLOCK.subn("vclock_in clock_in 0 0", text)
     if count != 1:
         raise bench.BenchError("the harness has no single vclock_in pulse line to replace")

@@ -101,6 +101,23 @@ def harness(setup, nodesets=True, frequency=FCK, en_driven=False, settled_logic=
     return text
 
 
+# The ready logic's Icarus run cannot be restarted, so d_cosim fails from the
+# second analysis of a deck on. A deck that runs several analyses and takes
+# nothing from ready holds ready at vss in place of the logic.
+READY_LOGIC = re.compile(r"^\.subckt ready_seq\s.*?^\.ends ready_seq\s*$", re.M | re.S)
+READY_HELD = """.subckt ready_seq vdd vss clk en clock_good started_a started_b range_high ready
+vhold_ready ready vss 0
+.ends ready_seq"""
+
+
+def without_ready_logic(text):
+    """Harness text with ready held at vss in place of the ready logic."""
+    text, count = READY_LOGIC.subn(READY_HELD, text)
+    if count != 1:
+        raise BenchError(f"found {count} definitions of ready_seq in the harness, expected one")
+    return text
+
+
 # Start from the operating point
 #
 # At full supply the kit varactor's charge, log(cosh(v/0.15)), overflows while

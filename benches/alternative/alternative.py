@@ -159,7 +159,7 @@ def gm_deck(setup, initial):
     return f"""* cgm_bias with rs_poly in place of sc_res
 .include {setup['header']}
 .include {setup['netlist']}
-{still_harness(bench.harness(setup, nodesets=False))}
+{still_harness(bench.without_ready_logic(bench.harness(setup, nodesets=False)))}
 {sources(setup)}
 {initial}
 .control

@@ -250,7 +250,8 @@ def array_loads(capacitance):
 
 def noise_harness(setup):
     """The harness with iout1's replica fed through an ammeter read by a 1 ohm transresistance."""
-    text, count = OUTPUT_LOAD.subn("xreplica1 iout1_load ", bench.harness(setup, nodesets=False))
+    harness = bench.without_ready_logic(bench.harness(setup, nodesets=False))
+    text, count = OUTPUT_LOAD.subn("xreplica1 iout1_load ", harness)
     if count != 1:
         raise bench.BenchError("the harness has no single xreplica1 line on iout1 to move")
     return text + """vnoise_iout1 iout1_load iout1 0
