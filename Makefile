@@ -128,6 +128,7 @@ plots: gm_temperature
 	$(PYTHON) scripts/plots/range_step.py $(PLOT_RUN)/range_step/ff_hot doc/plots/range_step.png --run "$(PLOT_RUN_NAME)"
 	$(PYTHON) scripts/plots/ripple.py $(PLOT_RUN)/steady/ss_hot_range_high_1 doc/plots/ripple.png --run "$(PLOT_RUN_NAME)"
 	$(PYTHON) scripts/plots/enable.py $(PLOT_RUN)/enable/ss_hot_range_high_0 doc/plots/enable.png --run "$(PLOT_RUN_NAME)"
+	$(PYTHON) scripts/plots/ready.py $(PLOT_RUN)/startup/ss_hot_range_high_0 doc/plots/ready.png --run "$(PLOT_RUN_NAME)"
 	$(PYTHON) scripts/plots/mismatch.py $(MC_VALUES) doc/plots/mismatch.png --run "$(MC_RUN_NAME)"
 
 # the customer's alternative: the same core on a res_high_po resistor, outside CI

@@ -478,6 +478,20 @@ print cs_f
 COSIM_FAULT = re.compile(r"mismatched XSPICE/co-simulator|Unable to open input file", re.I)
 
 
+# When ngspice rejects a time step after the logic has already run to its end,
+# the Icarus shim reports a time reversal and waits for the analog time to
+# catch up. An event of that step then reaches the logic up to one step early,
+# which the ready timing, in 50 ns periods, can take up to the largest step.
+COSIM_REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI")
+REVERSAL_LIMIT = 5e-9
+
+
+def cosim_reversals(log):
+    """How far the ready logic ran ahead of the analog time, each time the shim reported it."""
+    return [float(match.group(1)) - float(match.group(2))
+            for match in map(COSIM_REVERSAL.search, log.splitlines()) if match]
+
+
 def cosim_faults(log):
     """Lines of an ngspice log that show the ready logic was not loaded."""
     return [line for line in log.splitlines() if COSIM_FAULT.search(line)]
@@ -496,9 +510,16 @@ def run(deck, folder, name, timeout=900):
         raise BenchError(f"{name}: ngspice ran over {timeout} s") from None
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|simulation interrupted|fatal|aborted", line, re.I)]
+    lines = log.splitlines()
+    reversals = cosim_reversals(log)
+    bad = [line for line in lines if not COSIM_REVERSAL.search(line)
+           and re.search(r"\berror\b|simulation interrupted|fatal|aborted", line, re.I)]
     bad += cosim_faults(log)
+    if reversals and max(reversals) > REVERSAL_LIMIT:
+        bad.append(f"the ready logic ran {max(reversals) * 1e9:.3g} ns ahead of the analog solution")
+    elif reversals:
+        print(f"{name}: the ready logic ran ahead of a rejected analog step {len(reversals)} times, "
+              f"by at most {max(reversals) * 1e9:.3g} ns", file=sys.stderr, flush=True)
     if result.returncode != 0 or bad:
         detail = "\n".join(bad[:5]) or f"exit code {result.returncode}"
         raise BenchError(f"{name}: ngspice failed, see {folder / (name + '.log')}\n{detail}")

@@ -43,18 +43,20 @@ Operating-point start below). No bench reuses the result of another.
      - ``change_pct`` (worst output, mean of 3 to 4 us against 8 to 9 us),
        ``m2_vds_low_supply_v``
    * - ``startup``
-     - 5 us supply ramp, then 15 us
+     - 5 us supply ramp, then 17 us, in both ranges
      - ``settle_us`` (from the end of the ramp until every output, averaged
-       over one clock period, stays within 1% of its mean over 18 to 20 us),
+       over one clock period, stays within 1% of its mean over 20 to 22 us),
        ``release_us``, ``gate_n_at_release_v``, ``gate_n_final_v``,
-       ``detect_final_v``
+       ``detect_final_v``, and the ready figures (Ready in the transistor
+       benches below)
    * - ``range_step``
      - from the operating point in the high range, high range until 2 us,
        low range until 8 us, high range until 14 us. The replica square
        wave has 200 ns halves, so gm is read every 400 ns.
      - ``settle_us`` (until every replica gm stays within 1% of its mean over
        the last 1 us of the range), ``overshoot_pct`` (of each core's current,
-       averaged over one clock period, in percent of the change)
+       averaged over one clock period, in percent of the change), and the
+       ready figures of both steps (Ready in the transistor benches below)
    * - ``startup_mc``
      - one mismatch sample: 1 us supply ramp, then the replica gm over 0.5 us
        either side of ramp end + 10 us
@@ -90,7 +92,7 @@ Operating-point start below). No bench reuses the result of another.
        ``shutdown_<leaf>_ua`` for the pair, bias_dist and the clock generator
    * - ``enable``
      - a 1 us supply ramp with en low and the clock running, en high from
-       3 us to 18 us, then en low until 20.2 us
+       3 us to 21 us, then en low until 23.2 us
      - ``shutdown_ua`` (as above, on the top level as it is), ``wake_us``
        (from en rising until every output, averaged over one clock period,
        stays within 1% of its mean over the microsecond that ends 0.1 us
@@ -229,6 +231,74 @@ current and regenerate for several microseconds more. A first form of the
 run kept the whole of clk_nov with the clock held still. Its fallback ring
 then ran, needed the 10 ns steps against ringing of the trapezoidal
 integration, and took most of the run's 28.7 s at tt (commit 9951369).
+
+Ready in the transistor benches
+-------------------------------
+
+The top level holds the ready logic as ``xready``, an instance of
+``ready_seq``. In the transistor benches its RTL runs in ngspice's d_cosim
+with Icarus (``benches/ready_cosim.spice``), so none of its kit cells is
+simulated. ``make netlists`` compiles ``rtl/ready_seq.sv`` with the bench
+wrapper ``benches/ready_seq_cosim.sv`` into ``build/rtl/ready_seq_cosim.vvp``.
+The wrapper's input bridges switch at 0.81 V, half the lowest supply, so that
+the logic never sees an unknown level, and its output drives the ready pin at
+vdd times the logic level. The logic is fed as on silicon: the gated clock
+``ready_clk`` and the clock-loss flag ``clock_good`` from clk_nov, ``en_buf``,
+and ``started_a`` and ``started_b`` from the inverters on each start-up
+detector, all transistor cells.
+
+Any XSPICE device makes ngspice lower trtol to 1 for the whole circuit,
+which would have cost the benches most of the savings of trtol 30. Every deck
+therefore sets the control variable ``xtrtol`` to its own trtol (30 or the
+kit's 7). A deck that starts from the operating point passes ``+settled`` to
+the logic, which then starts with its count ended and ready high, the state of
+a generator in operation. The operating point itself holds the clock-loss
+timers at vss, where the running clock keeps them (failure note
+Operating-point start flagged the clock as lost). A deck that runs more than
+one analysis holds ready at vss in place of the logic, because the Icarus run
+cannot be restarted (failure note Ready logic could not run a second
+analysis). A bench fails when the log shows that d_cosim did not load the
+logic.
+
+The ready figures are read on the same waveforms as the settling. The reset's
+release is the last time at which en_buf, clock_good, started_a and
+started_b are all above 0.81 V. An early sample is a point of the outputs'
+one-period mean, every quarter period, at which ready is high while an output
+lies outside 1% of its final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Bench
+     - Ready figures
+   * - ``startup``
+     - ``reset_release_us`` (from time zero), ``release_to_settle_us``,
+       ``ready_rise_us`` (from the end of the ramp), ``ready_margin_us``
+       (ready's rise less the last output's settle), ``ready_early_samples``
+   * - ``enable``
+     - the same from en rising, with the early samples counted while en is
+       high, and ``ready_fall_us`` (from en falling)
+   * - ``range_step``
+     - ``ready_fall_<range>_ns`` (from each step), ``change_to_settle_us``
+       (from the step until gm and every output current are settled, the
+       later of both steps), ``ready_rise_us``, ``ready_margin_us`` (the
+       smaller of both steps) and ``ready_early_samples`` (both steps)
+
+The startup run is 2 us longer than before, and en stays high 3 us longer in
+the enable run, so that ready rises inside the run at every corner. Each
+range of the range step keeps its 6 us, because the count after a range
+change, RANGE_COUNT, ends 5.4 us after the step.
+
+The terminal counts were sized on these figures. ``SETTLE_COUNT`` is 282
+periods, 1.3 times the worst release-to-settle time, 10.82 us at ss_hot in
+the low range after the supply ramp (10.72 us after en), and ``RANGE_COUNT``
+is 106 periods, 1.3 times the worst change-to-settle time of the range step,
+4.08 us at ss_hot. Those worst cases were read with the pair's schematic
+(``signoff sim signoff/cgm_bias.toml startup enable range_step --schematic``
+at every corner, on working trees between commits 3947545 and 6238cad, with
+the counts at 135 and 100). The first counts of the plan were too short (failure note Ready rose
+before the outputs settled).
 
 Model ready flag
 ----------------

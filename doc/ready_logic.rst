@@ -4,9 +4,11 @@ Ready flag
 ``ready_seq`` (``rtl/ready_seq.sv``) tells the system when the four sink
 currents can be used. It counts periods of the generator's gated 20 MHz clock
 from the moment every reset condition has cleared, and raises ``ready`` once the
-count reaches ``SETTLE_COUNT`` (135 periods, 6.75 us). The count covers the
-worst settling time over the corners, ranges, supply ramp, en wake and range
-step, plus 30%.
+count reaches ``SETTLE_COUNT`` (282 periods, 14.1 us). After a change of
+range_high it counts ``RANGE_COUNT`` (106 periods, 5.3 us) instead. Each count
+covers the worst settling time of its case over the corners and both ranges,
+plus 30%: the supply ramp and the en wake for the first, the range step for
+the second (Benches document, Ready in the transistor benches).
 
 Ports
 -----
@@ -58,9 +60,13 @@ Range changes
 
 ``range_high`` passes through its own two-flop synchroniser, and
 ``range_last`` holds the value that the count was started for. When the
-synchronised pin differs from ``range_last``, the count restarts and ``ready``
-stays low for a full count. The restart comes on the third rising edge after
-the pin moves, so ``ready`` rises again on edge ``SETTLE_COUNT + 3``.
+synchronised pin differs from ``range_last``, the count restarts with
+``RANGE_COUNT`` and ``ready`` stays low until it ends. The restart comes on
+the third rising edge after the pin moves, so ``ready`` rises again on edge
+``RANGE_COUNT + 3``. A change that comes before ``ready`` has risen since the
+reset restarts the count with ``SETTLE_COUNT``, because the outputs may still
+be starting up. The pin must hold each level for at least two periods to be
+seen by the synchroniser.
 
 ``ready`` is also gated by the pin itself, so it drops within a gate delay
 when ``range_high`` leaves the counted value, without waiting for the
@@ -104,10 +110,10 @@ rise by a whole period.
    * - ``range_change_ready_high``
      - with ``ready`` high, a change of ``range_high`` drops ``ready`` within
        5 ns with no clock edge between, and ``ready`` rises again on edge
-       ``SETTLE_COUNT + 3``
+       ``RANGE_COUNT + 3``
    * - ``range_change_during_count``
-     - a second change 40 periods into the count restarts it, so ``ready``
-       rises on edge ``SETTLE_COUNT + 3`` after the second change
+     - a second change 40 periods into that count restarts it, so ``ready``
+       rises on edge ``RANGE_COUNT + 3`` after the second change
    * - ``clock_stopped``
      - with the clock stopped and ``ready`` high, ``clock_good`` falling drops
        ``ready`` within 5 ns, and ``ready`` stays low for 200 ns with no clock
@@ -119,12 +125,16 @@ rise by a whole period.
      - ``en`` low for ten periods, 50 periods into a count, keeps ``ready``
        low, and ``ready`` rises on edge ``SETTLE_COUNT + 2`` after ``en``
        returns
+   * - ``range_change_during_startup``
+     - a change 40 periods after a reset's release keeps the start-up count,
+       so ``ready`` stays low until edge ``SETTLE_COUNT + 3`` after the change
+       and rises there
 
 The command bench ``benches/ready_logic.py`` compiles and runs the testbench
 twice. The first run uses the RTL. The second uses the routed netlist
 ``build/flow/results/sky130hd/ready_seq/base/6_final.v``, which has no power
 pins, with the kit's ``primitives.v`` and ``sky130_fd_sc_hd.v`` compiled with
-``-DFUNCTIONAL -DUNIT_DELAY=#1``. It takes ``SETTLE_COUNT`` from the RTL and
+``-DFUNCTIONAL -DUNIT_DELAY=#1``. It takes both counts from the RTL and
 prints ``rtl_failing_checks`` and ``gate_failing_checks``. It exits non-zero
 when a compile or a run fails, when the netlist is missing, or when the
 ``failing checks:`` line is missing. To run it on its own, type::
@@ -158,11 +168,13 @@ has no library at 1.62 V or 125 C, so the nearest ones are used.
    * - die and core
      - 60 x 60 um, core from 5 um to 55 um, placement density 0.4
    * - excluded cells
-     - the ``clkdlybuf4s`` delay buffers
+     - the ``clkdlybuf4s``, ``dlygate`` and ``dlymetal`` delay cells and
+       ``a2111oi_0``
 
 The die holds one met4 and one met5 pair of the platform's power grid. The
-delay buffers are excluded because the resizer took ``clkdlybuf4s15_1`` as a
-port buffer, and its layout breaks licon.8a in Magic's DRC of the kit.
+cells are excluded because the layouts of ``clkdlybuf4s15_1`` and
+``a2111oi_0`` break licon.8a in Magic's DRC of the kit (failure note Kit
+cells failed Magic's DRC in the ready flag).
 
 ``flow/ready_seq/constraint.sdc`` sets a 50 ns clock with 0.2 ns of setup and
 0.05 ns of hold uncertainty. The inputs have no timing relation to ``clk``, so
@@ -257,8 +269,10 @@ violation, and ``ready_lvs`` needs a match.
 
 The planted fault ``tests/faults/ready_reset_synchronous.patch`` takes every
 reset of the block on a clock edge. On the RTL it fails the checks
-``reset``, ``power_on``, ``clock_stopped``, ``detector_stuck`` and
-``en_low_during_count``, so the row ``ready_logic_rtl`` must fail. The routed
+``reset``, ``power_on``, ``clock_stopped``, ``detector_stuck``,
+``en_low_during_count`` and ``range_change_during_startup`` (a run of the
+testbench on a patched copy of commit 6238cad), so the row
+``ready_logic_rtl`` must fail. The routed
 netlist in ``build`` is not rebuilt for it.
 
 CI runs ``make flow`` after the core pair's layout and extraction, so both

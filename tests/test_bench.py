@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from cgmbias.bench import (BenchError, held_phases, inline_includes, probe_subcircuit,
-                           read_operating_point, subcircuit, without_varactors)
+from cgmbias.bench import (BenchError, cosim_faults, cosim_reversals, held_phases, inline_includes,
+                           probe_subcircuit, read_operating_point, subcircuit, without_varactors)
 
 NETLIST = (Path(__file__).parent / "cases" / "probe_netlist.spice").read_text()
 
@@ -151,3 +151,13 @@ def test_clock_generator_without_its_en_buffer_fails():
     clock = CLOCK.replace("+ ph1 ph2", "+ ph1 ph2 en en_buf en_n")
     with pytest.raises(BenchError, match="0 of the 4 devices of its en buffer"):
         held_phases(clock)
+
+
+def test_cosim_log_lines():
+    print("reading d_cosim's own lines in an ngspice log")
+    log = ("Error: time reversal (2.587039e-06->2.586877274e-06) in Icarus Shim VPI!\n"
+           "Instance: a.xdut.xready.aready_logic   Message: Warning: mismatched XSPICE/co-simulator "
+           "input counts: 6/0.\n")
+    assert cosim_reversals(log) == pytest.approx([0.161726e-9], rel=1e-4)
+    assert len(cosim_faults(log)) == 1
+    assert cosim_reversals("No. of Data Rows : 17167\n") == []

@@ -124,7 +124,7 @@ def sink_runs(root, knee=0.2):
 @pytest.mark.parametrize("name, message", [
     ("startup", "no run folder"), ("range_step", "no run folder"),
     ("ripple", "no run folder"), ("mismatch", "no values file"), ("sink", "no run folder"),
-    ("enable", "no run folder"),
+    ("enable", "no run folder"), ("ready", "no run folder"),
 ])
 def test_missing_input_fails(name, message, tmp_path, monkeypatch, capsys):
     output = tmp_path / "plot.png"
@@ -170,7 +170,7 @@ def test_garbled_value_fails(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("name, make", [
     ("startup", startup_run), ("range_step", range_step_run), ("ripple", steady_run),
-    ("enable", enable_run),
+    ("enable", enable_run), ("ready", startup_run),
 ])
 def test_made_up_run_plots(name, make, tmp_path, monkeypatch, capsys):
     output = tmp_path / f"{name}.png"
