@@ -5,12 +5,13 @@ The generator expects a running clock and a static range pin. These runs show
 what it does when either assumption is broken, how it comes up when en moves
 during the supply ramp, and how it comes up from a slow supply. ``make modes`` runs them at every corner of the locked configuration,
 outside CI, with ``signoff run benches/modes/modes.toml``. The benches are
-``benches/modes/clk_hold.py``, ``range_during_ramp.spice``,
+``benches/modes/clk_hold.py``, ``clock_stop.py``, ``range_during_ramp.spice``,
 ``en_during_ramp.py`` and ``slow_ramp.spice``, on the schematic netlists. The
 three ramp benches run at a truncation tolerance of 30, as the start-up
 benches do; the clock-hold bench runs at ngspice's default tolerances.
 
-Every figure below comes from one run of 2026-12-24, ``make modes`` (that is
+Every figure below, except those of the clock stopped with ready high (which
+name their own run), comes from one run of 2026-12-24, ``make modes`` (that is
 ``signoff run benches/modes/modes.toml -j 3``) on commit b73a754, the first
 with the en input and its clock gate. It ended SIGNOFF PASS with all 42 runs
 measured. The clock-hold, range and slow-ramp figures equal those of the run
@@ -109,6 +110,51 @@ every output stays within 1% of its value before the hold. Every case is back
 within 5.8 us (ss_cold, low range, held low) against the 15 us that the
 recovery is held to. The first clock generator, whose output fell to under
 1.2% while held, took up to 15.9 us there.
+
+Clock stopped with ready high
+-----------------------------
+
+The generator starts in operation from its operating point, with ready high,
+and the clock is held low from 2 to 6 us. This run is made at one corner,
+ss_hot in the low range, where the clock-loss timers are slowest and the
+outputs recover last, by ``benches/modes/clock_stop.py`` with the ready logic
+in d_cosim (Benches document, Ready in the transistor benches), on the
+schematic netlists.
+
+.. list-table:: Clock held low for 4 us with ready high, ss_hot, low range
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Figure
+     - Value
+     - Limit
+   * - clock-loss flag (clock_good falling) after the last clock edge
+     - 0.58 us
+     -
+   * - ready falling after the flag
+     - 4.9 ns
+     - 1 us
+   * - outputs back within 1% of their value before the stop, after the clock returns
+     - 6.31 us
+     -
+   * - ready rising after the clock returns
+     - 14.20 us
+     -
+   * - ready's rise after the outputs are back
+     - 7.89 us
+     - at least 0
+   * - samples with ready high and an output outside 1%
+     - 0
+     - 0
+
+ready falls within a few gate delays of the flag, because the flag resets the
+ready logic asynchronously with no clock running. When the clock returns the
+flag clears, the reset is released through the synchroniser and the full
+start-up count of 282 periods runs again, so ready comes back well after the
+outputs. The run logged one rejected analog step after the logic had run
+0.16 ns ahead, which the bench allows up to one 5 ns step. These figures come
+from ``signoff sim benches/modes/modes.toml clock_stop --corner ss_hot --at
+range_high=0`` on commit 256609c.
 
 Range switched during the supply ramp
 -------------------------------------

@@ -119,7 +119,7 @@ Longer runs stay outside CI, and their results are recorded in `doc/`:
 | Target | What it runs | Record |
 | --- | --- | --- |
 | `make crossings` | the block testbenches and the whole circuit at supply, temperature and passive corners that cross the locked ones | `doc/crossings.rst` |
-| `make modes` | the clock held high and low, the range switched and en pulsed low during the supply ramp, and a 50 us supply ramp | `doc/mode_changes.rst` |
+| `make modes` | the clock held high and low, the clock stopped with ready high, the range switched and en pulsed low during the supply ramp, and a 50 us supply ramp | `doc/mode_changes.rst` |
 | `make mc` | the start-up under mismatch with 60 fixed seeds in each range at ss_cold (200 in the recorded run, `make mc MC_SAMPLES=200`) | `doc/mismatch.rst` |
 | `make sweeps` | the model bench at every corner, then the calibrated real-number model over clock (5 to 40 MHz), temperature and supply | `doc/model_sweeps.rst` (generated) |
 | `make alternative` | the same core pair on a res_high_po resistor in place of each switched array, at every corner | `doc/alternative.rst` |
