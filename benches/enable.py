@@ -20,8 +20,8 @@ DRIFT_LIMIT_PCT = 0.3
 # supply ramp with en low, then en high, then en low again
 RAMP = 1e-6
 EN_RISE = 3e-6
-# en stays high until ready has risen at every corner, about 16.5 us after en
-EN_FALL = EN_RISE + 18e-6
+# en stays high until ready has risen at every corner, at most 15.6 us after en
+EN_FALL = EN_RISE + 16.5e-6
 END = EN_FALL + 2.2e-6
 SHUTDOWN = (EN_RISE - 1e-6, EN_RISE)
 SETTLED = (EN_FALL - 1.1e-6, EN_FALL - 0.1e-6)

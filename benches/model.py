@@ -177,53 +177,73 @@ def open_array_top(text, pair_ports):
     return "\n".join(lines) + "\n"
 
 
-def wake_deck(setup, capacitances, folder):
-    """en rising after shutdown in each range, with each array replaced by its resistance.
+def wake_circuit(setup, folder, nodesets=True):
+    """The wake run's netlist file and harness text, with the arrays open and the clock held.
 
     The pair's phases are tied to vss, which holds every switch of both arrays
-    open, and a resistor of 1/(f0*Cs) loads each src. clk_nov is replaced by
-    its own en input and buffer, the same devices, and the clock is held still.
-    Both start-up detectors' inputs to the ready logic are saved beside the
-    replica.
+    open. clk_nov is replaced by its own en input and buffer, the same devices,
+    and the clock is held still.
     """
     netlist_text = setup["netlist"].read_text()
     header = bench.subcircuit(netlist_text, probes.PAIR_CELL)[0].split()
     pair_ports = [word for word in header[2:] if "=" not in word]
-    text = bench.without_ready_logic(bench.harness(setup, en_driven=True))
+    text = bench.without_ready_logic(bench.harness(setup, nodesets=nodesets, en_driven=True))
     text, count = bench.HARNESS_CLOCK.subn("vclock_in clock_in 0 0", text)
     if count != 1:
         raise bench.BenchError("the harness has no single vclock_in pulse line to replace")
     text = bench.with_top(text, lambda top: open_array_top(top, pair_ports))
-    netlist, text = bench.held_clock(setup["netlist"].read_text(), bench.inline_includes(text),
-                                     "the wake run")
-
-    vdd = setup["vdd"]
-    resistances = [1 / (calibration.REFERENCE_HZ * capacitance) for capacitance in capacitances]
-    en = f"ven en_drive 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + EN_EDGE} {vdd})"
-    saved = " ".join(REPLICA + DETECTORS)
-    runs = []
-    for range_high, label in enumerate(calibration.RANGES):
-        runs += [f"alter vrange dc={range_high * vdd:g}"]
-        runs += [f"alter rload_{net}={resistances[range_high]:.6g}" for net in LOADS]
-        runs += [f"tran {WAKE_STEP:g} {WAKE_STOP:g}",
-                 f"wrdata wake_{label}.txt {saved}"]
-    body = "\n".join(runs)
+    netlist, text = bench.held_clock(netlist_text, bench.inline_includes(text), "the wake run")
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / "wake_netlist.spice"
     path.write_text(netlist)
+    return path, text
+
+
+def wake_sources(setup, capacitances, range_high):
+    """Supply, range, en and the resistor of 1/(f0*Cs) on each src, for one range."""
+    resistance = 1 / (calibration.REFERENCE_HZ * capacitances[range_high])
+    en = f"ven en_drive 0 pwl(0 0 {EN_RISE} 0 {EN_RISE + EN_EDGE} {setup['vdd']})"
+    return f"{sources(setup, range_high, 0)}\n{en}\n{loads(resistance)}"
+
+
+def wake_nodesets(setup, capacitances, folder, range_high):
+    """.nodeset lines from the operating point of the wake circuit with its varactors open.
+
+    Started from zero, Newton's search for the shutdown state met the varactor
+    model's cosh limit in bias_dist at ff_cold, so the wake deck starts it from
+    this solution, as the response deck does.
+    """
+    path, text = wake_circuit(setup, folder)
+    voltages = bench.open_varactor_voltages({**setup, "netlist": path}, text,
+                                            wake_sources(setup, capacitances, range_high), folder,
+                                            "shutdown state of the wake run with its varactors open")
+    return "\n".join(f".nodeset v({node})={value:.9g}" for node, value in sorted(voltages.items()))
+
+
+def wake_deck(setup, capacitances, folder, range_high, nodesets=""):
+    """en rising after shutdown in one range, with each array replaced by its resistance.
+
+    Both start-up detectors' inputs to the ready logic are saved beside the
+    replica. Each range has a deck of its own, which starts from the nodesets
+    given (wake_nodesets).
+    """
+    path, text = wake_circuit(setup, folder, nodesets=not nodesets)
+    saved = " ".join(REPLICA + DETECTORS)
+    label = calibration.RANGES[range_high]
     return f"""* wake of cgm_bias from shutdown with each array as its resistance
 .include {setup['header']}
 .include {path}
 {text}
 * Truncation tolerance 30 (kit default 7), as in the enable bench
 .option trtol=30
-{sources(setup, 0, 0)}
-{en}
-{loads(resistances[0])}
+{wake_sources(setup, capacitances, range_high)}
+{nodesets}
 .control
 set num_threads=1
 set xtrtol=30
 save {saved}
-{body}
+tran {WAKE_STEP:g} {WAKE_STOP:g}
+wrdata wake_{label}.txt {saved}
 .endc
 .end
 """
@@ -237,9 +257,10 @@ def wake_times(setup, folder, capacitances, values):
     circuit. The reset releases when both detectors' inputs to the ready logic
     last rise above its input threshold together.
     """
-    bench.run(wake_deck(setup, capacitances, folder), folder, "wake")
     settles, releases = {}, {}
-    for label in calibration.RANGES:
+    for range_high, label in enumerate(calibration.RANGES):
+        nodesets = wake_nodesets(setup, capacitances, folder / f"wake_{label}_operating_point", range_high)
+        bench.run(wake_deck(setup, capacitances, folder, range_high, nodesets), folder, f"wake_{label}")
         waves = read_wrdata(folder / f"wake_{label}.txt", REPLICA + DETECTORS)
         tail = waves[REPLICA[0]] + waves[REPLICA[1]]
         settles[label] = measure.settle_time(waves["time"], tail, values[f"{label}_current_a"],

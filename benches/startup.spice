@@ -13,7 +13,7 @@ vrange range_drive 0 pwl(0 0 5u {range_high*vdd})
 set num_threads=1
 set xtrtol=30
 save i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n) v(xdut.xpair.gate_n_a) v(xdut.xpair.detect_a) v(vdd) v(ready) v(xdut.en_buf) v(xdut.clock_good) v(xdut.started_a) v(xdut.started_b)
-tran 5n 22u 0
+tran 5n 21u 0
 wrdata startup.txt i(v.xreplica1.vdrain_p) i(v.xreplica1.vdrain_n) i(v.xreplica2.vdrain_p) i(v.xreplica2.vdrain_n) i(v.xreplica3.vdrain_p) i(v.xreplica3.vdrain_n) i(v.xreplica4.vdrain_p) i(v.xreplica4.vdrain_n) v(xdut.xpair.gate_n_a) v(xdut.xpair.detect_a) v(vdd) v(ready) v(xdut.en_buf) v(xdut.clock_good) v(xdut.started_a) v(xdut.started_b)
 .endc
 .end

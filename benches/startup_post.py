@@ -15,7 +15,7 @@ from cgmbias.waveform import read_wrdata         # noqa: E402
 
 PERIOD = 1 / FCK
 RAMP_END = 5e-6
-FINAL = (20e-6, 22e-6)
+FINAL = (19e-6, 21e-6)
 VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "pn"]
 GATE_N = probes.voltage("gate_n_a")
 DETECT = probes.voltage("detect_a")

@@ -43,9 +43,9 @@ Operating-point start below). No bench reuses the result of another.
      - ``change_pct`` (worst output, mean of 3 to 4 us against 8 to 9 us),
        ``m2_vds_low_supply_v``
    * - ``startup``
-     - 5 us supply ramp, then 17 us, in both ranges
+     - 5 us supply ramp, then 16 us, in both ranges
      - ``settle_us`` (from the end of the ramp until every output, averaged
-       over one clock period, stays within 1% of its mean over 20 to 22 us),
+       over one clock period, stays within 1% of its mean over 19 to 21 us),
        ``release_us``, ``gate_n_at_release_v``, ``gate_n_final_v``,
        ``detect_final_v``, and the ready figures (Ready in the transistor
        benches below)
@@ -92,7 +92,7 @@ Operating-point start below). No bench reuses the result of another.
        ``shutdown_<leaf>_ua`` for the pair, bias_dist and the clock generator
    * - ``enable``
      - a 1 us supply ramp with en low and the clock running, en high from
-       3 us to 21 us, then en low until 23.2 us
+       3 us to 19.5 us, then en low until 21.7 us
      - ``shutdown_ua`` (as above, on the top level as it is), ``wake_us``
        (from en rising until every output, averaged over one clock period,
        stays within 1% of its mean over the microsecond that ends 0.1 us
@@ -285,19 +285,21 @@ lies outside 1% of its final value.
        later of both steps), ``ready_rise_us``, ``ready_margin_us`` (the
        smaller of both steps) and ``ready_early_samples`` (both steps)
 
-The startup run is 2 us longer than before, and en stays high 3 us longer in
-the enable run, so that ready rises inside the run at every corner. Each
-range of the range step keeps its 6 us, because the count after a range
-change, RANGE_COUNT, ends 5.4 us after the step.
+The startup run is 1 us longer than before, and en stays high 1.5 us longer
+in the enable run, so that ready rises inside the run at every corner with
+about a microsecond of samples after it. Each range of the range step keeps
+its 6 us, because the count after a range change ends 5.5 us after the step.
 
-The terminal counts were sized on these figures. ``SETTLE_COUNT`` is 282
-periods, 1.3 times the worst release-to-settle time, 10.82 us at ss_hot in
-the low range after the supply ramp (10.72 us after en), and ``RANGE_COUNT``
-is 106 periods, 1.3 times the worst change-to-settle time of the range step,
-4.08 us at ss_hot. Those worst cases were read with the pair's schematic
-(``signoff sim signoff/cgm_bias.toml startup enable range_step --schematic``
-at every corner, on working trees between commits 3947545 and 6238cad, with
-the counts at 135 and 100). The first counts of the plan were too short (failure note Ready rose
+The terminal counts were sized on these figures, on the sign-off netlist with
+the drawn pair. ``SETTLE_COUNT`` is 262 periods, 1.3 times the worst
+release-to-settle time, 10.07 us at ss_hot in the low range after the supply
+ramp (10.04 us after en), and ``RANGE_COUNT`` is 107 periods, 1.3 times the
+worst change-to-settle time of the range step, 4.09 us at ss_hot. Those worst
+cases come from the clean-clone ``.ci/run`` of commit 700ab6b, which ran the
+counts at 282 and 106, sized the same way on the pair's schematic (10.82 and
+4.08 us, ``signoff sim signoff/cgm_bias.toml startup enable range_step
+--schematic`` at every corner, on working trees between commits 3947545 and
+6238cad). The first counts of the plan were too short (failure note Ready rose
 before the outputs settled).
 
 Model ready flag

@@ -16,7 +16,8 @@ the tail current of a client pair.
 
 The en pin shuts the generator down: the clock is gated off at the input of
 clk_nov while the system clock keeps running, and every branch is pulled to
-its off rail (Shutdown, wake and sleep).
+its off rail (Shutdown, wake and sleep). The ready pin tells the system when the
+outputs can be used (Ready).
 
 ::
 
@@ -25,12 +26,14 @@ its off rail (Shutdown, wake and sleep).
            en buffer)  sc_res A (con=ph1, dis=ph2)    sc_res B (con=ph2, dis=ph1)
              │             │ src                          │ src
              │         cgm_core A ◀─ cgm_startup A    cgm_core B ◀─ cgm_startup B
-             │ en_buf,     │ out (I1)                     │ out (I1)
-             │ en_n to     └──────────────┬───────────────┘       range_high to both
-             │ every leaf                 ▼ 2·I1                  cores and arrays
-             └─────────────▶ bias_dist (RC bias-line filter)
-                                          ▼
-                         iout1  iout2  iout3  iout4   (sinks, 2·I1 each)
+             │ en_buf,     │ out (I1)   started_a ─┐      │ out (I1)  started_b ─┐
+             │ en_n to     └──────────────┬────────┼──────┘                      │
+             │ every leaf                 ▼ 2·I1   ▼                             │
+             └─────────────▶ bias_dist         ready_seq ◀───────────────────────┘
+                       (RC bias-line filter)       │    also ready_clk and clock_good
+                                  ▼                │    from clk_nov, en_buf, range_high
+               iout1  iout2  iout3  iout4          ▼
+               (sinks, 2·I1 each)                ready
 
 Pins
 ----
@@ -58,6 +61,11 @@ Pins
    * - iout1 to iout4
      - output
      - current sinks, each the tail of one client pair
+   * - ready
+     - output
+     - CMOS at vdd; 1 once every output has settled within 1% of its value,
+       0 in shutdown, during start-up, after a range change until the
+       outputs settle again, and while the clock is lost (Ready)
 
 Operating conditions
 --------------------

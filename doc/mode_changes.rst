@@ -150,7 +150,7 @@ schematic netlists.
 ready falls within a few gate delays of the flag, because the flag resets the
 ready logic asynchronously with no clock running. When the clock returns the
 flag clears, the reset is released through the synchroniser and the full
-start-up count of 282 periods runs again, so ready comes back well after the
+start-up count runs again (282 periods in this run), so ready comes back well after the
 outputs. The run logged one rejected analog step after the logic had run
 0.16 ns ahead, which the bench allows up to one 5 ns step. These figures come
 from ``signoff sim benches/modes/modes.toml clock_stop --corner ss_hot --at

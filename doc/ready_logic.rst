@@ -4,8 +4,8 @@ Ready flag
 ``ready_seq`` (``rtl/ready_seq.sv``) tells the system when the four sink
 currents can be used. It counts periods of the generator's gated 20 MHz clock
 from the moment every reset condition has cleared, and raises ``ready`` once the
-count reaches ``SETTLE_COUNT`` (282 periods, 14.1 us). After a change of
-range_high it counts ``RANGE_COUNT`` (106 periods, 5.3 us) instead. Each count
+count reaches ``SETTLE_COUNT`` (262 periods, 13.1 us). After a change of
+range_high it counts ``RANGE_COUNT`` (107 periods, 5.35 us) instead. Each count
 covers the worst settling time of its case over the corners and both ranges,
 plus 30%: the supply ramp and the en wake for the first, the range step for
 the second (Benches document, Ready in the transistor benches).

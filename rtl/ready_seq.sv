@@ -3,12 +3,12 @@
 
 module ready_seq #(
     // Periods of the gated clock from the reset's release to ready: the worst
-    // release-to-settle time, 10.82 us (start-up from the supply ramp, ss_hot,
-    // low range; the en wake gave 10.72 us), plus 30%, in 50 ns periods
-    parameter int unsigned SETTLE_COUNT = 282,
+    // release-to-settle time, 10.07 us (start-up from the supply ramp, ss_hot,
+    // low range; the en wake gave 10.04 us), plus 30%, in 50 ns periods
+    parameter int unsigned SETTLE_COUNT = 262,
     // Periods from a synchronised range change to ready: the worst time from
-    // the change to the settle, 4.08 us (ss_hot), plus 30%
-    parameter int unsigned RANGE_COUNT = 106
+    // the change to the settle, 4.09 us (ss_hot), plus 30%
+    parameter int unsigned RANGE_COUNT = 107
 ) (
     input  logic clk,
     input  logic en,

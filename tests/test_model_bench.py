@@ -43,26 +43,26 @@ def test_top_without_one_pair_fails():
         model.open_array_top(TOP, PAIR_PORTS[:-1])
 
 
-def test_wake_deck_runs_both_ranges_from_shutdown(setup):
-    print("writing the wake deck")
-    deck = model.wake_deck(setup, [5e-12, 10e-12], setup["folder"])
-    assert "xpair vdd vss vss vss range_high" in deck
-    assert re.search(r"^vhold_ph1 ph1 vss 0$", deck, re.M)
-    assert re.search(r"^XMN_en_buf en_buf en_n vss vss", deck, re.M)
-    assert not re.search(r"^XMN_latch", deck, re.M)
-    assert re.search(r"^vclock_in clock_in 0 0$", deck, re.M)
-    assert not re.search(r"^vclock_in .*pulse", deck, re.M)
-    assert re.search(r"^\.nodeset v\(xdut\.xpair\.src_a\)=0", deck, re.M)
-    assert not re.search(r"^ven_tie ", deck, re.M)
-    assert f"pwl(0 0 {model.EN_RISE} 0" in deck
-    runs = re.findall(r"^tran .*$", deck, re.M)
-    assert len(runs) == 2
-    assert "alter rload_src_a=10000" in deck
-    assert "alter rload_src_b=5000" in deck
-    assert "wrdata wake_low.txt" in deck and "wrdata wake_high.txt" in deck
-    saved = re.search(r"^save (.*)$", deck, re.M).group(1).split()
-    assert "v(xdut.started_a)" in saved and "v(xdut.started_b)" in saved
-    assert "v(xdut.clock_good)" not in saved
-    assert deck.index("wake_low.txt") < deck.index("alter vrange dc=1.8")
-    assert not re.search(r"\bd_cosim\b.*simulation=", deck)
-    assert re.search(r"^vhold_ready ready vss 0$", deck, re.M)
+def test_wake_deck_runs_each_range_from_shutdown(setup):
+    print("writing the wake decks")
+    for range_high, label, resistance in ((0, "low", "10000"), (1, "high", "5000")):
+        deck = model.wake_deck(setup, [5e-12, 10e-12], setup["folder"], range_high)
+        assert "xpair vdd vss vss vss range_high" in deck
+        assert re.search(r"^vhold_ph1 ph1 vss 0$", deck, re.M)
+        assert re.search(r"^XMN_en_buf en_buf en_n vss vss", deck, re.M)
+        assert not re.search(r"^XMN_latch", deck, re.M)
+        assert re.search(r"^vclock_in clock_in 0 0$", deck, re.M)
+        assert not re.search(r"^vclock_in .*pulse", deck, re.M)
+        assert re.search(r"^\.nodeset v\(xdut\.xpair\.src_a\)=0", deck, re.M)
+        assert not re.search(r"^ven_tie ", deck, re.M)
+        assert f"pwl(0 0 {model.EN_RISE} 0" in deck
+        assert len(re.findall(r"^tran .*$", deck, re.M)) == 1
+        assert not re.search(r"^alter ", deck, re.M)
+        assert re.search(rf"^vrange range_drive 0 dc {range_high * 1.8}$", deck, re.M)
+        assert re.search(rf"^rload_src_a \S+ 0 {resistance}$", deck, re.M)
+        assert f"wrdata wake_{label}.txt" in deck
+        saved = re.search(r"^save (.*)$", deck, re.M).group(1).split()
+        assert "v(xdut.started_a)" in saved and "v(xdut.started_b)" in saved
+        assert "v(xdut.clock_good)" not in saved
+        assert not re.search(r"\bd_cosim\b.*simulation=", deck)
+        assert re.search(r"^vhold_ready ready vss 0$", deck, re.M)

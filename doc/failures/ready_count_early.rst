@@ -19,11 +19,15 @@ the low range was 10.82 us after the ramp and 10.72 us after en.
 
 Fix
 ---
-``SETTLE_COUNT`` is now 282 periods, 1.3 × 10.82 us. The range step settles
-within 4.08 us, and a count of 282 after it would have needed a range step
-bench 2.3 times as long, so a synchronised range change restarts the count
-with ``RANGE_COUNT``, 106 periods (1.3 × 4.08 us). A change that arrives
-before ready has risen keeps the longer count, because the start-up may still
-be under way. Each bench now prints its release-to-settle time, and the
-startup, enable and range_step rows need ready to rise after the last output
-settles, with no early sample.
+The counts are now sized on measured release-to-settle times. On the pair's
+schematic the worst was 10.82 us, which gave 282 periods (1.3 × 10.82 us).
+The range step settles within about 4.1 us, and a count of that length after
+it would have needed a range step bench 2.3 times as long, so a synchronised
+range change restarts the count with ``RANGE_COUNT`` in its place, sized the
+same way on the range step. A change that arrives before ready has risen
+keeps the longer count, because the start-up may still be under way. On the
+drawn pair, the sign-off netlist, the worst cases of the clean-clone CI run
+of commit 700ab6b were 10.07 us and 4.09 us, so the counts are now 262 and
+107 periods. Each bench prints its release-to-settle time, and the startup,
+enable and range_step rows need ready to rise after the last output settles,
+with no early sample.

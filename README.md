@@ -10,12 +10,14 @@ Two identical K = 4 constant-gm cores set the gm. The resistor of each core is a
          en buffer)  sc_res A (con=ph1, dis=ph2)    sc_res B (con=ph2, dis=ph1)
            │             │ src                          │ src
            │         cgm_core A ◀─ cgm_startup A    cgm_core B ◀─ cgm_startup B
-           │ en_buf,     │ out (I1)                     │ out (I1)
-           │ en_n to     └──────────────┬───────────────┘       range_high to both
-           │ every leaf                 ▼ 2·I1                  cores and arrays
-           └─────────────▶ bias_dist (RC bias-line filter)
-                                        ▼
-                       iout1  iout2  iout3  iout4   (sinks, 2·I1 each)
+           │ en_buf,     │ out (I1)   started_a ─┐      │ out (I1)  started_b ─┐
+           │ en_n to     └──────────────┬────────┼──────┘                      │
+           │ every leaf                 ▼ 2·I1   ▼                             │
+           └─────────────▶ bias_dist         ready_seq ◀───────────────────────┘
+                     (RC bias-line filter)       │    also ready_clk and clock_good
+                                ▼                │    from clk_nov, en_buf, range_high
+             iout1  iout2  iout3  iout4          ▼
+             (sinks, 2·I1 each)                ready
 ```
 
 ## Results
@@ -76,6 +78,7 @@ The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout
 | range_high | input | static. 1 selects Cs = 10 pF (200 uS), 0 selects Cs = 5 pF (100 uS) |
 | en | input | 1 runs the generator, 0 shuts it down with clk still running (Shutdown, below). It drives one inverter, so it draws no current at either level |
 | iout1 to iout4 | output | sinks of 2·I1 each, about 50 uA in the high range and 13 uA in the low range at typical |
+| ready | output | CMOS at vdd. 1 once every output has settled within 1%; 0 in shutdown, during start-up, after a range change until the outputs settle again, and while the clock is lost (Ready, below) |
 
 ## Shutdown
 
