@@ -83,7 +83,7 @@ Operating conditions
    * - Clock
      - 20 MHz, 50% duty cycle, edges of about 0.5 ns
    * - Sink compliance
-     - tested with each sink's replica tail at 0.32 to 0.55 V over the five corners (replica drains at 1.2 V, gates at 1.3 V; steady bench, CI 97dabd3)
+     - tested with each sink's replica tail at 0.32 to 0.55 V over the five corners (replica drains at 1.2 V, gates at 1.3 V; steady bench, CI 1e54f7f)
    * - Client device
      - nfet_01v8, W = 14 um, L = 4 um, sa = sb = 0.29 um (see Unit device)
 
@@ -96,14 +96,14 @@ Specification
 -------------
 
 Every row of the specification is in the table below, from the sign-off of
-the clean-clone CI run of commit 97dabd3 on 2026-12-24 (``signoff run
-signoff/cgm_bias.toml``), the first with the en input, which ends SIGNOFF
+the clean-clone CI run of commit 1e54f7f on 2026-12-25 (``signoff run
+signoff/cgm_bias.toml``), the first with the ready flag, which ends SIGNOFF
 PASS. Every row runs with en high. The core pair is the drawn
 layout extracted with capacitance and the clock generator, bias_dist and top
 level are schematics, so "extraction" below means that mixture. The plots of
-start-up, range step, ripple and mismatch below are drawn from the run of
-commit e4787d7, before the en input, whose figures the README compares with
-these, and the model sweeps from ``make sweeps`` on that tree. The margin is
+start-up, range step, ripple, wake and ready are drawn from the same run, the
+mismatch plot from ``make mc`` and the model sweeps from ``make sweeps`` on the
+tree of commit e4787d7, before the en input. The margin is
 the distance from the worst figure to the nearest limit, in the row's unit.
 
 .. list-table::
@@ -119,94 +119,95 @@ the distance from the worst figure to the nearest limit, in the row's unit.
      - Run
    * - function_typical
      - ±10%
-     - -1.23%
+     - -1.22%
      - tt, low range
-     - 8.77 points
+     - 8.78 points
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - gm_accuracy
      - ±10%
      - +7.31%
      - ff_cold, high range
      - 2.69 points
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - ripple
      - 1% pk-pk
      - 0.042%
      - ss_hot, high range
      - 0.958 points
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - ripple_stretch
      - 0.3% pk-pk
      - 0.042%
      - ss_hot, high range
      - 0.258 points
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - power
      - 1.0 mW
-     - 0.411 mW
+     - 0.413 mW
      - tt, high range
-     - 0.589 mW
+     - 0.587 mW
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - supply
      - 2%
-     - 1.74%
+     - 1.69%
      - ss_hot, high range
-     - 0.26 points
+     - 0.31 points
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - startup
      - 15 us
-     - 10.90 us
+     - 10.86 us
      - ss_hot, low range
-     - 4.10 us
+     - 4.14 us
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - range_settle
      - 10 us
      - 3.6 us
      - ss_cold
      - 6.4 us
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - loop_stability
      - 10%
-     - 0.42%
+     - 0.43%
      - ff_hot
-     - 9.58 points
+     - 9.57 points
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - startup_mismatch
      - ±15%, 20 seeds a range
-     - -10.40%
-     - ss_cold, low range, sample 13
-     - 4.60 points
+     - -10.59%
+     - ss_cold, low range, sample 4
+     - 4.41 points
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - mismatch_stretch
      - 1% sigma
-     - 0.68%
+     - 0.86%
      - ss_cold, low range
-     - 0.32 points
+     - 0.14 points
      - extraction
-     - CI 97dabd3
+     - CI 1e54f7f
    * - model_agreement
      - 3%
-     - 1.68%
+     - 1.65%
      - ff_hot, high range
-     - 1.32 points
+     - 1.35 points
      - model against extraction
-     - CI 97dabd3
+     - CI 1e54f7f
 
 The drawn pair's own configuration, ``signoff/cgm_corepair.toml``, holds
 gm_accuracy (+7.31%, ff_cold) and ripple (0.041%, ss_hot) in the high range on
 the same extraction, with zero DRC errors and an LVS match, in the same run.
-The two mismatch rows draw other values since the en input added devices
-(failure note Mismatch margins shrank with new draws). Under mismatch,
+The two mismatch rows draw other values since the en input and the ready
+logic's input cells added devices (failure note Mismatch margins shrank with
+new draws). Under mismatch,
 ``make mc`` with 200 fixed seeds a range at ss_cold gives a worst gm error of
 -9.36% (low range, sample 188) and sigmas of 2.18% (low) and 1.37% (high), as
 the Mismatch document records.
@@ -214,7 +215,7 @@ the Mismatch document records.
 Typical figures
 ---------------
 
-.. list-table:: At tt, 1.8 V and 27 C (steady bench, CI 97dabd3, extraction)
+.. list-table:: At tt, 1.8 V and 27 C (steady bench, CI 1e54f7f, extraction)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -225,14 +226,14 @@ Typical figures
      - 5.32 pF
      - 10.56 pF
    * - Replica gm (target fck·Cs)
-     - 105.05 uS (106.36 uS)
-     - 212.98 uS (211.21 uS)
+     - 105.06 uS (106.36 uS)
+     - 213.00 uS (211.21 uS)
    * - Sink current
      - 14.8 uA
      - 55.0 uA
    * - Power from vdd
-     - 0.133 mW
-     - 0.411 mW
+     - 0.135 mW
+     - 0.413 mW
    * - Supply current with en low (shutdown bench)
      - 0.036 uA
      - 0.037 uA
@@ -258,7 +259,7 @@ start-up from the supply (the picture below), so a client should not rely on
 its bias until the wake time has passed. When en falls, the outputs die
 within a few hundred nanoseconds without overshoot.
 
-.. list-table:: Shutdown, wake and sleep, low / high range (``enable`` bench, CI 97dabd3)
+.. list-table:: Shutdown, wake and sleep, low / high range (``enable`` bench, CI 1e54f7f)
    :header-rows: 1
    :widths: 16 24 20 20 20
 
@@ -268,77 +269,177 @@ within a few hundred nanoseconds without overshoot.
      - Sleep to 1%
      - Highest after en falls
    * - tt
-     - 0.050 / 0.052 uA
-     - 9.15 / 7.66 us
-     - 0.29 / 0.17 us
+     - 0.051 / 0.052 uA
+     - 9.08 / 7.61 us
+     - 0.29 / 0.18 us
      - 100.1 / 100.0%
    * - ss_cold
      - 0.040 / 0.040 uA
-     - 9.79 / 8.60 us
+     - 9.85 / 8.69 us
      - 0.27 / 0.16 us
      - 100.1 / 100.0%
    * - ss_hot
-     - 0.154 / 0.177 uA
-     - 11.84 / 10.62 us
+     - 0.160 / 0.183 uA
+     - 11.83 / 10.59 us
      - 0.33 / 0.25 us
      - 100.0 / 100.0%
    * - ff_cold
      - 0.060 / 0.060 uA
-     - 6.61 / 5.45 us
+     - 6.59 / 5.44 us
      - 0.29 / 0.16 us
      - 100.3 / 100.0%
    * - ff_hot
-     - 5.94 / 6.87 uA
-     - 9.36 / 7.91 us
+     - 6.15 / 7.08 uA
+     - 9.31 / 7.88 us
      - 0.33 / 0.22 us
      - 100.1 / 100.0%
 
 The limits of the project's own rows are 1 uA of supply current at tt (goal
 0.1 uA), 15 us of wake (goal 5 us), 2 us of sleep and 110% after en falls.
 Every corner meets them except the wake goal. The wake follows the start-up
-from the supply, which is as slow: 10.90 us after a 5 us ramp at ss_hot in the
+from the supply, which is as slow: 10.86 us after a 5 us ramp at ss_hot in the
 low range. The enable bench reads the supply current with steps of up to 5 ns,
 which counts the charge of the clock pin's gates less finely than the
 shutdown bench's 2 ns steps. At tt that bench gives 0.036 uA (low range) and
-0.037 uA (high range), against 0.050 and 0.052 uA here, and it is the one that
+0.037 uA (high range), against 0.051 and 0.052 uA here, and it is the one that
 the shutdown rows judge. The current at ff_hot is the off current of clk_nov's
 L = 0.15 pfets at 125 C.
 
-.. list-table:: Supply current with en low at tt, each leaf through its own ammeter (``shutdown`` bench, CI 97dabd3, high range)
+.. list-table:: Supply current with en low at tt, each leaf through its own ammeter (``shutdown`` bench, CI 1e54f7f, high range)
    :header-rows: 1
    :widths: 40 30 30
 
    * - Leaf
      - Budget
      - Measured
-   * - clk_nov (clock gate, timers, ring, en buffer)
+   * - clk_nov (clock gate, timers, ring, en buffer, ready outputs)
      - 0.5 uA
-     - 0.031 uA
-   * - cgm_corepair (both cores, arrays and detectors)
+     - 0.032 uA
+   * - cgm_corepair (both cores, arrays, detectors and input cells)
      - 0.4 uA
      - 0.0056 uA
    * - bias_dist
      - 0.1 uA
      - 0.00002 uA
+   * - ready_seq (kit cells, estimate)
+     - in the total
+     - 0.0002 uA
    * - Total
      - 1.0 uA
      - 0.037 uA
 
+The ready logic runs as RTL in the transient benches, so its line is the
+leakage of its routed cells in the kit's tt Liberty, 0.39 nW at 1.8 V, from
+OpenSTA (``report_power`` with every activity at zero on the flow's
+``6_final.v`` of the same commit). Its clock is gated off with en low, so it
+draws no switching current.
+
 A 100 ns en-low pulse in operation at ss_hot in the high range, where gate_n
-is highest and the pulls weakest, brings gate_n from 0.910 V to 5 mV within
+is highest and the pulls weakest, brings gate_n from 0.911 V to 5 mV within
 the pulse. The detector then kicks the core (detect rises to 1.62 V), the
-outputs are back within 1% after 10.7 us and settle 0.094% below their value
-before the pulse (``enable_pulse`` bench, CI 97dabd3). en pulsed low during a
+outputs are back within 1% after 10.7 us and settle 0.093% below their value
+before the pulse (``enable_pulse`` bench, CI 1e54f7f). en pulsed low during a
 supply ramp ends in the same settled state within 11.5 us of the ramp's end at
 every corner (Mode changes document).
 
 .. image:: plots/enable.png
    :alt: wake and sleep at ss_hot, low range
 
+Ready
+-----
+
+ready tells the system when the four outputs can be used. It is 1 once every
+output has settled within 1% of its value, and 0 in shutdown, during start-up,
+after a range change until the outputs settle again, and while the clock is
+lost. It is driven by ``ready_seq``, a block of 78 sky130hd cells (851 um²)
+clocked by the gated clock. The block has one reset, asserted at once on every
+flip-flop and released through a two-flop synchroniser: en low, clk_nov's
+clock-loss flag, or either start-up detector reporting zero current. The
+detectors cannot release until the supply carries the cores, so they also
+serve as the power-on reset with en tied high. ready rises 262 clock periods
+(13.1 us) after the reset releases. A change of range_high drops ready at once
+and restarts the count with 107 periods (5.35 us), or with the full 262 if
+ready had not risen since the reset. range_high must hold each level for at
+least two clock periods to be seen.
+
+The counts are 1.3 times the worst time from the reset's release to the 1%
+settle of every output (10.07 us, ss_hot, low range, after the supply ramp)
+and from a range change to the settle (4.09 us at ss_hot in the run that sized it, 4.10 us in the run below). The table gives
+ready's timing at every corner. The margin is the time from the last output's
+settle to ready's rise. In every run no sample had ready high while an output
+was outside 1% of its final value.
+
+.. list-table:: ready after the supply ramp, en and a range step, low / high range (CI 1e54f7f)
+   :header-rows: 1
+   :widths: 12 16 16 16 16 12 12
+
+   * - Corner
+     - Rise after the ramp
+     - Margin after the ramp
+     - Rise after en
+     - Margin after en
+     - Fall after en falls
+     - Margin after a range step
+   * - tt
+     - 13.60 / 13.60
+     - 5.43 / 6.92
+     - 14.55 / 14.55
+     - 5.48 / 6.94
+     - 7 / 7 ns
+     - 1.77 us
+   * - ss_cold
+     - 14.95 / 14.95
+     - 5.77 / 6.92
+     - 15.60 / 15.60
+     - 5.75 / 6.92
+     - 9 / 9 ns
+     - 1.68 us
+   * - ss_hot
+     - 13.95 / 13.95
+     - 3.09 / 4.32
+     - 14.95 / 14.95
+     - 3.13 / 4.37
+     - 9 / 9 ns
+     - 1.35 us
+   * - ff_cold
+     - 13.15 / 13.15
+     - 7.18 / 8.47
+     - 14.10 / 14.10
+     - 7.52 / 8.67
+     - 6 / 6 ns
+     - 2.07 us
+   * - ff_hot
+     - 13.00 / 13.00
+     - 3.89 / 5.50
+     - 14.30 / 14.25
+     - 4.99 / 6.38
+     - 6 / 6 ns
+     - 1.44 us
+
+Times are in microseconds unless marked. After a range step ready falls 2.8 to
+3.0 ns after range_high moves and rises 5.45 us after it, in both directions.
+With the clock stopped in operation at ss_hot, ready falls 5 ns after the
+clock-loss flag, which comes 0.58 us after the last edge, and rises again
+14.2 us after the clock returns, 7.9 us after the outputs are back within 1%
+(Mode changes document). The limits of the project's own rows are a margin of
+at least 0, a rise within 25 us of the ramp or en, and a fall within 1 us of
+en falling. A client that sequences its error amplifiers on ready therefore
+waits at most 15.6 us after en at any corner.
+
+.. image:: plots/ready.png
+   :alt: ready against the four outputs at start-up, ss_hot, low range
+
+The block was placed and routed by OpenROAD-flow-scripts on sky130hd
+(``make flow``). At the kit's slow Liberty (ss, 100 C, 1.60 V) its worst setup
+slack is 8.42 ns and its worst hold slack 0.31 ns, and at the fast Liberty
+(ff, -40 C, 1.95 V) 9.47 and 0.11 ns. The router and Magic's full DRC find no
+error, and its extraction matches the flow's netlist in netgen (CI 1e54f7f,
+the ``ready_flow`` bench). The Ready logic document gives the details.
+
 Area
 ----
 
-The drawn core pair covers 260 x 294.4 um (76,544 um²), its shutdown devices included. The clock generator and
+The drawn core pair covers 260 x 294.4 um (76,544 um²), its shutdown devices and the ready logic's input cells included. The ready logic is placed and routed on a 60 x 60 um die, with 851 um² of cells. The clock generator and
 bias_dist are not drawn yet. The layout is described in the Layout document.
 
 .. image:: cgm_corepair.png
@@ -363,7 +464,9 @@ to 14.5 MHz, below 20 MHz at every corner. The outputs then fall to between
 4.6% and 66% of their value and never rise above it. When the clock returns,
 the phases follow it within 7 ns of its first edge, and every output is back
 within 1% in at most 5.8 us. These figures come from ``make modes`` on
-2026-12-24, as the Mode changes document records.
+2026-12-24, as the Mode changes document records. ready falls as soon as the
+clock is flagged as lost and rises again once the ready logic's count has run
+after the clock returns (Ready).
 
 Model
 -----
@@ -410,6 +513,20 @@ lines, and a missing, garbled or short file stops the simulation.
    * - gm
      - real output
      - gm of a client device in S
+   * - ready
+     - logic output
+     - the ready flag, with the timing of the ready logic (Ready)
+
+The model takes the ready logic's two counts as the parameters SETTLE_COUNT
+and RANGE_COUNT, which have no default: compile it with the values of
+``rtl/ready_seq.sv`` (``iverilog -P``), as the model bench does. Its ready is
+held low while en is low, while the supply is below vdd_on_v and while clk has
+had no rising edge for 0.5 us, and until release_s of the range after en
+rises. ready then rises on clk's rising edge SETTLE_COUNT + 2 after the
+release, drops at once on a range change, and rises again on edge
+RANGE_COUNT + 3 after it (SETTLE_COUNT + 3 if it had not risen since the
+reset). release_s comes from the model bench's wake run (Benches document,
+Model ready flag).
 
 While en is low, gm and every sink are exactly zero. When en rises they stay
 at zero for the start-up delay delay_s of the selected range and then settle
@@ -430,58 +547,70 @@ at tt, then falls back and climbs to its value as the cores regenerate. The
 model's output stays at zero and then rises smoothly. These shapes are from
 the enable bench run named below.
 
-.. list-table:: Start-up after en, from the model bench at each corner (CI 97dabd3)
+.. list-table:: Start-up and ready release after en, from the model bench at each corner (CI 1e54f7f)
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 12 11 11 11 11 11 11 11 11
 
    * - Corner
      - tau_s low
      - t_wake low
      - delay_s low
+     - release_s low
      - tau_s high
      - t_wake high
      - delay_s high
+     - release_s high
    * - tt
      - 0.949 us
-     - 9.31 us
-     - 4.94 us
+     - 9.27 us
+     - 4.90 us
+     - 1.37 us
      - 0.725 us
-     - 7.78 us
-     - 4.45 us
+     - 7.76 us
+     - 4.42 us
+     - 1.35 us
    * - ss_cold
      - 0.945 us
-     - 9.99 us
-     - 5.64 us
+     - 9.97 us
+     - 5.62 us
+     - 2.42 us
      - 0.757 us
-     - 8.72 us
-     - 5.23 us
+     - 8.71 us
+     - 5.22 us
+     - 2.42 us
    * - ss_hot
      - 0.941 us
-     - 11.99 us
-     - 7.66 us
+     - 11.95 us
+     - 7.62 us
+     - 1.78 us
      - 0.832 us
-     - 10.71 us
-     - 6.88 us
+     - 10.68 us
+     - 6.85 us
+     - 1.76 us
    * - ff_cold
      - 0.962 us
-     - 6.83 us
-     - 2.40 us
+     - 6.78 us
+     - 2.35 us
+     - 0.93 us
      - 0.658 us
-     - 5.64 us
-     - 2.61 us
+     - 5.62 us
+     - 2.59 us
+     - 0.92 us
    * - ff_hot
      - 0.905 us
-     - 9.55 us
-     - 5.38 us
+     - 9.49 us
+     - 5.32 us
+     - 1.11 us
      - 0.638 us
-     - 8.13 us
-     - 5.19 us
+     - 8.09 us
+     - 5.15 us
+     - 1.09 us
 
 The delay differs between the ranges by 0.2 to 0.8 us, more than the wake
 run's own error, so each range has its own. The wake run replaces each
 switched array by its resistance (see the Benches document). On the switched
-generator, the enable bench of the same run gives a wake 0.08 to 0.22 us
-shorter at every corner and range (9.15 and 7.66 us at tt, 11.84 and 10.63 us
+generator, the enable bench of the same run gives a wake 0.02 to 0.21 us
+shorter at every corner and range (9.08 and 7.61 us at tt, 11.83 and 10.59 us
 at ss_hot), so the model enters the 1% band that much after the
 transistors.
 
@@ -493,8 +622,8 @@ phases held low at 10, 20 and 40 MHz, -40, 27 and 125 C and 1.62, 1.8 and 1.98 V
 frequency of the sink current's response to a current into src, vdd_on_v
 from a supply sweep, and delay_s from the wake run. It then runs the whole
 generator on transistors at 16 MHz, a clock that no calibration point uses,
-and compares gm. The model reads 0.46 to 1.68% below the transistors at every
-corner and range but one (ss_hot, high range, 0.06% above), in the run named
+and compares gm. The model reads 0.44 to 1.65% below the transistors at every
+corner and range but one (ss_hot, high range, 0.07% above), in the run named
 under the table above, because the switched array of the running circuit
 moves a little more charge than fck·Cs, which an operating point cannot show.
 
@@ -527,7 +656,7 @@ Dynamic behaviour
 .. image:: plots/mismatch.png
    :alt: gm error under mismatch, make mc, ss_cold
 
-The first three plots show the transistor runs (extraction) of CI e4787d7 at
+The first three plots show the transistor runs (extraction) of CI 1e54f7f at
 the worst corner of their rows, and the last the 400 samples of ``make mc``
 (extraction). ``make plots`` remakes them; each plot names its run.
 

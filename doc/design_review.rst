@@ -245,3 +245,76 @@ clone of commit 97dabd3 unless a row names another run.
        0.910 V to 0.005 V within the pulse, the detector kicks
        (detect up to 1.62 V), and the outputs come back within 1% in
        10.7 us, settling -0.094% from their value before.
+
+Review of the plan for the ready flag
+-------------------------------------
+
+The plan for the ready pin was reviewed with that for the en pin. The
+findings below were fixed in the ready logic, the leaf cells and the benches.
+The figures come from the sign-off run of ``.ci/run`` on a clean clone of
+commit 1e54f7f unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Shown by
+   * - E1
+     - ss_hot, low range, 5 us ramp, en tied high. A power-of-two count
+       cannot hold both 30% of margin on the settle and the 25 us cap, and a
+       count started by the clock-loss flag alone starts 2 to 2.5 us before
+       the ramp ends, so ready rises before the outputs settle.
+     - One reset for the whole block, whose release is the last of en high,
+       clock present and both detectors released, starts the count. The
+       terminal count is 262 periods, 1.3 times the worst release-to-settle
+       time on the drawn pair (10.07 us, ss_hot, low range), and a
+       synchronised range change restarts it with 107 periods, 1.3 times the
+       worst change-to-settle time (4.09 us). The plan's 135 periods rose
+       early (failure note Ready rose before the outputs settled).
+     - ``startup``, ``enable`` and ``range_step`` at every corner and in
+       both ranges: ready rises at least 3.09 us (supply ramp), 3.13 us (en)
+       and 1.35 us (range step) after the last output settles, all at
+       ss_hot, within 14.95 us of the ramp and 15.60 us of en (ss_cold), with
+       no sample of ready high while an output is outside 1%.
+   * - E2
+     - A: power-up with en tied high, where the flip-flops leave the ramp in
+       any state and ready can rise when the detectors release. B: the clock
+       stops with ready high, and a reset tested only inside the clocked
+       process does nothing.
+     - The reset is asserted asynchronously on every flip-flop, the
+       synchronisers and the ready flop included, and released through a
+       two-flop synchroniser. Each detector reaches the logic through an
+       inverter in cgm_startup (started_a, started_b). A detector asserts
+       while the supply rises and releases only once its core carries
+       current, so the detectors serve as the power-on reset. clk_nov gives
+       the clock-loss flag as clock_good through an inverter.
+     - Testbench cases ``reset`` (no X or Z on ready after the first
+       reset), ``power_on`` and ``clock_stopped``, 0 failing checks on the
+       RTL and on the routed netlist. The planted fault
+       ready_reset_synchronous fails 6 checks. ``startup``: no early sample
+       at any corner. The clock stop in operation (Mode changes document):
+       ready falls 5 ns after the flag at ss_hot.
+   * - M1
+     - A range change. The synchroniser takes 2 to 3 periods, while the
+       sinks leave their 1% band within about 25 ns, so ready stays high for
+       about 100 ns with every output out of band.
+     - ready is ANDed with the equality of range_high and the value that
+       the count was started for, so it drops at once, with no clock edge.
+     - ``range_step`` at every corner: ready falls 2.8 to 3.0 ns after
+       each step and has no early sample. Testbench case
+       ``range_change_ready_high``: ready falls within 5 ns with no clock
+       edge between.
+   * - E4
+     - CI cost of the ready flag: the d_cosim runs, the longer startup and
+       enable runs, the startup runs in the high range and the flow.
+     - The ready logic runs as RTL in d_cosim, with the benches' own trtol
+       kept through ``xtrtol``. Ready is checked inside the startup, enable
+       and range_step runs. The counts were sized on the drawn pair, which
+       shortened those runs, and the phase-wiring fault moved from five model
+       runs to one steady run.
+     - 93.1 CPU-minutes of user time in the run above, under 100. The 15%
+       margin is not met, and the shortfall stays in ``signoff/pending``
+       (Benches document, Run time).

@@ -183,9 +183,6 @@ every path from an input, and every path to ``ready``, is bounded by a 10 ns
 timed as usual, including recovery and removal from the reset synchroniser to
 the other flip-flops' clear pins.
 
-On this machine ``make flow`` took 51.9 s of user CPU time and 11.4 s of system
-time from an empty ``build/flow``, with ``NUM_CORES=2``.
-
 Results
 -------
 
@@ -213,17 +210,17 @@ cells.
      - Value
      - Path or source
    * - setup slack, slow
-     - 8.24 ns
-     - ``ready_q`` to ``ready``, against the 10 ns bound
+     - 8.42 ns
+     - ``range_last`` to ``ready``, against the 10 ns bound
    * - hold slack, slow
-     - 0.43 ns
-     - removal at ``range_fill[2]``
+     - 0.31 ns
+     - removal from ``reset_sync[1]`` at ``count[2]``
    * - setup slack, fast
-     - 9.40 ns
+     - 9.47 ns
      - ``ready_q`` to ``ready``
    * - hold slack, fast
-     - 0.17 ns
-     - ``range_fill[1]`` to ``range_fill[2]``
+     - 0.11 ns
+     - removal from ``reset_sync[1]`` at ``count[2]``
    * - router DRC violations
      - 0
      - ``5_2_route.log`` and ``5_route_drc.rpt``
@@ -234,11 +231,12 @@ cells.
      - matched
      - netgen, "Circuits match uniquely"
    * - cell area
-     - 787.0 um²
-     - 67 cells
-   * - cell count
-     - 67
-     - 17 of them flip-flops
+     - 851 um²
+     - 78 cells
+   * - flip-flops
+     - 19
+     - reset synchroniser 2, range synchroniser 2, range_last, range_fill 3,
+       count 9, ready_q, from_reset
    * - failing checks, RTL
      - 0
      - ``ready_logic``
@@ -246,16 +244,15 @@ cells.
      - 0
      - ``ready_logic``
 
-Inside the clock domain the worst setup slack at the slow corner is 45.7 ns,
-from ``count[0]`` to ``count[7]``.
+Inside the clock domain the worst setup slack at the slow corner is 46.5 ns,
+from ``count[1]`` to ``count[8]``.
 
-Every figure comes from commit f2243f8 with a clean work tree, from
-``make flow`` followed by::
-
-    signoff sim signoff/cgm_bias.toml ready_logic --corner tt
-    signoff sim signoff/cgm_bias.toml ready_flow --corner tt
-
-The two benches took 1.3 s and 5.0 s of user CPU time there.
+Every figure comes from the sign-off of the clean-clone ``.ci/run`` of commit
+1e54f7f, which runs ``make flow`` and then both benches. ``make flow`` took
+70 to 81 s of user CPU time in three runs on this host from an empty
+``build/flow`` (``NUM_CORES=2``), while the counts were being sized, and the
+two benches 1.6 s and 5.0 s (``signoff sim signoff/cgm_bias.toml ready_logic --corner tt`` and the
+same for ``ready_flow``, commit 0cbccc8).
 
 Sign-off
 --------
