@@ -3,9 +3,7 @@
 
 import os
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -33,17 +31,7 @@ TIMEOUT = 600
 
 
 def run(command, folder, name):
-    print(f"running {name}", file=sys.stderr, flush=True)
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise bench.BenchError(f"{name} ran over {TIMEOUT} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\[?ERROR", log, re.M):
-        raise bench.BenchError(f"{name} failed with exit code {result.returncode}, "
-                               f"see {folder / (name + '.log')}\n{log[-2000:]}")
-    return log
+    return bench.run_tool(command, folder, name, TIMEOUT, r"^\[?ERROR")
 
 
 def openroad(script, folder, name):
@@ -197,12 +185,7 @@ def main():
         if not path.is_file():
             raise bench.BenchError(f"missing {path}; run make flow")
 
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        folder = Path(tempfile.mkdtemp(prefix="ready_flow_"))
-    print(f"ready_flow: working in {folder}", file=sys.stderr, flush=True)
+    folder = bench.work_folder("ready_flow")
 
     for corner in CORNERS:
         setup, hold = slack(corner, folder)

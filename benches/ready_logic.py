@@ -3,9 +3,7 @@
 
 import os
 import re
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -34,17 +32,7 @@ def terminal_counts():
 
 
 def run(command, folder, name):
-    print(f"running {name}: {' '.join(command)}", file=sys.stderr, flush=True)
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise bench.BenchError(f"{name} ran over {TIMEOUT} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise bench.BenchError(f"{name} failed with exit code {result.returncode}, "
-                               f"see {folder / (name + '.log')}\n{log[-2000:]}")
-    return log
+    return bench.run_tool(command, folder, name, TIMEOUT)
 
 
 def failing_checks(label, sources, options, folder):
@@ -71,12 +59,7 @@ def main():
         if not path.is_file():
             raise bench.BenchError(f"missing {path}")
 
-    if os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        folder = Path(tempfile.mkdtemp(prefix="ready_logic_"))
-    print(f"ready_logic: working in {folder}", file=sys.stderr, flush=True)
+    folder = bench.work_folder("ready_logic")
 
     bench.emit("rtl_failing_checks", failing_checks("rtl", [RTL], [], folder))
 

@@ -3,6 +3,7 @@
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +21,21 @@ VECTORS = [f"i(v.xreplica{k}.vdrain_{side})" for k in range(1, 5) for side in "p
 GATE_N = probes.voltage("gate_n_a")
 DETECT = probes.voltage("detect_a")
 VECTORS += [GATE_N, DETECT, "v(vdd)", probes.READY, *probes.RESET_INPUTS]
+
+
+Output = namedtuple("Output", "tail final centres averaged settle")
+
+
+def settled_outputs(time, waves, tolerance=0.01):
+    """Each output's current, final value, one-period mean and settle time after the ramp."""
+    outputs = []
+    for k in range(1, 5):
+        tail = waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
+        final = measure.window_mean(time, tail, PERIOD, *FINAL)
+        centres, averaged = measure.moving_period_mean(time, tail, PERIOD, PERIOD / 4)
+        settle = measure.settle_time(centres, averaged, final, tolerance, RAMP_END)
+        outputs.append(Output(tail, final, centres, averaged, settle))
+    return outputs
 
 
 def ready_timing(time, waves, settled, outputs, finals):
@@ -47,16 +63,11 @@ def main():
     time = waves["time"]
 
     # every output within 1% of its final value
-    settles, outputs, finals = [], [], []
-    for k in range(1, 5):
-        tail = waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
-        final = measure.window_mean(time, tail, PERIOD, *FINAL)
-        centres, averaged = measure.moving_period_mean(time, tail, PERIOD, PERIOD / 4)
-        settles.append(measure.settle_time(centres, averaged, final, 0.01, RAMP_END))
-        outputs.append(tail)
-        finals.append(final)
-        if k == 1:
-            emit("iout1_final_ua", final * 1e6)
+    settled = settled_outputs(time, waves)
+    outputs = [output.tail for output in settled]
+    finals = [output.final for output in settled]
+    settles = [output.settle for output in settled]
+    emit("iout1_final_ua", finals[0] * 1e6)
     emit("settle_us", max(settles) * 1e6)
 
     # detector release against the core's own gate_n

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tempfile
 import sys
 from pathlib import Path
 
@@ -544,3 +545,30 @@ def array_capacitance(setup, range_high, folder):
 
 def emit(name, value, digits=5):
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def work_folder(name):
+    """The run folder that signoff gives, or a new temporary one when run by hand."""
+    if os.environ.get("SIGNOFF_DIR"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        folder.mkdir(parents=True, exist_ok=True)
+    else:
+        folder = Path(tempfile.mkdtemp(prefix=f"{name}_"))
+    print(f"{name}: working in {folder}", file=sys.stderr, flush=True)
+    return folder
+
+
+def run_tool(command, folder, name, timeout, failure=None):
+    """Run one tool in folder and keep its log; a non-zero exit, a time-out or
+    a log line matching failure fails the bench."""
+    print(f"running {name}: {' '.join(map(str, command))}", file=sys.stderr, flush=True)
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name} ran over {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or (failure and re.search(failure, log, re.M)):
+        raise BenchError(f"{name} failed with exit code {result.returncode}, "
+                         f"see {folder / (name + '.log')}\n{log[-2000:]}")
+    return log

@@ -15,19 +15,13 @@ def main():
     corner, range_high = common.corner_of(folder)
     waves = common.load_waves(folder, "startup.txt", startup_post.VECTORS)
     time = waves["time"]
-    period = startup_post.PERIOD
     ramp_end = startup_post.RAMP_END
     threshold = probes.LOGIC_THRESHOLD
 
     # settle each output as the bench does, in percent of its final value
-    outputs, settles = [], []
-    for k in range(1, 5):
-        tail = waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
-        final = measure.window_mean(time, tail, period, *startup_post.FINAL)
-        centres, averaged = measure.moving_period_mean(time, tail, period, period / 4)
-        settles.append(measure.settle_time(centres, averaged, final, TOLERANCE, ramp_end))
-        outputs.append((centres, 100 * averaged / final))
-    settled_at = ramp_end + max(settles)
+    settled = startup_post.settled_outputs(time, waves, TOLERANCE)
+    outputs = [(output.centres, 100 * output.averaged / output.final) for output in settled]
+    settled_at = ramp_end + max(output.settle for output in settled)
 
     # ready's rise and the reset's release, checked against the bench
     ready = waves[probes.READY]

@@ -3,7 +3,6 @@
 
 import common
 from benches import startup_post
-from cgmbias import measure
 
 TOLERANCE = 0.01
 
@@ -15,17 +14,11 @@ def main():
     corner, range_high = common.corner_of(folder)
     waves = common.load_waves(folder, "startup.txt", startup_post.VECTORS)
     time = waves["time"]
-    period = startup_post.PERIOD
     ramp_end = startup_post.RAMP_END
 
     # settle each output as the bench does
-    outputs = []
-    for k in range(1, 5):
-        tail = waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
-        final = measure.window_mean(time, tail, period, *startup_post.FINAL)
-        centres, averaged = measure.moving_period_mean(time, tail, period, period / 4)
-        settle = measure.settle_time(centres, averaged, final, TOLERANCE, ramp_end)
-        outputs.append((centres, averaged, final, settle))
+    outputs = [(output.centres, output.averaged, output.final, output.settle)
+               for output in startup_post.settled_outputs(time, waves, TOLERANCE)]
     worst = max(range(4), key=lambda index: outputs[index][3])
     settle, final = outputs[worst][3], outputs[worst][2]
     common.check_figure(folder, "post.log", "settle_us", settle * 1e6, 0.005)
