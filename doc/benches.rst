@@ -931,6 +931,131 @@ CPU-minutes) that the budget asks for, and the shortfall is listed in
 The benches of a CI run cost 24% less, 24.4 CPU-minutes at this host's speed.
 startup_mc is now 42% of the total.
 
+With ready
+^^^^^^^^^^
+
+The ready flag adds the startup runs in the high range, a longer startup run
+(21 us in place of 20 us) and a longer enable run (21.7 us in place of
+20.2 us), the flow and its two benches, the ready logic's fault, and the
+d_cosim runs of the ready logic in every transient bench. The table gives each
+bench of a CI run at tt, alone, by ``signoff sim ... --corner tt -j 1``: the
+startup, enable and cgm_corepair steady runs on commit 1e54f7f with the
+shortened runs, the others on commit 0cbccc8, and ``make flow`` from an empty
+``build/flow`` as its own run. A fault's time is that of its bench and rows at
+tt.
+
+.. list-table:: CPU seconds of the benches of a CI run with ready, one run at a time at tt
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Bench
+     - A run
+     - Runs a CI
+     - Total
+   * - steady (cgm_bias)
+     - 52.8 s
+     - 10
+     - 528 s
+   * - steady (cgm_corepair)
+     - 41.1 s
+     - 5
+     - 206 s
+   * - supply
+     - 93.4 s
+     - 10
+     - 934 s
+   * - startup
+     - 89.0 s
+     - 10
+     - 890 s
+   * - range_step
+     - 80.0 s
+     - 5
+     - 400 s
+   * - startup_mc
+     - 54.1 s
+     - 40
+     - 2,164 s
+   * - model
+     - 52.4 s
+     - 5
+     - 262 s
+   * - enable
+     - 83.1 s
+     - 10
+     - 831 s
+   * - shutdown
+     - 22.4 s
+     - 2
+     - 45 s
+   * - enable_pulse
+     - 91.8 s
+     - 1
+     - 92 s
+   * - ready_logic
+     - 1.6 s
+     - 1
+     - 2 s
+   * - ready_flow
+     - 5.0 s
+     - 1
+     - 5 s
+   * - make flow
+     - 75 s
+     - 1
+     - 75 s
+   * - fault pair_phases_shorted (steady, tt, high range)
+     - 52.8 s
+     - 1
+     - 53 s
+   * - fault sink_unit_count (steady, tt)
+     - 52.8 s
+     - 2
+     - 106 s
+   * - fault timer_pullup_on (shutdown, tt)
+     - 22.4 s
+     - 2
+     - 45 s
+   * - fault ready_reset_synchronous (ready_logic)
+     - 1.6 s
+     - 1
+     - 2 s
+   * - Total
+     -
+     - 109
+     - 6,638 s (110.6 min)
+
+The host drifted while the table was taken. The supply run above took 93.4 s,
+while the supply deck of commit 97dabd3 took 72.5 s by the same command within
+the same half hour, and its own transient run alone took 52.7 s and then
+58.3 s a few minutes apart. Run alone, the transient deck of the supply bench
+took 56.6 s with the ready logic in d_cosim and 56.9 s with ready held at vss
+in its place (commit 0cbccc8), so the d_cosim runs cost no measurable time.
+
+The clean-clone ``.ci/run`` of commit 1e54f7f, with these benches, spent
+93.1 CPU-minutes of user time and 14.7 minutes of wall time on 8 cores. The
+run before it, of commit 700ab6b, spent 100.0 CPU-minutes, over the budget,
+and these attempts brought it down:
+
+1. The phase-wiring fault pair_phases_shorted is caught on the power row by
+   one steady run at tt, where it drew 5.03 mW against 1 mW, in place of the
+   model bench at five corners (274 s at tt). On function_typical, its
+   first target here, the low range's steady run stopped as not settled,
+   which is no catch.
+2. The terminal counts were sized on the sign-off netlist with the drawn pair
+   in place of the pair's schematic, 262 and 107 periods in place of 282 and
+   106, which let the startup run end at 21 us in place of 22 us and en fall
+   16.5 us after it rises in place of 18 us.
+3. Fewer runs at a time. Eight transient runs of the same supply deck side by
+   side took 56.1 to 61.5 s each against 56.6 s alone, so running the
+   sign-off with fewer jobs would save little, and CI keeps all 8 cores.
+4. A clock without breakpoints. A sine wave into the kit clock buffer made a
+   startup_mc sample three times faster but moved its gm by 17% (112.09 to
+   93.60 uS), so the harness keeps its pulse clock.
+
+The 15% margin of the budget (85 CPU-minutes) is still not met by the CI run
+or by the table, and the shortfall stays in ``signoff/pending``.
+
 Both configurations were also signed off whole on this host before and after
 the cuts, three runs at a time (``signoff run signoff/cgm_bias.toml -j 3`` and
 ``signoff run signoff/cgm_corepair.toml -j 3``, on a copy of commit 009195b
