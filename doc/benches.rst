@@ -90,6 +90,8 @@ Operating-point start below). No bench reuses the result of another.
      - ``shutdown_ua`` (supply current over the last microsecond before 3 us,
        integrated over the simulator's own time points), and
        ``shutdown_<leaf>_ua`` for the pair, bias_dist and the clock generator
+       (and ``shutdown_ready_ua``, always 0, because the ready logic runs as
+       RTL; the datasheet gives its leakage from the kit's Liberty)
    * - ``enable``
      - a 1 us supply ramp with en low and the clock running, en high from
        3 us to 19.5 us, then en low until 21.7 us
