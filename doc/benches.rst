@@ -1035,8 +1035,9 @@ took 56.6 s with the ready logic in d_cosim and 56.9 s with ready held at vss
 in its place (commit 0cbccc8), so the d_cosim runs cost no measurable time.
 
 The clean-clone ``.ci/run`` of commit 1e54f7f, with these benches, spent
-93.1 CPU-minutes of user time and 14.7 minutes of wall time on 8 cores. The
-run before it, of commit 700ab6b, spent 100.0 CPU-minutes, over the budget,
+93.1 CPU-minutes of user time and 14.7 minutes of wall time on 8 cores, and
+that of commit f844782, with the same benches and figures, 90.8 CPU-minutes
+and 14.4 minutes. The run before them, of commit 700ab6b, spent 100.0 CPU-minutes, over the budget,
 and these attempts brought it down:
 
 1. The phase-wiring fault pair_phases_shorted is caught on the power row by
