@@ -44,11 +44,6 @@ OPTIONS = """* Truncation tolerance 30 (kit default 7) and steps of up to 5 ns, 
 .option trtol=30
 """
 
-def tails(waves):
-    return [waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
-            for k in range(1, 5)]
-
-
 def ramp_sources(setup, en):
     vdd, high = setup["vdd"], setup["range_high"]
     return f""".param vid=0 half_period=1u
@@ -164,7 +159,7 @@ def run_wake(setup):
     bench.emit("shutdown_ua", shutdown_current(time, waves["i(vsupply)"]) * 1e6)
 
     # each output settled before en falls
-    outputs = tails(waves)
+    outputs = bench.output_currents(waves)
     for k, tail in enumerate(outputs, start=1):
         settled = measure.window_mean(time, tail, PERIOD, *SETTLED)
         drift = measure.error_pct(settled, measure.window_mean(time, tail, PERIOD, *EARLIER))
@@ -193,15 +188,13 @@ def ready_timing(time, waves, settled_at, outputs, finals):
     threshold = probes.LOGIC_THRESHOLD
     ready = waves[probes.READY]
     awake = time <= EN_FALL
-    inputs = [waves[name][awake] for name in probes.RESET_INPUTS]
-    release = measure.reset_release(time[awake], inputs, threshold, EN_RISE)
+    release, rise, early = measure.ready_against_reset(
+        time[awake], ready[awake], [waves[name][awake] for name in probes.RESET_INPUTS], threshold,
+        [tail[awake] for tail in outputs], finals, PERIOD, EN_RISE)
     bench.emit("reset_release_us", (release - EN_RISE) * 1e6)
     bench.emit("release_to_settle_us", (settled_at - release) * 1e6)
-    rise = measure.last_rise(time[awake], ready[awake], threshold)
     bench.emit("ready_rise_us", (rise - EN_RISE) * 1e6)
     bench.emit("ready_margin_us", (rise - settled_at) * 1e6)
-    early = measure.early_ready(time[awake], ready[awake], threshold,
-                                [tail[awake] for tail in outputs], finals, PERIOD)
     bench.emit("ready_early_samples", early, digits=6)
     bench.emit("ready_fall_us", (measure.first_fall(time, ready, threshold, EN_FALL) - EN_FALL) * 1e6)
 
@@ -233,7 +226,7 @@ def run_pulse(setup):
     time = waves["time"]
 
     # settled error against the value before the pulse, then the time back within 1%
-    outputs = tails(waves)
+    outputs = bench.output_currents(waves)
     errors = [measure.error_pct(measure.window_mean(time, tail, PERIOD, *AFTER),
                                 measure.window_mean(time, tail, PERIOD, *BEFORE)) for tail in outputs]
     bench.emit("settled_error_pct", measure.worst(errors))

@@ -71,8 +71,7 @@ def main():
     time = waves["time"]
 
     settles, overshoots, margins, rises, early = [], [], [], [], 0
-    outputs = [waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
-               for k in range(1, 5)]
+    outputs = bench.output_currents(waves)
     for step_time, end, name in STEPS:
         step_settles = []
 

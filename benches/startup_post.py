@@ -29,8 +29,7 @@ Output = namedtuple("Output", "tail final centres averaged settle")
 def settled_outputs(time, waves, tolerance=0.01):
     """Each output's current, final value, one-period mean and settle time after the ramp."""
     outputs = []
-    for k in range(1, 5):
-        tail = waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
+    for tail in bench.output_currents(waves):
         final = measure.window_mean(time, tail, PERIOD, *FINAL)
         centres, averaged = measure.moving_period_mean(time, tail, PERIOD, PERIOD / 4)
         settle = measure.settle_time(centres, averaged, final, tolerance, RAMP_END)
@@ -40,15 +39,14 @@ def settled_outputs(time, waves, tolerance=0.01):
 
 def ready_timing(time, waves, settled, outputs, finals):
     """ready against the settling of the outputs after the ramp."""
-    threshold = probes.LOGIC_THRESHOLD
-    release = measure.reset_release(time, [waves[name] for name in probes.RESET_INPUTS], threshold)
+    release, rise, early = measure.ready_against_reset(
+        time, waves[probes.READY], [waves[name] for name in probes.RESET_INPUTS],
+        probes.LOGIC_THRESHOLD, outputs, finals, PERIOD)
     emit("reset_release_us", release * 1e6)
     emit("release_to_settle_us", (settled - release) * 1e6)
-    rise = measure.last_rise(time, waves[probes.READY], threshold)
     emit("ready_rise_us", (rise - RAMP_END) * 1e6)
     emit("ready_margin_us", (rise - settled) * 1e6)
-    emit("ready_early_samples",
-         measure.early_ready(time, waves[probes.READY], threshold, outputs, finals, PERIOD), digits=6)
+    emit("ready_early_samples", early, digits=6)
 
 
 def main():

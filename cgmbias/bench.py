@@ -3,8 +3,8 @@
 import os
 import re
 import subprocess
-import tempfile
 import sys
+import tempfile
 from pathlib import Path
 
 from cgmbias import probes
@@ -498,22 +498,26 @@ def cosim_faults(log):
     return [line for line in log.splitlines() if COSIM_FAULT.search(line)]
 
 
+def execute(command, folder, name, timeout):
+    """Run one program in folder and keep its output as NAME.log; its exit code and log."""
+    try:
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{name}: {command[0]} ran over {timeout} s") from None
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    return result.returncode, log
+
+
 def run(deck, folder, name, timeout=900):
     """Run one deck in batch mode; any error fails the bench."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     print(f"running {name}", file=sys.stderr, flush=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name}: ngspice ran over {timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    lines = log.splitlines()
+    returncode, log = execute(["ngspice", "-b", path.name], folder, name, timeout)
     reversals = cosim_reversals(log)
-    bad = [line for line in lines if not COSIM_REVERSAL.search(line)
+    bad = [line for line in log.splitlines() if not COSIM_REVERSAL.search(line)
            and re.search(r"\berror\b|simulation interrupted|fatal|aborted", line, re.I)]
     bad += cosim_faults(log)
     if reversals and max(reversals) > REVERSAL_LIMIT:
@@ -521,8 +525,8 @@ def run(deck, folder, name, timeout=900):
     elif reversals:
         print(f"{name}: the ready logic ran ahead of a rejected analog step {len(reversals)} times, "
               f"by at most {max(reversals) * 1e9:.3g} ns", file=sys.stderr, flush=True)
-    if result.returncode != 0 or bad:
-        detail = "\n".join(bad[:5]) or f"exit code {result.returncode}"
+    if returncode != 0 or bad:
+        detail = "\n".join(bad[:5]) or f"exit code {returncode}"
         raise BenchError(f"{name}: ngspice failed, see {folder / (name + '.log')}\n{detail}")
     return log
 
@@ -541,6 +545,12 @@ def array_capacitance(setup, range_high, folder):
     if not 1e-12 < capacitance < 30e-12:
         raise BenchError(f"array capacitance {capacitance:g} F is not plausible")
     return capacitance
+
+
+def output_currents(waves):
+    """The current of each of the four outputs, the sum of its replica's two drains."""
+    return [waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
+            for k in range(1, 5)]
 
 
 def emit(name, value, digits=5):
@@ -562,13 +572,8 @@ def run_tool(command, folder, name, timeout, failure=None):
     """Run one tool in folder and keep its log; a non-zero exit, a time-out or
     a log line matching failure fails the bench."""
     print(f"running {name}: {' '.join(map(str, command))}", file=sys.stderr, flush=True)
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran over {timeout} s") from None
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or (failure and re.search(failure, log, re.M)):
-        raise BenchError(f"{name} failed with exit code {result.returncode}, "
+    returncode, log = execute(command, folder, name, timeout)
+    if returncode != 0 or (failure and re.search(failure, log, re.M)):
+        raise BenchError(f"{name} failed with exit code {returncode}, "
                          f"see {folder / (name + '.log')}\n{log[-2000:]}")
     return log

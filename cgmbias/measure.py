@@ -216,3 +216,11 @@ def early_ready(time, ready, threshold, outputs, finals, period, tolerance=0.01)
         outside = out if outside is None else outside | out
     high = np.interp(centres, time, ready) > threshold
     return int(np.count_nonzero(high & outside))
+
+
+def ready_against_reset(time, ready, inputs, threshold, outputs, finals, period, start=None):
+    """The reset's release, ready's last rise and the early samples of one record."""
+    release = reset_release(time, inputs, threshold, start)
+    rise = last_rise(time, ready, threshold)
+    early = early_ready(time, ready, threshold, outputs, finals, period)
+    return release, rise, early

@@ -64,17 +64,12 @@ def main():
     bench.emit("ready_fall_after_flag_us", (measure.first_fall(time, ready, threshold, HOLD_START) - flag) * 1e6)
 
     # outputs back within 1% of their value before the stop, against ready's return
-    outputs = [waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
-               for k in range(1, 5)]
-    finals = [measure.window_mean(time, tail, PERIOD, *BEFORE) for tail in outputs]
-    recoveries = []
-    for tail, final in zip(outputs, finals):
-        centres, averaged = measure.moving_period_mean(time, tail, PERIOD, PERIOD / 4)
-        recoveries.append(measure.settle_time(centres, averaged, final, 0.01, HOLD_STOP))
+    outputs = bench.output_currents(waves)
+    recovery, finals = measure.outputs_settle(time, outputs, PERIOD, BEFORE, HOLD_STOP)
     rise = measure.last_rise(time, ready, threshold, HOLD_STOP)
-    bench.emit("recover_us", max(recoveries) * 1e6)
+    bench.emit("recover_us", recovery * 1e6)
     bench.emit("ready_rise_us", (rise - HOLD_STOP) * 1e6)
-    bench.emit("ready_margin_us", (rise - HOLD_STOP - max(recoveries)) * 1e6)
+    bench.emit("ready_margin_us", (rise - HOLD_STOP - recovery) * 1e6)
     after = time >= HOLD_STOP
     bench.emit("ready_early_samples",
                measure.early_ready(time[after], ready[after], threshold,

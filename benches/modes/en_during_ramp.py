@@ -56,8 +56,7 @@ def main():
     time = waves["time"]
 
     # every output within 1% of its final value, from the end of the ramp
-    tails = [waves[f"i(v.xreplica{k}.vdrain_p)"] + waves[f"i(v.xreplica{k}.vdrain_n)"]
-             for k in range(1, 5)]
+    tails = bench.output_currents(waves)
     settle, finals = measure.outputs_settle(time, tails, PERIOD, FINAL, RAMP_END)
     for k, final in enumerate(finals, start=1):
         bench.emit(f"iout{k}_final_ua", final * 1e6)

@@ -5,7 +5,7 @@ import numpy as np
 
 import common
 from benches import enable
-from cgmbias import measure
+from cgmbias import bench, measure
 
 TOLERANCE = 0.01
 
@@ -19,7 +19,7 @@ def main():
     waves = common.load_waves(folder, "enable.txt", names)
     time = waves["time"]
     period = enable.PERIOD
-    outputs = enable.tails(waves)
+    outputs = bench.output_currents(waves)
 
     # wake and sleep as the bench reads them
     awake = time <= enable.EN_FALL
