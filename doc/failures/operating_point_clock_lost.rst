@@ -20,6 +20,7 @@ where a running clock keeps them, so the transient starts with the clock
 present and the fallback ring stopped. Decks from the operating point start
 the logic in its settled state, ready high (``+settled`` in
 ``benches/ready_seq_cosim.sv``). With both, range_step at tt saw ready fall
-2.9 ns after each step and rise 5.40 us after it, 1.72 us after the last
-output settled. The model bench's response deck, whose nodesets come from the
+2.8 to 2.9 ns after each step and rise 5.10 us after it, 1.37 us after the last
+output settled (``signoff sim signoff/cgm_bias.toml range_step --schematic
+--corner tt``, working tree of commit 6238cad, counts 135 and 100). The model bench's response deck, whose nodesets come from the
 same operating point, holds the timers too.

@@ -80,7 +80,7 @@ CI run time: the clean-clone `.ci/run` of commit 1e54f7f spent 93.1 CPU-minutes 
 
 The core pair is drawn by `layout/cgm_corepair.tcl` and described in `doc/layout.rst`. It covers 260 x 294.4 um, 76,544 um² (the area figure of the sign-off above). That is above the 0.05 mm² estimate of the plan, because the varactors of CG and CB alone take 40,000 um² of gate under the MIM arrays. The extraction holds 7,291 fF of wiring capacitance (the wiring figure of the same sign-off), mostly on src (the CB plates and varactor wiring) and gate_n, which both carry tens of picofarads of their own (1.73 and 0.55 pF a core in the extraction of commit a0abf2b, before the shutdown devices). Only the picture `doc/cgm_corepair.png` is committed, never the GDS.
 
-The ready logic is placed and routed by `make flow` on a 60 x 60 um sky130hd die with 851 um² of cells (`doc/ready_logic.rst`). Its GDS stays in `build/flow` and is not drawn into a top cell yet.
+The ready logic is placed and routed by `make flow` on a 60 x 60 um sky130hd die with 851 um² of cells (the ready_flow figure of the CI run of commit 1e54f7f, `doc/ready_logic.rst`). Its GDS stays in `build/flow` and is not drawn into a top cell yet.
 
 ![cgm_corepair](doc/cgm_corepair.png)
 
