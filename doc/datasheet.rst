@@ -329,10 +329,10 @@ L = 0.15 pfets at 125 C.
      - 0.037 uA
 
 The ready logic runs as RTL in the transient benches, so its line is the
-leakage of its routed cells in the kit's tt Liberty, 0.39 nW at 1.8 V, from
+leakage of its routed cells in the kit's tt Liberty, 0.38 nW at 1.8 V, from
 OpenSTA (``report_power`` with every activity at zero on the flow's
-``6_final.v`` of the same commit). Its clock is gated off with en low, so it
-draws no switching current.
+``6_final.v``, built by ``make flow`` on commit f844782). Its clock is gated
+off with en low, so it draws no switching current.
 
 A 100 ns en-low pulse in operation at ss_hot in the high range, where gate_n
 is highest and the pulls weakest, brings gate_n from 0.911 V to 5 mV within

@@ -40,8 +40,9 @@ picture above, type::
 ``make plot`` needs a Python with the klayout module (``$PYTHON_EXE`` here).
 
 The pair covers 76,544 um², the ``cgm_corepair.area_um2`` figure of
-``signoff run signoff/cgm_corepair.toml --only drc,lvs``. In the same run, LVS
-matches 208 devices and 10 ports.
+``signoff run signoff/cgm_corepair.toml --only drc,lvs`` on commit 404d9a7. In
+the same run, LVS matches 208 devices and 10 ports, as in the clean-clone CI
+run of commit 1e54f7f.
 
 Floorplan
 ---------
