@@ -1036,8 +1036,8 @@ in its place (commit 0cbccc8), so the d_cosim runs cost no measurable time.
 
 The clean-clone ``.ci/run`` of commit 1e54f7f, with these benches, spent
 93.1 CPU-minutes of user time and 14.7 minutes of wall time on 8 cores, and
-that of commit f844782, with the same benches and figures, 90.8 CPU-minutes
-and 14.4 minutes. The run before them, of commit 700ab6b, spent 100.0 CPU-minutes, over the budget,
+those of commits f844782 and 7def84b, with the same benches and figures,
+90.8 and 89.7 CPU-minutes and 14.4 and 14.2 minutes. The run before them, of commit 700ab6b, spent 100.0 CPU-minutes, over the budget,
 and these attempts brought it down:
 
 1. The phase-wiring fault pair_phases_shorted is caught on the power row by

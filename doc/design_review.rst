@@ -315,7 +315,8 @@ commit 1e54f7f unless a row names another run.
        and range_step runs. The counts were sized on the drawn pair, which
        shortened those runs, and the phase-wiring fault moved from five model
        runs to one steady run.
-     - 93.1 CPU-minutes of user time in the run above, and 90.8 in that of
-       commit f844782 with the same figures, under 100. The 15% margin is not
+     - 93.1 CPU-minutes of user time in the run above, and 90.8 and 89.7
+       in those of commits f844782 and 7def84b with the same figures, under
+       100. The 15% margin is not
        met, and the shortfall stays in ``signoff/pending``
        (Benches document, Run time).
