@@ -65,7 +65,8 @@ Pins
      - output
      - CMOS at vdd; 1 once every output has settled within 1% of its value,
        0 in shutdown, during start-up, after a range change until the
-       outputs settle again, and while the clock is lost (Ready)
+       outputs settle again, and while the clock is lost. At power-up this
+       holds for a 5 us supply ramp, not for a slower one (Ready)
 
 Operating conditions
 --------------------
@@ -356,8 +357,11 @@ clocked by the gated clock. The block has one reset, asserted at once on every
 flip-flop and released through a two-flop synchroniser: en low, clk_nov's
 clock-loss flag, or either start-up detector reporting zero current. The
 detectors cannot release until the supply carries the cores, so they also
-serve as the power-on reset with en tied high. ready rises 262 clock periods
-(13.1 us) after the reset releases. A change of range_high drops ready at once
+serve as the power-on reset with en tied high. The counts were sized on a
+5 us supply ramp. From the 50 us ramp at ff_hot in the low range, ready rose
+before the ramp ended, while the outputs were still far below their value.
+With a slower supply, do not use ready as a power-good signal. ready rises
+262 clock periods (13.1 us) after the reset releases. A change of range_high drops ready at once
 and restarts the count with 107 periods (5.35 us), or with the full 262 if
 ready had not risen since the reset. range_high must hold each level for at
 least two clock periods to be seen.

@@ -250,9 +250,9 @@ Review of the plan for the ready flag
 -------------------------------------
 
 The plan for the ready pin was reviewed with that for the en pin. The
-findings below were fixed in the ready logic, the leaf cells and the benches.
-The figures come from the sign-off run of ``.ci/run`` on a clean clone of
-commit 1e54f7f unless a row names another run.
+findings below were fixed in the ready logic, the leaf cells and the benches,
+S1 in the documents alone. The figures come from the sign-off run of
+``.ci/run`` on a clean clone of commit 1e54f7f unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +320,9 @@ commit 1e54f7f unless a row names another run.
        100. The 15% margin is not
        met, and the shortfall stays in ``signoff/pending``
        (Benches document, Run time).
+   * - S1
+     - 50 us supply ramp, ff_hot, low range: ready rose before the ramp
+       ended, outputs far below their value.
+     - None: no requirement sets ready or the ramp; the power-on claim is
+       limited to a 5 us ramp.
+     - Datasheet, Ready.

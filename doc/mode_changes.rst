@@ -237,4 +237,6 @@ from the end of the ramp, until every output stays within 1% of its final
 value. The generator settles 6.0 us after the ramp at ss_cold and 7.2 us after
 it at ff_hot. The slow ramp is the easier case: after the 5 us ramp of the
 range-switch run above, the low range settles 9.7 us after the ramp at ss_cold
-and 10.4 us after it at ff_hot.
+and 10.4 us after it at ff_hot. At ff_hot, ready rose before the ramp ended,
+before the outputs had settled (failure note Ready after a slow supply ramp).
+This bench saves the outputs and does not read ready.

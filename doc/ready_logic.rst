@@ -7,8 +7,8 @@ from the moment every reset condition has cleared, and raises ``ready`` once the
 count reaches ``SETTLE_COUNT`` (262 periods, 13.1 us). After a change of
 range_high it counts ``RANGE_COUNT`` (107 periods, 5.35 us) instead. Each count
 covers the worst settling time of its case over the corners and both ranges,
-plus 30%: the supply ramp and the en wake for the first, the range step for
-the second (Benches document, Ready in the transistor benches).
+plus 30%: the 5 us supply ramp and the en wake for the first, the range step
+for the second (Benches document, Ready in the transistor benches).
 
 Ports
 -----
@@ -47,9 +47,10 @@ Reset and count
 
 The block has one reset, the AND of ``en``, ``clock_good``, ``started_a`` and
 ``started_b``. Because the detectors are low at a low supply, they also serve
-as the power-on reset. The reset is asserted at once on every flip-flop and is
-released through a two-flop synchroniser. ``ready`` therefore falls as soon as
-any of the four inputs falls, with or without a clock.
+as the power-on reset for a 5 us supply ramp. The reset is asserted at once
+on every flip-flop and is released through a two-flop synchroniser. ``ready``
+therefore falls as soon as any of the four inputs falls, with or without a
+clock.
 
 After the release the count starts, and ``ready`` rises on the clock edge
 ``SETTLE_COUNT`` periods after the synchroniser's release. Counted from the

@@ -93,7 +93,7 @@ The ready logic is placed and routed by `make flow` on a 60 x 60 um sky130hd die
 | range_high | input | static. 1 selects Cs = 10 pF (200 uS), 0 selects Cs = 5 pF (100 uS) |
 | en | input | 1 runs the generator, 0 shuts it down with clk still running (Shutdown, below). It drives one inverter, so it draws no current at either level |
 | iout1 to iout4 | output | sinks of 2·I1 each, about 50 uA in the high range and 13 uA in the low range at typical |
-| ready | output | CMOS at vdd. 1 once every output has settled within 1%; 0 in shutdown, during start-up, after a range change until the outputs settle again, and while the clock is lost (Ready, below) |
+| ready | output | CMOS at vdd. 1 once every output has settled within 1%; 0 in shutdown, during start-up, after a range change until the outputs settle again, and while the clock is lost; at power-up this holds for a 5 us supply ramp, not for a slower one (Ready, below) |
 
 ## Shutdown
 
@@ -103,7 +103,7 @@ With en low the clock is gated off at the input of clk_nov while the system cloc
 
 ## Ready
 
-ready rises once every output has settled within 1% of its value, and falls in shutdown, at a range change and when the clock is lost. The logic, `ready_seq`, counts 262 periods of the gated clock from the release of its one reset (en low, the clock-loss flag, or either start-up detector reporting zero current), or 107 periods after a range change, and drops ready at once when range_high moves. In the clean-clone CI run of commit 1e54f7f ready rose 3.09 to 8.67 us after the last output settled after the supply ramp or en, within 14.95 us of the ramp and 15.60 us of en, 1.35 to 2.07 us after the outputs settled after a range step, and was never high while an output was outside 1%. It fell 6 to 9 ns after en fell and 3 ns after a range step. The datasheet gives the timing at every corner, and `doc/ready_logic.rst` describes the logic, its testbench and its place and route. The routed block has 78 cells on 851 um² of sky130hd, with 8.42 ns of setup slack at the slow corner and 0.11 ns of hold slack at the fast one.
+ready rises once every output has settled within 1% of its value (at power-up this holds for a 5 us supply ramp; from a 50 us ramp at ff_hot ready rose before the outputs settled, so it is no power-good signal for a slower supply), and falls in shutdown, at a range change and when the clock is lost. The logic, `ready_seq`, counts 262 periods of the gated clock from the release of its one reset (en low, the clock-loss flag, or either start-up detector reporting zero current), or 107 periods after a range change, and drops ready at once when range_high moves. In the clean-clone CI run of commit 1e54f7f ready rose 3.09 to 8.67 us after the last output settled after the supply ramp or en, within 14.95 us of the ramp and 15.60 us of en, 1.35 to 2.07 us after the outputs settled after a range step, and was never high while an output was outside 1%. It fell 6 to 9 ns after en fell and 3 ns after a range step. The datasheet gives the timing at every corner, and `doc/ready_logic.rst` describes the logic, its testbench and its place and route. The routed block has 78 cells on 851 um² of sky130hd, with 8.42 ns of setup slack at the slow corner and 0.11 ns of hold slack at the fast one.
 
 ![ready at start-up](doc/plots/ready.png)
 
