@@ -361,10 +361,10 @@ serve as the power-on reset with en tied high. The counts were sized on a
 5 us supply ramp. From the 50 us ramp at ff_hot in the low range, ready rose
 before the ramp ended, while the outputs were still far below their value.
 With a slower supply, do not use ready as a power-good signal. ready rises
-262 clock periods (13.1 us) after the reset releases. A change of range_high drops ready at once
-and restarts the count with 107 periods (5.35 us), or with the full 262 if
-ready had not risen since the reset. range_high must hold each level for at
-least two clock periods to be seen.
+262 clock periods (13.1 us) after the reset releases. A change of range_high
+drops ready at once and restarts the count with 107 periods (5.35 us), or with
+the full 262 if ready had not risen since the reset. range_high must hold each
+level for at least two clock periods to be seen.
 
 The counts are 1.3 times the worst time from the reset's release to the 1%
 settle of every output (10.07 us, ss_hot, low range, after the supply ramp)

@@ -17,7 +17,7 @@ from en and from range steps.
 Cause
 -----
 ``SETTLE_COUNT`` is 1.3 times the worst time from the reset's release to the
-1% settle after the 5 us ramp (Ready flag document, Reset and count). With a
+1% settle after the 5 us ramp and after en (Ready flag document). With a
 slower supply the detectors release at a lower supply at ff_hot, and the
 cores then take longer than the count to reach their current while the supply
 is still rising.
