@@ -460,9 +460,9 @@ Run time
 --------
 
 The budget of the whole ``.ci/run`` is 100 CPU-minutes of user time, and 150 s
-of CPU for each transient run. Both are met. The clean-clone ``.ci/run`` of
-commit d94245e spent 85.2 CPU-minutes of user time and 12.5 minutes of wall
-time on 8 cores, and its longest run took 131 s. That of commit 1d912c1, the
+of CPU for each transient run. Both were met in the clean-clone ``.ci/run``
+of commit d94245e, which spent 85.2 CPU-minutes of user time and 12.5 minutes
+of wall time on 8 cores, its longest run 131 s. That of commit 1d912c1, the
 same benches before the clock generator gained its fallback ring, spent
 62.7 CPU-minutes and 9.7 minutes of wall time, its longest run 106 s.
 
@@ -491,7 +491,11 @@ in the later run against 14, 10 and 10 s in the earlier one, so the host was
 about a fifth slower as well. The CPU time of a run on this machine moves with
 the load of the host: the same steady deck (tt, 125 C, high range, from zero
 supply) once took 97.6 s of CPU alone at one time of the day and 137.8 s
-later.
+later. The clean-clone ``.ci/run`` of commit 9e9e036, whose benches equal
+those of commit 7def84b (89.7 CPU-minutes), spent 159.4 CPU-minutes of user
+time, over the budget, with the same figures; on that host the drawn pair's
+steady bench at tt (``signoff sim signoff/cgm_corepair.toml steady --corner tt
+-j 1``) took 74.8 s of CPU alone, against 43.1 s in the cost table below.
 
 The table gives the time of each run in the sign-off of commit d94245e, which
 ran eight runs at a time, from the first to the last file of its run folder.

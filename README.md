@@ -74,7 +74,7 @@ The start-up from a 5 us ramp at ss_hot (res high, 125 C), the case of the slowe
 
 The clients must use the unit device of the replica, an nfet_01v8 of W = 14 um and L = 4 um drawn as the core draws it, with its diffusion ending 0.29 um from each gate edge (sa = sb = 0.29 um), because the generator holds gm at fck·Cs for that device only.
 
-CI run time: the clean-clone `.ci/run` of commit 1e54f7f spent 93.1 CPU-minutes of user time and 14.7 minutes of wall time on 8 cores, within the budget of 100 CPU-minutes. The sign-off of `signoff/cgm_bias.toml` took 737 s of wall time and that of `signoff/cgm_corepair.toml` 67 s. The clean-clone `.ci/run` of commits f844782 and 7def84b, whose changes after 1e54f7f are documents and the sharing of bench helpers, gave every figure of both sign-offs equal to the digit and spent 90.8 and 89.7 CPU-minutes (14.4 and 14.2 minutes). That leaves 7 to 10% of the budget, not the 15% that it asks for (85 CPU-minutes), and the cost table of the Benches document (Run time, Cost of a CI run) sums the same benches at tt, one run at a time, to more. The shortfall stays open in `signoff/pending` with the attempts made on it. The clean-clone run of commit 97dabd3, before the ready flag, spent 89.8 CPU-minutes and 15.0 minutes. The host's speed drifts by tens of percent over a day here, so a single run is a loose measure.
+CI run time: the clean-clone `.ci/run` of commit 1e54f7f spent 93.1 CPU-minutes of user time and 14.7 minutes of wall time on 8 cores, within the budget of 100 CPU-minutes. The sign-off of `signoff/cgm_bias.toml` took 737 s of wall time and that of `signoff/cgm_corepair.toml` 67 s. The clean-clone `.ci/run` of commits f844782 and 7def84b, whose changes after 1e54f7f are documents and the sharing of bench helpers, gave every figure of both sign-offs equal to the digit and spent 90.8 and 89.7 CPU-minutes (14.4 and 14.2 minutes). That leaves 7 to 10% of the budget, not the 15% that it asks for (85 CPU-minutes), and the cost table of the Benches document (Run time, Cost of a CI run) sums the same benches at tt, one run at a time, to more. The shortfall stays open in `signoff/pending` with the attempts made on it. The clean-clone run of commit 97dabd3, before the ready flag, spent 89.8 CPU-minutes and 15.0 minutes. The host's speed drifts by tens of percent over a day here, so a single run is a loose measure. The clean-clone `.ci/run` of commit 9e9e036 on 2026-12-25, whose changes after 7def84b are documents alone, ended SIGNOFF PASS on both configurations with every sign-off figure equal to that of 7def84b at the digits given above, but spent 159.4 CPU-minutes of user time and 24.8 minutes of wall time, over the budget: on that host the steady bench of the drawn pair at tt (`signoff sim signoff/cgm_corepair.toml steady --corner tt -j 1`) took 74.8 s of CPU against the 43.1 s of the cost table, and the sign-off of `signoff/cgm_corepair.toml` 116 s against 67 s.
 
 ## Layout
 
